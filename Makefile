@@ -1,0 +1,34 @@
+JOBS ?= $(shell nproc)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := pixel column_source bias ota sampler buffer comparator trim_dac
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
+
+.PHONY: all netlists sim test clean
+all: netlists
+netlists: $(NETLISTS)
+
+# xschem comments out its top cell; the subcircuit is restored so that plain decks can include it
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
+	@rm -f $(@D)/$*.raw.spice
+
+build/netlist/core.spice: spice/core.sp build/netlist/pixel.spice build/netlist/comparator.spice build/netlist/trim_dac.spice
+	cat $^ > $@
+
+clean:
+	rm -rf build
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+sim: netlists
+	signoff sim signoff/column.toml row_cycle --corner tt
+
+# measurement tests, then sign-off of every configuration
+test: netlists
+	tclsh tests/run.tcl
+	@status=0; \
+	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,104 @@
+both full wells at out: high-gain knee with gain held at 0, low-gain well where out reaches 0.90 V
+
+.include ../spice/column.sp
+
+.param i_knee = 2n
+.param i_low = 20n
+.param vrst_level = 1.5 vovb_level = 1.75 vrefs_level = 0.40 vthr_level = 0.65
+
+vvddpix vddpix 0 {vddpix}
+vvdda vdda 0 {vdd}
+vvrst vrst_drive 0 {vrst_level}
+vvrefs vrefs_drive 0 {vrefs_level}
+vvthr vthr_drive 0 {vthr_level}
+vsel sel_drive 0 {vddpix}
+vlow drive_low 0 0
+vhigh drive_high 0 {vdd}
+vrst rst_drive 0 pulse(0 {vddpix} 0 2n 2n 598n 10u)
+vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
+vaz az_drive 0 pulse({vdd} 0 500n 2n 2n 9498n 10u)
+
+* knee column: a dark row sets gain to 0, and in the second row the comparator stays idle while hh
+* closes after auto-zero and stays closed, so out follows the high-gain slope through the knee
+vknee_cmp knee_cmp_drive 0 pwl(0 0 5.3u 0 5.302u {vdd} 5.8u {vdd} 5.802u 0)
+vknee_hh knee_hh_drive 0 pwl(0 0 4.4u 0 4.402u {vdd} 5.6u {vdd} 5.602u 0 10.64u 0 10.642u {vdd})
+vknee_meter knee_pd knee_source 0
+iknee knee_source 0 pwl(0 0 10u 0 10.002u {i_knee})
+xknee vddpix vdda 0 knee_rst knee_sel knee_ovf knee_vrst knee_pd knee_az knee_hh knee_hl knee_lgo knee_cmp knee_cal
++ knee_trim4 knee_trim3 knee_trim2 knee_trim1 knee_trim0 knee_spare knee_vrefs knee_vthr knee_out knee_gain column
+cknee knee_out 0 2p
+rknee_rst rst_drive knee_rst 1k
+rknee_sel sel_drive knee_sel 1k
+rknee_ovf ovf_drive knee_ovf 1k
+rknee_vrst vrst_drive knee_vrst 1k
+rknee_az az_drive knee_az 1k
+rknee_hh knee_hh_drive knee_hh 1k
+rknee_hl drive_low knee_hl 1k
+rknee_lgo drive_low knee_lgo 1k
+rknee_cmp knee_cmp_drive knee_cmp 1k
+rknee_cal drive_low knee_cal 1k
+rknee_trim4 drive_high knee_trim4 1k
+rknee_trim3 drive_low knee_trim3 1k
+rknee_trim2 drive_low knee_trim2 1k
+rknee_trim1 drive_low knee_trim1 1k
+rknee_trim0 drive_low knee_trim0 1k
+rknee_spare drive_low knee_spare 1k
+rknee_vrefs vrefs_drive knee_vrefs 1k
+rknee_vthr vthr_drive knee_vthr 1k
+
+* low-gain column: normal row timing, ovf at vovb through integration, a ladder of photocurrents
+vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
+vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)
+vhl hl_drive 0 pulse(0 {vdd} 5700n 2n 2n 398n 10u)
+vlgo lgo_drive 0 pulse(0 {vdd} 5700n 2n 2n 4298n 10u)
+vlow_meter low_pd low_source 0
+ilow low_source 0 pwl(0 0 10u 0 10.002u {0.6 * i_low} 20u {0.6 * i_low} 20.002u {0.8 * i_low} 30u {0.8 * i_low}
++ 30.002u {1.0 * i_low} 40u {1.0 * i_low} 40.002u {1.2 * i_low} 50u {1.2 * i_low} 50.002u {1.4 * i_low} 60u {1.4 * i_low})
+xlow vddpix vdda 0 low_rst low_sel low_ovf low_vrst low_pd low_az low_hh low_hl low_lgo low_cmp low_cal
++ low_trim4 low_trim3 low_trim2 low_trim1 low_trim0 low_spare low_vrefs low_vthr low_out low_gain column
+clow low_out 0 2p
+rlow_rst rst_drive low_rst 1k
+rlow_sel sel_drive low_sel 1k
+rlow_ovf ovf_drive low_ovf 1k
+rlow_vrst vrst_drive low_vrst 1k
+rlow_az az_drive low_az 1k
+rlow_hh hh_drive low_hh 1k
+rlow_hl hl_drive low_hl 1k
+rlow_lgo lgo_drive low_lgo 1k
+rlow_cmp cmp_drive low_cmp 1k
+rlow_cal drive_low low_cal 1k
+rlow_trim4 drive_high low_trim4 1k
+rlow_trim3 drive_low low_trim3 1k
+rlow_trim2 drive_low low_trim2 1k
+rlow_trim1 drive_low low_trim1 1k
+rlow_trim0 drive_low low_trim0 1k
+rlow_spare drive_low low_spare 1k
+rlow_vrefs vrefs_drive low_vrefs 1k
+rlow_vthr vthr_drive low_vthr 1k
+
+.control
+set num_threads=1
+save v(knee_out) v(knee_gain) v(low_out) v(low_gain) i(vknee_meter) i(vlow_meter)
+tran 1n 60u 0 5n
+
+* knee trace, and the photocurrent that made it
+wrdata knee.txt v(knee_out)
+meas tran knee_current avg i(vknee_meter) from=11u to=15u
+meas tran knee_gain_end find v(knee_gain) at=15.5u
+
+* ladder readings at clock 95
+meas tran ladder_1 find v(low_out) at=19.5u
+meas tran ladder_2 find v(low_out) at=29.5u
+meas tran ladder_3 find v(low_out) at=39.5u
+meas tran ladder_4 find v(low_out) at=49.5u
+meas tran ladder_5 find v(low_out) at=59.5u
+meas tran ladder_gain_1 find v(low_gain) at=19.5u
+
+* charge from reset to the low-gain hold
+meas tran charge_1 integ i(vlow_meter) from=10.6u to=16.1u
+meas tran charge_2 integ i(vlow_meter) from=20.6u to=26.1u
+meas tran charge_3 integ i(vlow_meter) from=30.6u to=36.1u
+meas tran charge_4 integ i(vlow_meter) from=40.6u to=46.1u
+meas tran charge_5 integ i(vlow_meter) from=50.6u to=56.1u
+.endc
+.end

@@ -1,0 +1,83 @@
+read noise at high gain, per static phase, reset kTC excluded
+
+.param vrst_level = 1.5 vovb_level = 1.75 vrefs_level = 0.40 vthr_level = 0.65
+
+vvddpix vddpix 0 {vddpix}
+vvdda vdda 0 {vdd}
+vvrst vrst_drive 0 {vrst_level}
+rvrst vrst_drive vrst 1k
+vvrefs vrefs_drive 0 {vrefs_level} ac 1
+rvrefs vrefs_drive vrefs 1k
+vvthr vthr_drive 0 {vthr_level}
+rvthr vthr_drive vthr 1k
+vlow low 0 0
+vhigh high 0 {vdd}
+vpixel_high pixel_high 0 {vddpix}
+vovb ovb 0 {vovb_level}
+
+* static phase levels, altered between the analyses
+vaz az_drive 0 {vdd}
+vhh hh_drive 0 {vdd}
+rrst pixel_high rst 1k
+rsel pixel_high sel 1k
+rovf ovb ovf 1k
+raz az_drive az 1k
+rhh hh_drive hh 1k
+rhl low hl 1k
+rlgo low lgo 1k
+rcmp low cmp 1k
+rcal low cal 1k
+rtrim4 high trim4 1k
+rtrim3 low trim3 1k
+rtrim2 low trim2 1k
+rtrim1 low trim1 1k
+rtrim0 low trim0 1k
+rspare low spare 1k
+rgain low gain 1k
+
+* the column, built from its blocks so that the summing node is reachable; the comparator's own
+* flag is left on its wire load and the mux is held on the high-gain reading
+xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
+xsource col vbn vbc 0 column_source
+xcore vddpix vdda 0 vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim flag core
+xota vdda 0 vrefs sum cin ib_ota ota
+xsampler vdda 0 col sum cin vrefs vthr az hh hl lgo gain mux sampler
+xbuffer vdda 0 mux out out ib_buf buffer
+ccolumn col 0 1p
+cphotodiode pd 0 2f
+coverflow ofd 0 2f
+cstage cin 0 20f
+cmux mux 0 20f
+cflag flag 0 20f
+cbias_ota ib_ota 0 50f
+cbias_buffer ib_buf 0 50f
+cbias_comparator ib_cmp 0 50f
+cbias_trim ib_trim 0 50f
+cload out 0 2p
+
+* bench only: a DC path for the summing node while az is open, far below the band of interest
+rsum_dc sum cin 1T
+
+.control
+set num_threads=1
+
+* on-resistance of the pixel switches, for a device that the kit gives negative noise
+op
+print @m.xcore.xpixel.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xcore.xpixel.xm2.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xcore.xpixel.xm4.msky130_fd_pr__nfet_g5v0d10v5[gds] > switches.txt
+
+* Double sampling 5 us apart cancels what is slower, so every phase is integrated from 30 kHz.
+
+* auto-zero phase: column and the opening of az
+noise v(col) vvrefs dec 20 30k 10g 1
+print all > noise_column.txt
+noise v(cin) vvrefs dec 20 30k 10g 1
+print all > noise_autozero.txt
+
+* hold phase: the high-gain sample and the buffer
+alter vaz dc=0
+noise v(xsampler.held_high) vvrefs dec 20 30k 10g 1
+print all > noise_hold.txt
+noise v(out) vvrefs dec 20 30k 10g 1
+print all > noise_buffer.txt
+.endc
+.end

@@ -1,0 +1,54 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set boltzmann_t [expr {1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15)}]
+
+# design values of the stage
+set sampling 0.5e-12
+set feedback 0.5e-12
+set offset 0.54e-12
+set column_line 1e-12
+
+# on-resistance of the pixel switches
+set on_resistance {}
+dict for {name value} [measure::noise_devices [file join $folder switches.txt] {\[gds\]}] {
+    dict set on_resistance $name [expr {1.0 / $value}]
+}
+
+proc contribution {file groups excluded} {
+    global folder on_resistance boltzmann_t column_line
+    set power 0.0
+    dict for {device rms} [measure::noise_devices [file join $folder $file] {}] {
+        if {![measure::in_groups $device $groups] || [measure::in_groups $device $excluded]} {
+            continue
+        }
+        if {![string is double -strict $rms] || [string match -nocase *nan* $rms] || $rms < 0} {
+            set switch [join [lrange [split $device .] 0 end-1] .]
+            if {![string match *nfet_g5v0d10v5 $device] || ![dict exists $on_resistance $switch]} {
+                error "$file: $device has noise '$rms'"
+            }
+            # the kit's negative thermal noise of a fully-on switch: 4kT R over the noise bandwidth of the column line
+            set resistance [dict get $on_resistance $switch]
+            set rms [expr {sqrt(4 * $boltzmann_t * $resistance / (4 * $resistance * $column_line))}]
+            puts "note: $device computed from its on-resistance of $resistance ohm"
+        }
+        set power [expr {$power + $rms * $rms}]
+    }
+    return [expr {sqrt($power)}]
+}
+
+# pixel and column, sampled at the reference and at the signal
+set column [contribution noise_column.txt {xcore.xpixel xsource xbias} {xcore.xpixel.xm1}]
+# auto-zero: the summing node's noise frozen on C_S and C_O, read through C_F
+set autozero [contribution noise_autozero.txt {xota xsampler} {}]
+# high-gain hold and buffer
+set hold [contribution noise_hold.txt {xota xsampler} {}]
+set buffer [contribution noise_buffer.txt {xbuffer} {}]
+
+set column_out [expr {sqrt(2.0) * $sampling / $feedback * $column}]
+set autozero_out [expr {($sampling + $offset) / $feedback * $autozero}]
+puts "column_uv = [expr {$column_out * 1e6}]"
+puts "autozero_uv = [expr {$autozero_out * 1e6}]"
+puts "hold_uv = [expr {$hold * 1e6}]"
+puts "buffer_uv = [expr {$buffer * 1e6}]"
+puts "hg_uv = [expr {sqrt($column_out ** 2 + $autozero_out ** 2 + $hold ** 2 + $buffer ** 2) * 1e6}]"

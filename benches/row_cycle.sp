@@ -1,0 +1,148 @@
+row cycle of the whole column: dark, dim, mid, saturating and the design-review cases
+
+.include ../spice/column.sp
+
+* photocurrents from the full wells of 'signoff sim signoff/column.toml full_well --corner tt' on the
+* schematic (high gain 5.10 fC over the 5.0 us exposure, low gain 115 fC over 5.5 us)
+.param i_dim = {0.05 * 5.10f / 5.0u}
+.param i_mid = {0.5 * 115f / 5.5u}
+.param i_sat = {1.5 * 115f / 5.5u}
+.param vrst_level = 1.5 vovb_level = 1.75 vrefs_level = 0.40 vthr_level = 0.65
+
+* the second row is dark in the whole run; the search for the switch-over current sets it alone
+.param i_probe = 0
+.param i_below = 0.5n i_above = 0.6n
+
+* supplies
+vvddpix vddpix 0 {vddpix}
+vvdda vdda 0 {vdd}
+
+* references through 1 k
+vvrst vrst_drive 0 {vrst_level}
+rvrst vrst_drive vrst 1k
+vvrefs vrefs_drive 0 {vrefs_level}
+rvrefs vrefs_drive vrefs 1k
+vvthr vthr_drive 0 {vthr_level}
+rvthr vthr_drive vthr 1k
+
+* row driver, clocks 0 to 100 of each 10 us row
+vrst rst_drive 0 pulse(0 {vddpix} 0 2n 2n 598n 10u)
+rrst rst_drive rst 1k
+vsel sel_drive 0 {vddpix}
+rsel sel_drive sel 1k
+vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
+rovf ovf_drive ovf 1k
+
+* column phases
+vaz az_drive 0 pulse({vdd} 0 500n 2n 2n 9498n 10u)
+raz az_drive az 1k
+vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
+rhh hh_drive hh 1k
+vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)
+rcmp cmp_drive cmp 1k
+vhl hl_drive 0 pulse(0 {vdd} 5700n 2n 2n 398n 10u)
+rhl hl_drive hl 1k
+vlgo lgo_drive 0 pulse(0 {vdd} 5700n 2n 2n 4298n 10u)
+rlgo lgo_drive lgo 1k
+
+* calibration port idle at the mid code
+vcal cal_drive 0 0
+rcal cal_drive cal 1k
+vtrim4 trim4_drive 0 {vdd}
+rtrim4 trim4_drive trim4 1k
+vtrim3 trim3_drive 0 0
+rtrim3 trim3_drive trim3 1k
+vtrim2 trim2_drive 0 0
+rtrim2 trim2_drive trim2 1k
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 1k
+vtrim0 trim0_drive 0 0
+rtrim0 trim0_drive trim0 1k
+vspare spare_drive 0 0
+rspare spare_drive spare 1k
+
+* rows: settle, dark, dim, mid, saturating, below and above the switch-over,
+* ten times saturation, dim after it, saturating, dark after it
+ipd pd 0 pwl(0 0 10u 0 10.002u {i_probe} 20u {i_probe} 20.002u {i_dim} 30u {i_dim} 30.002u {i_mid}
++ 40u {i_mid} 40.002u {i_sat} 50u {i_sat} 50.002u {i_below} 60u {i_below}
++ 60.002u {i_above} 70u {i_above} 70.002u {10 * i_sat} 80u {10 * i_sat}
++ 80.002u {i_dim} 90u {i_dim} 90.002u {i_sat} 100u {i_sat} 100.002u 0 110u 0)
+
+xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain column
+cload out 0 2p
+
+.option method=gear
+
+.control
+set num_threads=1
+* switch-over current: bisection on the second row, with the comparator deciding in place
+let low = 0.2n
+let high = 1.5n
+let trial = 0
+while trial lt 6
+  let probe = (low + high) / 2
+  alterparam i_probe = $&probe
+  reset
+  save v(gain)
+  tran 1n 20u 0 5n
+  meas tran probe_gain find v(gain) at=19.5u
+  if probe_gain gt 0.9
+    let high = probe
+  else
+    let low = probe
+  end
+  destroy all
+  let trial = trial + 1
+end
+let switch_na = (low + high) / 2 * 1e9
+print switch_na
+alterparam i_probe = 0
+* a tenth either side, wider than the few millivolts by which the previous row moves the decision
+let below = 0.9 * low
+let above = 1.1 * high
+alterparam i_below = $&below
+alterparam i_above = $&above
+reset
+
+* whole run
+save v(out) v(gain) v(xcolumn.col) v(pd) v(xcolumn.xstage.xsampler.held_high) v(xcolumn.xstage.xsampler.held_low) i(vvdda) i(vvddpix)
+tran 1n 110u 0 5n
+
+* readings at clock 95 of each row
+meas tran out_dark find v(out) at=19.5u
+meas tran out_dim find v(out) at=29.5u
+meas tran out_mid find v(out) at=39.5u
+meas tran out_sat find v(out) at=49.5u
+meas tran out_below find v(out) at=59.5u
+meas tran out_above find v(out) at=69.5u
+meas tran out_tensat find v(out) at=79.5u
+meas tran out_dim_after find v(out) at=89.5u
+meas tran out_dark_after find v(out) at=109.5u
+meas tran gain_dark find v(gain) at=19.5u
+meas tran gain_dim find v(gain) at=29.5u
+meas tran gain_mid find v(gain) at=39.5u
+meas tran gain_sat find v(gain) at=49.5u
+meas tran gain_below find v(gain) at=59.5u
+meas tran gain_above find v(gain) at=69.5u
+meas tran gain_tensat find v(gain) at=79.5u
+meas tran gain_dim_after find v(gain) at=89.5u
+
+* both dark readings, after a dark row and after a saturating one
+meas tran high_dark find v(xcolumn.xstage.xsampler.held_high) at=19.5u
+meas tran low_dark find v(xcolumn.xstage.xsampler.held_low) at=19.5u
+meas tran high_dark_after find v(xcolumn.xstage.xsampler.held_high) at=109.5u
+meas tran low_dark_after find v(xcolumn.xstage.xsampler.held_low) at=109.5u
+
+* column against photodiode in the dim row
+meas tran column_start find v(xcolumn.col) at=21u
+meas tran column_end find v(xcolumn.col) at=25.5u
+meas tran pd_start find v(pd) at=21u
+meas tran pd_end find v(pd) at=25.5u
+
+* supplies over the measured rows
+meas tran vdda_avg avg i(vvdda) from=10u to=110u
+meas tran vddpix_avg avg i(vvddpix) from=10u to=110u
+let supply_ua = -(vdda_avg + vddpix_avg) * 1e6
+print supply_ua
+.endc
+.end

@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each entry is a design failure met while the first cut was built, with its cause and the fix. Figures are from ``signoff sim signoff/column.toml BENCH --corner tt`` on the schematic unless an entry says otherwise.
+
+Pixel and bias
+--------------
+
+Column too high at dark
+   With a 1/0.5 um native follower the column sat at 1.52 V, because the native device's V_GS at 4 uA is slightly negative, and SEL could no longer pass it. A 0.6/0.6 um follower puts the column at 1.21 to 1.27 V. The level moves steeply between L = 0.5 and 0.6 um.
+
+Barrier too close to the reset level
+   With ``vovb`` at 1.9 V the photodiode swing to the barrier was only 0.38 V at tt. The row driver's barrier level is 1.75 V, which gives about 0.50 V at tt, 0.66 V at ss_cold and 0.35 V at ff_hot.
+
+Start-up branch drew too much
+   One 0.42/20 um pull-up drew 1.6 uA. Four in series draw 0.39 uA (the kit's models stop at L = 20 um).
+
+Comparator and trim bias currents low
+   Quarter-width mirror outputs gave 0.229 uA instead of 0.25 uA through the narrow-width effect. The outputs for ``ib_cmp`` and ``ib_trim`` are full-width devices four times longer.
+
+Stage and buffer
+----------------
+
+Sign of the C_O step
+   The stage is inverting, so a plate that steps up by V_THR - V_REFS lowers the output. The plate of C_O rests at ``vthr`` while ``lgo`` is low and steps to ``vrefs`` when ``lgo`` rises, which lifts the low-gain reading by C_O/C_F x 0.25 V, about 0.27 V.
+
+Low OTA gain
+   Mirrors drawn from devices of different widths fell into different model bins. The tail gave 3.2 uA instead of 4 uA, and the top mirror and the sinks sat in triode. Every ratio is now built from identical unit devices, and the gain is 61 dB.
+
+Hold error from one shared edge
+   HL closing and ``lgo`` rising on the edge that opens HH leaked C_HL's charge and the plate step into C_HH (about 4 mV). Gates inside the sampler let HL and the plate switch act only once HH is open.
+
+High-gain sample after a saturating row
+   C_HH still held the previous row's 1.65 V when HH closed, and the OTA slewed it down for most of the 0.6 us window. A dim row after a row at ten times saturation read 36 mV high. HH now closes at clock 44, which gives 1.2 us of tracking.
+
+Mux kick at the decision
+   When the decision turns ``gain`` from 1 to 0, the mux connects C_HH to the buffer input, which still holds the low-gain reading of the previous row. The kick of about 27 mV on C_HH was not absorbed by clock 56 and left 6.5 mV on the dim row. The comparator now fires at clock 53, three clocks before HH opens. The reading is then decided on 4.7 us of the 5.0 us exposure, so a row just below the switch-over reads at most about 0.66 V against a low-gain start of about 0.676 V, and the output still rises through the switch-over.
+
+Comparator and trim
+-------------------
+
+Tail charge dump
+   With only junction capacitance on the integrating nodes, the precharged tail node dumped its charge and the latch decided within 3 ns with erratic thresholds. About 100 fF of MIM on each integrating node slows the integration.
+
+Tail switch coupling
+   A tail switch above the tail source coupled the ``cmp`` edge into ``ib`` through the large gate capacitance and cut the tail current for about 40 ns. The switch sits below the tail source.
+
+Trim unit current doubled
+   A 2.24 um wide diode against 0.42 um units gave 100 nA a unit instead of 47 nA, through the narrow-width effect. The diode is five unit-size devices.
+
+Non-monotonic trim
+   NMOS group switches starved as the integrating node rose, and per-group switch capacitance gave code-dependent charging currents as large as a unit. Each unit has its own pair of PMOS steering switches, which also act as its cascode.
+
+No decision at the end codes
+   The cross-coupled PMOS with their wells at ``vdda`` tripped too late, and the extreme codes gave no decision. LVT devices with their wells on their own sources fix it.
+
+Offset and step
+   A 4/0.5 um pair gave about 17 mV (1 sigma). An 8/1 um pair gives about 9 mV with a step of 2.2 to 2.4 mV at tt. A 16/1.5 um pair gave 6 mV but a step near 3 mV.
+
+Benches
+-------
+
+Metastable latch at the operating point
+   The SR latch comes out of the operating point half way between the rails, and a single firing chattered and could leave ``gain`` at 1. The knee column of ``full_well`` runs a dark row first, so its latch is set before the knee row.
+
+Switch-over rows missed the switch-over
+   A switch-over current computed from the dark and dim readings put both rows on the low-gain side, because the comparator decides in place with its kickback and offset. ``row_cycle`` finds the current by bisection on a short run and places its rows a tenth below and above the bracket.
+
+Column settling after reset
+   The column is still 12 mV from its final level 100 ns after RST falls, so the slope of the column against the photodiode is taken from clock 10.

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by readers who had only the specification and the plan and who worked concrete cases through it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 8 come from the first review, whose fixes were in the plan before any circuit was drawn. Rows 9 to 12 come from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 16 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The reference was held on C_S three clocks after RST fell. At 37 nA the photodiode reached the barrier 0.15 us after RST fell, C_S stored the barrier level, and the brightest light read as dark.
+     - Breaks the row cycle at every corner
+     - AZ opens at clock 5 while RST still holds the photodiode, and RST falls at clock 6. Reset kTC and the RST feedthrough stay in the reading as noise and a fixed offset.
+     - ``row_cycle`` runs a row at ten times saturation and prints ``tensat_select_ok`` and ``tensat_over_full_scale_mv``
+   * - 2
+     - A soft reset left the photodiode 37 to 73 mV above C_OF by an amount that depended on the light and on the previous row.
+     - Drifts the low-gain dark level by about 3% of full scale
+     - Hard reset of the photodiode and C_OF to ``vrst`` through RST and a fully open OVF.
+     - ``row_cycle`` prints ``high_dark_shift_mv`` and ``low_dark_shift_mv`` (dark after a saturating row against dark after a dark row) and ``column_slope``
+   * - 3
+     - With one analog output the selected output fell by 0.27 V at the switch-over.
+     - Breaks the monotonic response
+     - C_O lifts the low-gain reading to start just above V_THR, so the output is a rising knee.
+     - ``row_cycle`` prints ``switch_rise_mv`` and ``switch_flags_ok`` for rows at 0.9 and 1.1 times the switch-over current
+   * - 4
+     - The low-gain sample integrated 0.9 us longer than the high-gain one, and its full well was taken where the OTA clipped near 1.45 V, past the buffer's range.
+     - Overstates the full-well ratio and the dynamic range
+     - HL closes for 0.4 us only. Both full wells are taken at ``out``, the low-gain one where ``out`` reaches 0.90 V. Past full scale the output compresses and never folds.
+     - ``full_well`` prints both wells at ``out``, and ``row_cycle`` prints the saturating reading
+   * - 5
+     - At ss_cold a transmission gate of standard devices needs 1.83 V against 1.62 V, so a 1 pF hold stalls 23 to 240 mV short between 0.8 and 1.1 V.
+     - Compresses the top of the low-gain range at ss_cold
+     - HH, HL, AZ, the C_O switches and the mux are LVT transmission gates.
+     - ``sampler`` holds 0.90 V from below and from above and prints the error
+   * - 6
+     - Every VDDA bias current comes from the VDDPIX bias. With VDDA first and VDDPIX 10 us late, a start-up search sees no trim current and leaves about 32 mV of error.
+     - Defeats the trimmed threshold in an allowed supply order
+     - The bias block gives ``bias_ok``, and the calibration waits for it and a settle count.
+     - Not built yet, listed in ``signoff/pending`` under ``calibration-logic``
+   * - 7
+     - The keep-or-clear search truncates, so its residual was 0 to +2.6 mV, and the step grows to 3.2 mV at ss_cold.
+     - About 0.2 mV of margin on the trimmed threshold
+     - A spare unit offsets the search by half a step so that it rounds, and the step is sized for at most 2.5 mV at ss_cold.
+     - ``trim`` prints ``step_mv`` with the trimmed error at every corner
+   * - 8
+     - The noise plan left out the pixel noise in both samples and kT/C_F when AZ opens.
+     - Reads the noise low
+     - The estimate adds each sampled contribution in power.
+     - ``read_noise`` prints ``column_uv``, ``autozero_uv``, ``hold_uv`` and ``buffer_uv``
+   * - 9
+     - ``full_well`` read both wells through the live gain mux. With C_OF of 200 fF and a 0.65 V barrier swing the true ratio is 8.7, but ``gain`` flips the mux at V_THR and the bench would report a ratio above 20.
+     - Passes the binding full-well row on a failing design
+     - The high-gain knee is found with ``hh`` closed and the comparator fired once at dark, so ``gain`` stays 0 through the knee. The low-gain well is found in the normal row cycle with ``ovf`` at ``vovb`` during integration.
+     - ``full_well`` as built, which also fails its run when ``gain`` turned 1 during the knee row
+   * - 10
+     - The calibration logic had no path to fire the comparator, since ``cmp`` belongs to the timing generator, which pulses it once a row. The search would read one stale decision and end near code 0 or 31.
+     - Leaves the threshold up to about 30 mV off
+     - The timing generator's ``cmp`` passes through the calibration logic, which substitutes its own strobe while ``cal`` is high. Both signals are in the port table of the calibration logic.
+     - Not built yet, listed under ``calibration-logic``
+   * - 11
+     - The sense of the trim code, the spare unit and the decision were undefined, and no bench joined the logic's search to the transistor comparator, so opposite senses in the logic and the DAC would pass every row.
+     - Leaves the threshold about 38 mV off on silicon
+     - The senses are defined in the port table: a higher code raises the threshold, ``spare`` high lowers it by half a step, ``gain`` is 1 when the input is above the threshold, and the search ends with ``spare`` low. The replay of the logic's decisions against the transistor comparator comes with the logic.
+     - ``trim`` runs its search in the defined sense. The replay is not built yet, listed under ``calibration-logic``
+   * - 12
+     - ``bias_ok`` would come from the VDDPIX bias into 1.8 V standard cells, which puts about twice the rated voltage on their gate oxide and drives an unpowered cell when VDDPIX rises first.
+     - Damages the calibration logic
+     - ``bias_ok`` is a VDDA-level output made by a thick-oxide level shifter that stays low until both supplies are up, and ``bias_startup`` checks its high level.
+     - Not built yet, listed under ``bias_ok``

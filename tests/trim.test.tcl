@@ -1,0 +1,37 @@
+# benches/trim.tcl on stand-ins of known threshold
+proc run_trim {name offset step {netlist cells.spice}} {
+    global root cases env
+    set folder [file join $root build tests trim $name]
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set handle [open [file join $cases trim header.spice]]
+    set text [read $handle]
+    close $handle
+    set handle [open $header w]
+    puts $handle [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $text]
+    puts $handle ".param fake_offset=$offset fake_step=$step"
+    close $handle
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_NETLIST) [file join $cases trim $netlist]
+    set env(SIGNOFF_DIR) $folder
+    return [measure::log_values_text [exec tclsh [file join $root benches trim.tcl] 2>@1]]
+}
+case trim_known_positive_offset {
+    set values [run_trim positive 7.3e-3 2e-3]
+    expr {[near [dict get $values error_before_mv] 8.3 0.05] && [near [dict get $values error_after_mv] 0.3 0.05]
+          && [near [dict get $values step_mv] 2.0 0.01] && [dict get $values code] == 12}
+}
+case trim_known_negative_offset {
+    set values [run_trim negative -7.3e-3 2e-3]
+    expr {[near [dict get $values error_before_mv] -6.3 0.05] && [near [dict get $values error_after_mv] -0.3 0.05]
+          && [dict get $values code] == 19}
+}
+case trim_rounds_not_truncates {
+    # codes 11 and 12 leave -1.1 and +0.9 mV, so a truncating search would end at 11
+    set values [run_trim rounding 7.9e-3 2e-3]
+    expr {[near [dict get $values error_after_mv] 0.9 0.05] && [dict get $values code] == 12}
+}
+case trim_missing_netlist_fails {
+    raises {run_trim missing 0 2e-3 no_such.spice}
+}

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=col}
+C {devices/ipin.sym} -600 -380 0 0 {name=p2 lab=vbn}
+C {devices/ipin.sym} -600 -360 0 0 {name=p3 lab=vbc}
+C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=vss}
+T {cascode} 40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=4 L=1 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=col}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbc}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {four bias units} 40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M2 W=4 L=2 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=tail}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vbn}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
