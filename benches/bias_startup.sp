@@ -57,7 +57,6 @@ tran 1u 2.05m uic
 
 * values at the last time point, in uA
 let last = length(time) - 1
-let lowest = 1e9
 foreach case vddpix_first_1us vdda_first_1us vddpix_first_1ms vdda_first_1ms
   let column = v.x{$case}.vcolumn#branch[last] * 1e6
   let own = v.x{$case}.vbias#branch[last] * 1e6
@@ -66,9 +65,6 @@ foreach case vddpix_first_1us vdda_first_1us vddpix_first_1ms vdda_first_1ms
   let cmp = v.x{$case}.vcmp#branch[last] * 1e6
   let trim = v.x{$case}.vtrim#branch[last] * 1e6
   let level = x{$case}.col[last]
-  if column < lowest
-    let lowest = column
-  end
   echo column_ua_$case = $&column
   echo bias_ua_$case = $&own
   echo ib_ota_ua_$case = $&ota
@@ -77,6 +73,5 @@ foreach case vddpix_first_1us vdda_first_1us vddpix_first_1ms vdda_first_1ms
   echo ib_trim_ua_$case = $&trim
   echo column_v_$case = $&level
 end
-echo column_ua = $&lowest
 .endc
 .end

@@ -24,39 +24,18 @@ vtest test 0 dc 0 ac 1
 .control
 set num_threads=1
 save v(out) v(inn)
-let margins = vector(2)
-let crossings = vector(2)
-let errors = vector(2)
 let index = 0
 foreach level 0.4 0.9
   alterparam level=$level
   reset
   op
-  let errors[index] = abs(v(out) - $level)
+  let follower_error = (v(out) - $level) * 1e3
+  echo "follower_error_mv_$&index = $&follower_error"
   ac dec 200 10 1g
   let loop_gain = -v(out) / v(inn)
-  let above = mag(loop_gain) ge 1
-  let phase = cph(loop_gain) * 180 / pi
-  let unity = vecmax(real(frequency) * above)
-  let margins[index] = 180 + vecmin(phase * above + 1e3 * (1 - above))
-  let crossings[index] = unity / 1e6
-  if unity lt 11 or unity gt 0.99g or errors[index] gt 0.02
-    let margins[index] = -999
-  end
+  wrdata loop_$&index loop_gain
   let index = index + 1
   destroy all
-end
-let pm_low = margins[0]
-let pm_high = margins[1]
-let pm = min(pm_low, pm_high)
-let ugf = min(crossings[0], crossings[1])
-if pm gt -999
-  echo "phase_margin_deg = $&pm"
-  echo "phase_margin_low_deg = $&pm_low"
-  echo "phase_margin_high_deg = $&pm_high"
-  echo "ugf_mhz = $&ugf"
-else
-  echo "phase_margin_deg = failed"
 end
 .endc
 .end

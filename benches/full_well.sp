@@ -4,7 +4,7 @@ both full wells at out: high-gain knee with gain held at 0, low-gain well where 
 
 .param i_knee = 2n
 .param i_low = 20n
-.param vrst_level = 1.5 vovb_level = 1.75 vrefs_level = 0.40 vthr_level = 0.65
+.param vrst_level = 1.5 vovb_level = 1.65 vrefs_level = 0.40 vthr_level = 0.65
 
 vvddpix vddpix 0 {vddpix}
 vvdda vdda 0 {vdd}
@@ -16,7 +16,7 @@ vlow drive_low 0 0
 vhigh drive_high 0 {vdd}
 vrst rst_drive 0 pulse(0 {vddpix} 0 2n 2n 598n 10u)
 vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
-vaz az_drive 0 pulse({vdd} 0 500n 2n 2n 9498n 10u)
+vaz az_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
 
 * knee column: a dark row sets gain to 0, and in the second row the comparator stays idle while hh
 * closes after auto-zero and stays closed, so out follows the high-gain slope through the knee

@@ -207,3 +207,123 @@ proc measure::in_groups {device groups} {
     }
     return 0
 }
+
+# time from start to where a trace last leaves the band around final, by linear interpolation
+proc measure::settle_time {times values start final tolerance} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a settling time needs two equal lists of two points or more"
+    }
+    set leaving ""
+    set previous ""
+    foreach time $times value $values {
+        if {$time < $start} {
+            continue
+        }
+        set outside [expr {abs($value - $final) > $tolerance}]
+        if {$previous ne "" && [lindex $previous 2] && !$outside} {
+            lassign $previous time0 value0
+            set edge [expr {$value > $final ? $final + $tolerance : $final - $tolerance}]
+            set leaving [expr {$time0 + ($time - $time0) * ($edge - $value0) / ($value - $value0)}]
+        }
+        set previous [list $time $value $outside]
+    }
+    if {[lindex $previous 2]} {
+        error "the trace is still outside the band at its end"
+    }
+    if {$leaving eq ""} {
+        error "the trace never leaves the band, so it shows no step"
+    }
+    return [expr {$leaving - $start}]
+}
+
+# phase margin of a loop gain given as real and imaginary parts over rising frequency
+proc measure::phase_margin {frequencies reals imaginaries} {
+    set phases {}
+    set magnitudes {}
+    set turns 0.0
+    set last ""
+    foreach real $reals imaginary $imaginaries {
+        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1)}]
+        if {$last ne ""} {
+            while {$phase + $turns - $last > 180} {
+                set turns [expr {$turns - 360}]
+            }
+            while {$phase + $turns - $last < -180} {
+                set turns [expr {$turns + 360}]
+            }
+        }
+        set last [expr {$phase + $turns}]
+        lappend phases $last
+        lappend magnitudes [expr {hypot($real, $imaginary)}]
+    }
+    if {abs([lindex $phases 0]) > 90} {
+        error "the loop gain starts at [lindex $phases 0] degrees, so its sign is wrong"
+    }
+    if {[lindex $magnitudes 0] < 1} {
+        error "the loop gain is below 1 at the lowest frequency"
+    }
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set magnitude [lindex $magnitudes $index]
+        if {$magnitude < 1} {
+            set f0 [expr {log10([lindex $frequencies $index-1])}]
+            set f1 [expr {log10([lindex $frequencies $index])}]
+            set m0 [expr {log10([lindex $magnitudes $index-1])}]
+            set m1 [expr {log10($magnitude)}]
+            set share [expr {$m0 / ($m0 - $m1)}]
+            set phase [expr {[lindex $phases $index-1] + $share * ([lindex $phases $index] - [lindex $phases $index-1])}]
+            return [list [expr {180.0 + $phase}] [expr {10 ** ($f0 + $share * ($f1 - $f0))}]]
+        }
+    }
+    error "the loop gain never falls through 1"
+}
+
+# mean of the samples that lie in a window
+proc measure::window_mean {times values from to} {
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no sample lies between $from and $to"
+    }
+    return [expr {$sum / $count}]
+}
+
+# the part of a trace between two times
+proc measure::segment {times values from to} {
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            lappend kept_times $time
+            lappend kept_values $value
+        }
+    }
+    return [list $kept_times $kept_values]
+}
+
+# the worst of a list: the lowest, or the largest magnitude
+proc measure::worst {rule numbers} {
+    if {[llength $numbers] == 0} {
+        error "no figure to take the worst of"
+    }
+    switch -- $rule {
+        lowest {
+            return [tcl::mathfunc::min {*}$numbers]
+        }
+        largest_magnitude {
+            set worst 0.0
+            foreach number $numbers {
+                set worst [expr {max($worst, abs($number))}]
+            }
+            return $worst
+        }
+        default {
+            error "no rule '$rule'"
+        }
+    }
+}

@@ -49,11 +49,8 @@ cmux mux 0 20f
 .control
 set num_threads=1
 save v(sum) v(inn) v(out)
-let margins = vector(3)
-let crossings = vector(3)
-let outputs = vector(3)
+* autozero at 0.4 V, then amplifying into the hold capacitor at 0.4 V and 0.9 V
 let index = 0
-* autozero at 0.4 v, then amplifying into the hold capacitor at 0.4 v and 0.9 v
 foreach level 0.4 0.4 0.9
   if index eq 0
     alterparam az_on=1
@@ -65,30 +62,13 @@ foreach level 0.4 0.4 0.9
   alterparam level=$level
   reset
   op
-  let outputs[index] = v(out)
+  let output_error = (v(out) - $level) * 1e3
+  echo "output_error_mv_$&index = $&output_error"
   ac dec 200 10 1g
   let loop_gain = -v(sum) / v(inn)
-  let above = mag(loop_gain) ge 1
-  let phase = cph(loop_gain) * 180 / pi
-  let unity = vecmax(real(frequency) * above)
-  let margins[index] = 180 + vecmin(phase * above + 1e3 * (1 - above))
-  let crossings[index] = unity / 1e6
-  if unity lt 11 or unity gt 0.99g or abs(outputs[index] - $level) gt 0.05
-    let margins[index] = -999
-  end
+  wrdata loop_$&index loop_gain
   let index = index + 1
   destroy all
-end
-let pm_az = margins[0]
-let pm_amp = min(margins[1], margins[2])
-let pm = min(pm_az, pm_amp)
-print outputs crossings margins
-if pm gt -999
-  echo "phase_margin_deg = $&pm"
-  echo "phase_margin_az_deg = $&pm_az"
-  echo "phase_margin_amplify_deg = $&pm_amp"
-else
-  echo "phase_margin_deg = failed"
 end
 .endc
 .end

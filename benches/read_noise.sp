@@ -1,6 +1,6 @@
 read noise at high gain, per static phase, reset kTC excluded
 
-.param vrst_level = 1.5 vovb_level = 1.75 vrefs_level = 0.40 vthr_level = 0.65
+.param vrst_level = 1.5 vovb_level = 1.65 vrefs_level = 0.40 vthr_level = 0.65
 
 vvddpix vddpix 0 {vddpix}
 vvdda vdda 0 {vdd}

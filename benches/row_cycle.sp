@@ -2,12 +2,12 @@ row cycle of the whole column: dark, dim, mid, saturating and the design-review 
 
 .include ../spice/column.sp
 
-* photocurrents from the full wells of 'signoff sim signoff/column.toml full_well --corner tt' on the
-* schematic (high gain 5.10 fC over the 5.0 us exposure, low gain 115 fC over 5.5 us)
-.param i_dim = {0.05 * 5.10f / 5.0u}
-.param i_mid = {0.5 * 115f / 5.5u}
-.param i_sat = {1.5 * 115f / 5.5u}
-.param vrst_level = 1.5 vovb_level = 1.75 vrefs_level = 0.40 vthr_level = 0.65
+* photocurrents from the full wells that full_well gave at tt in 'signoff run signoff/column.toml' on the
+* schematic (high gain 5.91 fC over the 5.0 us exposure, low gain 114.2 fC over 5.5 us)
+.param i_dim = {0.05 * 5.91f / 5.0u}
+.param i_mid = {0.5 * 114.2f / 5.5u}
+.param i_sat = {1.5 * 114.2f / 5.5u}
+.param vrst_level = 1.5 vovb_level = 1.65 vrefs_level = 0.40 vthr_level = 0.65
 
 * the second row is dark in the whole run; the search for the switch-over current sets it alone
 .param i_probe = 0
@@ -34,7 +34,7 @@ vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
 rovf ovf_drive ovf 1k
 
 * column phases
-vaz az_drive 0 pulse({vdd} 0 500n 2n 2n 9498n 10u)
+vaz az_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
 raz az_drive az 1k
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 rhh hh_drive hh 1k

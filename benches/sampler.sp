@@ -56,11 +56,9 @@ let hold_below = (high_below - 0.9) * 1e3
 let hold_above = (high_above - 0.9) * 1e3
 let hold_low_below = (low_below - 0.9) * 1e3
 let hold_low_above = (low_above - 0.9) * 1e3
-let hold_error = max(max(abs(hold_below), abs(hold_above)), max(abs(hold_low_below), abs(hold_low_above)))
 echo "hold_below_mv = $&hold_below"
 echo "hold_above_mv = $&hold_above"
 echo "hold_low_below_mv = $&hold_low_below"
 echo "hold_low_above_mv = $&hold_low_above"
-echo "hold_error_mv = $&hold_error"
 .endc
 .end

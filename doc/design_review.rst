@@ -55,7 +55,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
    * - 9
      - ``full_well`` read both wells through the live gain mux. With C_OF of 200 fF and a 0.65 V barrier swing the true ratio is 8.7, but ``gain`` flips the mux at V_THR and the bench would report a ratio above 20.
      - Passes the binding full-well row on a failing design
-     - The high-gain knee is found with ``hh`` closed and the comparator fired once at dark, so ``gain`` stays 0 through the knee. The low-gain well is found in the normal row cycle with ``ovf`` at ``vovb`` during integration.
+     - The high-gain knee is found in a second row, after a dark row has set ``gain`` to 0, with ``hh`` closed and the comparator idle, so ``gain`` stays 0 through the knee. The low-gain well is found in the normal row cycle with ``ovf`` at ``vovb`` during integration.
      - ``full_well`` as built, which also fails its run when ``gain`` turned 1 during the knee row
    * - 10
      - The calibration logic had no path to fire the comparator, since ``cmp`` belongs to the timing generator, which pulses it once a row. The search would read one stale decision and end near code 0 or 31.

@@ -163,3 +163,144 @@ case trim_dac_known {
 case trim_dac_short_fails {
     raises {run_post trim_dac.tcl [file join $cases trim_dac_short]}
 }
+
+# settling of a first-order step: 0.5 V with a 50 ns time constant settles to 0.5 mV in 50 ns x ln(1000)
+proc first_order {start level step tau} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 1e-9}]
+        lappend times $time
+        lappend values [expr {$time < $start ? $level : $level + $step * (1 - exp(-($time - $start) / $tau))}]
+    }
+    return [list $times $values]
+}
+case settle_time_known {
+    lassign [first_order 100e-9 0.4 0.5 50e-9] times values
+    near [measure::settle_time $times $values 100e-9 0.9 0.5e-3] [expr {50e-9 * log(1000)}] 1e-9
+}
+case settle_time_falling_step {
+    lassign [first_order 100e-9 0.9 -0.5 100e-9] times values
+    near [measure::settle_time $times $values 100e-9 0.4 0.5e-3] [expr {100e-9 * log(1000)}] 1e-9
+}
+case settle_time_unsettled_fails {
+    lassign [first_order 100e-9 0.4 0.5 1e-6] times values
+    raises {measure::settle_time $times $values 100e-9 0.9 0.5e-3}
+}
+case settle_time_no_step_fails {
+    lassign [first_order 100e-9 0.9 0.0 50e-9] times values
+    raises {measure::settle_time $times $values 100e-9 0.9 0.5e-3}
+}
+
+# phase margin of a two-pole loop, against the exact crossing found by bisection
+proc two_pole {gain pole1 pole2 sign} {
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    for {set index 0} {$index <= 1400} {incr index} {
+        set frequency [expr {10 ** (1 + $index / 200.0)}]
+        set a [expr {$frequency / $pole1}]
+        set b [expr {$frequency / $pole2}]
+        set denominator_real [expr {1 - $a * $b}]
+        set denominator_imaginary [expr {$a + $b}]
+        set scale [expr {$sign * $gain / ($denominator_real ** 2 + $denominator_imaginary ** 2)}]
+        lappend frequencies $frequency
+        lappend reals [expr {$scale * $denominator_real}]
+        lappend imaginaries [expr {-$scale * $denominator_imaginary}]
+    }
+    return [list $frequencies $reals $imaginaries]
+}
+proc two_pole_margin {gain pole1 pole2} {
+    set low 1.0
+    set high 1e9
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gain / sqrt((1 + ($middle / $pole1) ** 2) * (1 + ($middle / $pole2) ** 2))}]
+        if {$magnitude > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {180 - (atan($low / $pole1) + atan($low / $pole2)) * 180 / acos(-1)}]
+}
+case phase_margin_known {
+    lassign [two_pole 1000 1e3 5e6 1] frequencies reals imaginaries
+    lassign [measure::phase_margin $frequencies $reals $imaginaries] margin crossing
+    expr {[near $margin [two_pole_margin 1000 1e3 5e6] 0.2] && [near $crossing 0.98e6 0.05e6]}
+}
+case phase_margin_low {
+    lassign [two_pole 1000 1e3 0.5e6 1] frequencies reals imaginaries
+    near [lindex [measure::phase_margin $frequencies $reals $imaginaries] 0] [two_pole_margin 1000 1e3 0.5e6] 0.2
+}
+case phase_margin_wrong_sign_fails {
+    lassign [two_pole 1000 1e3 5e6 -1] frequencies reals imaginaries
+    raises {measure::phase_margin $frequencies $reals $imaginaries}
+}
+case phase_margin_no_crossing_fails {
+    lassign [two_pole 1e9 1e3 5e6 1] frequencies reals imaginaries
+    raises {measure::phase_margin $frequencies $reals $imaginaries}
+}
+case window_mean_known {
+    near [measure::window_mean {0 1 2 3 4} {5 6 7 8 9} 1 3] 7.0 1e-12
+}
+case window_mean_empty_fails {
+    raises {measure::window_mean {0 1 2} {5 6 7} 5 6}
+}
+
+# loop posts: the worst of unequal loops, in both orders, and a wrong DC level that fails
+proc write_loop {folder index gain pole2 error_mv} {
+    lassign [two_pole $gain 1e3 $pole2 1] frequencies reals imaginaries
+    set handle [open [file join $folder loop_$index] w]
+    foreach frequency $frequencies real $reals imaginary $imaginaries {
+        puts $handle "$frequency $real $imaginary"
+    }
+    close $handle
+    set handle [open [file join $folder run.log] a]
+    puts $handle "follower_error_mv_$index = $error_mv"
+    close $handle
+}
+proc loop_case {name first second {error_mv 1.0}} {
+    global root
+    set folder [file join $root build tests loops $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_loop $folder 0 1000 $first $error_mv
+    write_loop $folder 1 1000 $second 1.0
+    return $folder
+}
+proc run_loop_post {folder count limit} {
+    global root env
+    set env(SIGNOFF_DIR) $folder
+    return [measure::log_values_text [exec tclsh [file join $root benches loop_margin.tcl] $count $limit 2>@1]]
+}
+case loop_post_worst_second {
+    set values [run_loop_post [loop_case second 5e6 0.5e6] 2 20]
+    near [dict get $values phase_margin_deg] [two_pole_margin 1000 1e3 0.5e6] 0.2
+}
+case loop_post_worst_first {
+    set values [run_loop_post [loop_case first 0.5e6 5e6] 2 20]
+    near [dict get $values phase_margin_deg] [two_pole_margin 1000 1e3 0.5e6] 0.2
+}
+case loop_post_level_error_fails {
+    raises {run_loop_post [loop_case level 5e6 5e6 35.0] 2 20}
+}
+case loop_post_missing_loop_fails {
+    raises {run_loop_post [loop_case missing 5e6 5e6] 3 20}
+}
+
+# worst of several figures
+case worst_lowest_both_orders {
+    expr {[measure::worst lowest {3.9 2.1 5.5}] == 2.1 && [measure::worst lowest {5.5 2.1 3.9}] == 2.1}
+}
+case worst_magnitude_both_orders {
+    expr {[measure::worst largest_magnitude {0.2 -0.7 0.5}] == 0.7 && [measure::worst largest_magnitude {-0.7 0.5 0.2}] == 0.7}
+}
+case worst_unknown_rule_fails {
+    raises {measure::worst highest {1 2}}
+}
+case worst_post_missing_figure_fails {
+    global env root cases
+    set env(SIGNOFF_DIR) $cases
+    raises {exec tclsh [file join $root benches worst.tcl] column_ua lowest column_ua_a column_ua_b}
+}

@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1280 220 0 0 {name=l46 lab=vbp}
 C {devices/lab_pin.sym} 1320 190 0 0 {name=l47 lab=vdda}
 C {devices/lab_pin.sym} 1320 220 0 0 {name=l48 lab=vdda}
 T {drop sets top headroom} 40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R1 W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=R1 W=0.35 L=135 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l49 lab=vbp}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l50 lab=ib}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l51 lab=vss}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 240 440 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 280 410 0 0 {name=l54 lab=vdda}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l55 lab=vdda}
 T {drop sets sink headroom} 560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 440 0 0 {name=R2 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 440 0 0 {name=R2 W=0.35 L=107.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 410 0 0 {name=l56 lab=vcn}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l57 lab=vbn}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l58 lab=vss}

@@ -25,7 +25,7 @@ The full list of what is not met or not built yet is `signoff/pending`, which CI
 | pixel | xschem/pixel.sch | VDDPIX | 3 x 3 um pw2nd_05v5 photodiode, RST, OVF and SEL nfet_g5v0d10v5, nfet_03v3_nvt follower, C_OF 14 x 14 um |
 | column_source | xschem/column_source.sch | VDDPIX | cascoded nfet_g5v0d10v5 sink, 4 uA |
 | bias | xschem/bias.sch | VDDPIX | beta multiplier with res_high_po and a start-up branch, cascode bias, sinks for the VDDA blocks |
-| ota | xschem/ota.sch | VDDA | folded cascode, pfet_01v8_lvt pair, 10 uA |
+| ota | xschem/ota.sch | VDDA | folded cascode, pfet_01v8_lvt pair, 20 uA |
 | sampler | xschem/sampler.sch | VDDA | C_S, C_F, C_O, C_HH, C_HL and LVT transmission gates |
 | buffer | xschem/buffer.sch | VDDA | two-stage Miller op-amp, nfet_03v3_nvt pair, 18 uA |
 | comparator | xschem/comparator.sch | VDDA | StrongARM with pfet_01v8_lvt pair, NAND SR latch, calibration input switch |
@@ -42,7 +42,7 @@ The full list of what is not met or not built yet is `signoff/pending`, which CI
 |---|---|---|---|
 | vddpix, vdda, vss | supply | | 3.3 V, 1.8 V, ground |
 | rst, sel | VDDPIX | in | row driver, 0 or VDDPIX |
-| ovf | VDDPIX | in | row driver, `vovb` (1.75 V) or VDDPIX |
+| ovf | VDDPIX | in | row driver, `vovb` (1.65 V) or VDDPIX |
 | vrst | VDDPIX | in | reset level, 1.5 V |
 | pd | VDDPIX | in | photocurrent injection, benches only |
 | az, hh, hl, lgo | VDDA | in | column phases from the timing generator |
@@ -62,7 +62,7 @@ One row is 100 clocks of 10 MHz. Integration runs from clock 6 to the high-gain 
 
 | Clock | Event |
 |---|---|
-| 0 | rst and sel high, ovf at VDDPIX, az closed, lgo low (C_O plate at V_THR) |
+| 0 | rst and sel high, ovf at VDDPIX, lgo low (C_O plate at V_THR), az still closed |
 | 4 | ovf to `vovb` while RST still holds the photodiode |
 | 5 | az opens, the reset level is held on C_S |
 | 6 | rst low, integration starts |
@@ -71,9 +71,10 @@ One row is 100 clocks of 10 MHz. Integration runs from clock 6 to the high-gain 
 | 56 | hh opens, high-gain sample |
 | 57 | ovf to VDDPIX, charge sharing, lgo high (C_O plate to V_REFS), hl closes |
 | 61 | hl opens, low-gain sample |
+| 62 | az closes until clock 5 of the next row |
 | 72 to the next 44 | out valid, the mux follows `gain` |
 
-HH closes six clocks earlier and the strobe comes two clocks earlier than first planned. The reasons are in doc/design_notes.rst.
+HH closes six clocks earlier, the strobe comes two clocks earlier and AZ closes at the end of the previous row rather than at clock 0, unlike the first plan. The reasons are in doc/design_notes.rst.
 
 ## Building and sign-off
 
