@@ -22,7 +22,7 @@ Stage and buffer
 ----------------
 
 Auto-zero after a saturated row
-   At ten times saturation the column line sits at 0 V, and the reset at clock 0 steps it back by about 1.26 V through C_S onto the summing node. With 10 uA in the OTA and AZ closed only from clock 0 to 5, the stage had not recovered at ss_cold when AZ opened, and a dim row after the saturated one read 19 mV low. AZ now closes at clock 62, once HL has opened, and the OTA runs on 20 uA (``ib_ota`` of 2 uA). The dim row after saturation then reads within 1.1 mV at every corner, and the column draws 49 uA at tt.
+   At ten times saturation the column line sits at 0 V, and the reset at clock 0 steps it back by about 1.26 V through C_S onto the summing node. With 10 uA in the OTA and AZ closed only from clock 0 to 5, the stage had not recovered at ss_cold when AZ opened, and a dim row after the saturated one read 19 mV low. AZ now closes at clock 62, once HL has opened, and the OTA runs on 20 uA (``ib_ota`` of 2 uA). Its two bias resistors are half as long, so their drops, which set the cascode headroom, stay as they were. Without that the OTA sat 16 mV from its level at a 0.40 V output at ff_hot. The dim row after saturation then reads within 1.1 mV at every corner, and the column draws 49 uA at tt.
 
 Sign of the C_O step
    The stage is inverting, so a plate that steps up by V_THR - V_REFS lowers the output. The plate of C_O rests at ``vthr`` while ``lgo`` is low and steps to ``vrefs`` when ``lgo`` rises, which lifts the low-gain reading by C_O/C_F x 0.25 V, about 0.27 V.

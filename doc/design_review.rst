@@ -16,17 +16,17 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - The reference was held on C_S three clocks after RST fell. At 37 nA the photodiode reached the barrier 0.15 us after RST fell, C_S stored the barrier level, and the brightest light read as dark.
      - Breaks the row cycle at every corner
      - AZ opens at clock 5 while RST still holds the photodiode, and RST falls at clock 6. Reset kTC and the RST feedthrough stay in the reading as noise and a fixed offset.
-     - ``row_cycle`` runs a row at ten times saturation and prints ``tensat_select_ok`` and ``tensat_over_full_scale_mv``
+     - ``row_cycle`` runs a row at ten times saturation, held by the rows ``saturation_select`` and ``saturation_full_scale``, and a dim row after it, held by ``dim_after_saturation``
    * - 2
      - A soft reset left the photodiode 37 to 73 mV above C_OF by an amount that depended on the light and on the previous row.
      - Drifts the low-gain dark level by about 3% of full scale
      - Hard reset of the photodiode and C_OF to ``vrst`` through RST and a fully open OVF.
-     - ``row_cycle`` prints ``high_dark_shift_mv`` and ``low_dark_shift_mv`` (dark after a saturating row against dark after a dark row) and ``column_slope``
+     - ``row_cycle`` compares the dark readings after a saturating row with those after a dark row (rows ``high_dark_after_saturation`` and ``low_dark_after_saturation``) and prints ``column_slope``
    * - 3
      - With one analog output the selected output fell by 0.27 V at the switch-over.
      - Breaks the monotonic response
      - C_O lifts the low-gain reading to start just above V_THR, so the output is a rising knee.
-     - ``row_cycle`` prints ``switch_rise_mv`` and ``switch_flags_ok`` for rows at 0.9 and 1.1 times the switch-over current
+     - ``row_cycle`` bisects the switch-over current in place and runs rows a tenth below and above it (rows ``switch_rise`` and ``switch_select``)
    * - 4
      - The low-gain sample integrated 0.9 us longer than the high-gain one, and its full well was taken where the OTA clipped near 1.45 V, past the buffer's range.
      - Overstates the full-well ratio and the dynamic range
@@ -36,7 +36,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - At ss_cold a transmission gate of standard devices needs 1.83 V against 1.62 V, so a 1 pF hold stalls 23 to 240 mV short between 0.8 and 1.1 V.
      - Compresses the top of the low-gain range at ss_cold
      - HH, HL, AZ, the C_O switches and the mux are LVT transmission gates.
-     - ``sampler`` holds 0.90 V from below and from above and prints the error
+     - ``sampler`` holds 0.90 V from below and from above at ss_cold (row ``hold_at_full_scale``)
    * - 6
      - Every VDDA bias current comes from the VDDPIX bias. With VDDA first and VDDPIX 10 us late, a start-up search sees no trim current and leaves about 32 mV of error.
      - Defeats the trimmed threshold in an allowed supply order
@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - The keep-or-clear search truncates, so its residual was 0 to +2.6 mV, and the step grows to 3.2 mV at ss_cold.
      - About 0.2 mV of margin on the trimmed threshold
      - A spare unit offsets the search by half a step so that it rounds, and the step is sized for at most 2.5 mV at ss_cold.
-     - ``trim`` prints ``step_mv`` with the trimmed error at every corner
+     - ``trim`` prints ``step_mv`` with the trimmed error at every corner (row ``trim_step``, still above 2.5 mV at tt and ff_hot and listed in ``signoff/pending``)
    * - 8
      - The noise plan left out the pixel noise in both samples and kT/C_F when AZ opens.
      - Reads the noise low

@@ -1,6 +1,6 @@
 # wardlightcolumn
 
-wardlightcolumn is one column of a wide-dynamic-range machine-vision image sensor, drawn at transistor level on the SkyWater SKY130 kit (sky130A). A 3T pixel integrates on its photodiode junction until the charge spills over a barrier into a lateral overflow capacitor (cap_mim_m3_1, about 400 fF), which extends the full-well charge more than tenfold over the plain pixel. The column reads each row twice through a switched-capacitor double-sampling stage, once at high gain from the photodiode alone and once at low gain after the photodiode has shared its charge with the overflow capacitor. A StrongARM saturation comparator with a 5-bit current trim picks the reading, and a two-stage Miller buffer drives it off the column into 2 pF.
+wardlightcolumn is one column of a wide-dynamic-range machine-vision image sensor, designed at transistor level on the SkyWater SKY130 kit (sky130A). A 3T pixel integrates on its photodiode junction until the charge spills over a barrier into a lateral overflow capacitor (cap_mim_m3_1, about 400 fF), which extends the full-well charge more than tenfold over the plain pixel. The column reads each row twice through a switched-capacitor double-sampling stage, once at high gain from the photodiode alone and once at low gain after the photodiode has shared its charge with the overflow capacitor. A StrongARM saturation comparator with a 5-bit current trim picks the reading, and a two-stage Miller buffer drives it off the column into 2 pF.
 
 ```
             VDDPIX 3.0-3.6 V                            |              VDDA 1.62-1.98 V
@@ -12,9 +12,36 @@ The photodiode and C_OF are hard-reset to `vrst` through RST and a fully open OV
 
 ## Results
 
-Every figure below is from `signoff run signoff/column.toml` of 2026-12-25 on the schematic (no block is drawn yet), unless the row names another run. The limits are the specification's.
+All figures are from one run, S1: `signoff run signoff/column.toml` through `.ci/run` on a clean clone of commit 117563f, 2026-12-25, which took 672 s on 8 cores. Every block was simulated from its schematic netlist, since nothing is drawn yet. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples at each corner where the row has samples. The limits are the specification's, except the rows marked as the project's own.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| row_cycle_typical, smallest rise dim to mid to saturating at tt | at least 10 mV | 230.6 mV | tt | S1, schematic |
+| row_cycle, the same at every corner | at least 10 mV | 200.8 mV | ss_cold | S1, schematic |
+| gain_select, high gain for dim, low gain for mid and saturating | 1 | 1 | every corner | S1, schematic |
+| supply_current, both supplies at tt | at most 60 uA | 49.3 uA | tt | S1, schematic |
+| full_well_ratio, low-gain over high-gain full well | at least 10 | 15.2 | ss_cold | S1, schematic |
+| gain_ratio (stretch) | at least 16 | 37.0 | ff_hot | S1, schematic |
+| threshold_error_trimmed | within 5 mV | -2.54 mV | ff_hot | S1, schematic |
+| threshold_error_untrimmed (stretch, printed) | within 5 mV | 24.3 mV (-12.6 to 24.3) | ff_hot | S1, schematic |
+| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.197 LSB | ss_cold | S1, schematic |
+| buffer_settling, 0.1% of a 0.5 V step into 2 pF | at most 1000 ns | 442 ns | ss_cold | S1, schematic |
+| buffer_stability, phase margin | at least 55 deg | 58.7 deg | ff_hot | S1, schematic |
+| ota_stability, phase margin | at least 55 deg | 81.8 deg | ff_hot | S1, schematic |
+| bias_startup, column current after start-up | at least 1 uA | 2.96 uA | ss_cold | S1, schematic |
+| read_noise at high gain, estimate from .noise | at most 700 uV | 620 uV | ff_hot | S1, schematic |
+| model_agreement, dynamic_range, calibration rows | | not built | | |
+| switch_rise (own), rise across the switch-over | at least 0 mV | 35.9 mV | ss_cold | S1, schematic |
+| switch_select (own) | 1 | 1 | every corner | S1, schematic |
+| saturation_select (own), ten times saturation | 1 | 1 | every corner | S1, schematic |
+| saturation_full_scale (own), output over 0.90 V there | at least 0 mV | 259 mV | ss_cold | S1, schematic |
+| dim_after_saturation (own) | within 5 mV | -0.99 mV | tt | S1, schematic |
+| high_dark_after_saturation (own) | within 5 mV | -0.17 mV | ss_cold | S1, schematic |
+| low_dark_after_saturation (own) | within 5 mV | 1.11 mV | ss_cold | S1, schematic |
+| hold_at_full_scale (own), 0.90 V held at ss_cold | at most 1 mV | 0.28 mV | ss_cold | S1, schematic |
+| trim_step (own), threshold step of one code | at most 2.5 mV | 3.22 mV, missed | ff_hot | S1, schematic |
+
+The row cycle at tt in S1 read 0.451 V at dark, 0.473 V dim, 0.785 V mid and 1.015 V saturating, with `gain` low for dim and high for mid and saturating. Both full wells at tt were 5.9 fC and 114 fC at `out`, 8.5 fC and 129 fC at ss_cold, and 3.6 fC and 100 fC at ff_hot. The read noise at tt was 547 uV, of which the column gives 313 uV, the opening of AZ 364 uV, the high-gain hold 242 uV and the buffer 102 uV. The trimmed threshold stayed within -2.54 to +2.02 mV over every corner and sample, with steps from 1.78 mV (ss_cold) to 3.22 mV (ff_hot).
 
 The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
 
