@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first cut was built, with its cause and the fix. Figures are from ``signoff sim signoff/column.toml BENCH --corner tt`` on the schematic unless an entry says otherwise.
+Each entry is a design failure met while the first cut was built, with its cause and the fix. The figures come from the runs made while designing, either ``signoff sim signoff/column.toml BENCH`` at one corner or scratch decks of one block, all on the schematic. The sign-off figures are in the README.
 
 Pixel and bias
 --------------

@@ -104,6 +104,7 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l52 lab=ib_ota}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l53 lab=vbn}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l55 lab=vss}
+T {one unit, buffer bias} 1040 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 200 0 0 {name=M14 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l56 lab=ib_buf}

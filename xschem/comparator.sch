@@ -198,6 +198,7 @@ C {devices/lab_pin.sym} 1820 870 0 0 {name=l109 lab=clear}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l110 lab=gain}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1820 900 0 0 {name=l112 lab=vss}
+T {cal inverter, minimum} 2440 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M28 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l113 lab=calb}
