@@ -36,7 +36,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - At ss_cold a transmission gate of standard devices needs 1.83 V against 1.62 V, so a 1 pF hold stalls 23 to 240 mV short between 0.8 and 1.1 V.
      - Compresses the top of the low-gain range at ss_cold
      - HH, HL, AZ, the C_O switches and the mux are LVT transmission gates.
-     - ``sampler`` holds 0.90 V from below and from above at ss_cold (row ``hold_at_full_scale``)
+     - ``sampler`` holds 0.90 V from below and from above at every corner, ss_cold among them (row ``hold_at_full_scale``)
    * - 6
      - Every VDDA bias current comes from the VDDPIX bias. With VDDA first and VDDPIX 10 us late, a start-up search sees no trim current and leaves about 32 mV of error.
      - Defeats the trimmed threshold in an allowed supply order

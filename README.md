@@ -38,7 +38,7 @@ All figures are from one run, S1: `signoff run signoff/column.toml` through `.ci
 | dim_after_saturation (own) | within 5 mV | -0.99 mV | tt | S1, schematic |
 | high_dark_after_saturation (own) | within 5 mV | -0.17 mV | ss_cold | S1, schematic |
 | low_dark_after_saturation (own) | within 5 mV | 1.11 mV | ss_cold | S1, schematic |
-| hold_at_full_scale (own), 0.90 V held at ss_cold | at most 1 mV | 0.28 mV | ss_cold | S1, schematic |
+| hold_at_full_scale (own), 0.90 V held from below and above | at most 1 mV | 0.28 mV | ss_cold | S1, schematic |
 | trim_step (own), threshold step of one code | at most 2.5 mV | 3.22 mV, missed | ff_hot | S1, schematic |
 
 The row cycle at tt in S1 read 0.451 V at dark, 0.473 V dim, 0.785 V mid and 1.015 V saturating, with `gain` low for dim and high for mid and saturating. Both full wells at tt were 5.9 fC and 114 fC at `out`, 8.5 fC and 129 fC at ss_cold, and 3.6 fC and 100 fC at ff_hot. The read noise at tt was 547 uV, of which the column gives 313 uV, the opening of AZ 364 uV, the high-gain hold 242 uV and the buffer 102 uV. The trimmed threshold stayed within -2.54 to +2.02 mV over every corner and sample, with steps from 1.78 mV (ss_cold) to 3.22 mV (ff_hot).
