@@ -12,7 +12,7 @@ The photodiode and C_OF are hard-reset to `vrst` through RST and a fully open OV
 
 ## Results
 
-All figures are from one run, S1: `signoff run signoff/column.toml` through `.ci/run` on a clean clone of commit 117563f, 2026-12-25, which took 672 s on 8 cores. Every block was simulated from its schematic netlist, since nothing is drawn yet. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples at each corner where the row has samples. The limits are the specification's, except the rows marked as the project's own.
+All figures are from one run, S1: `signoff run signoff/column.toml` through `.ci/run` on a clean clone of commit 038c54f, 2026-12-25, which took 748 s on 8 cores. Every block was simulated from its schematic netlist, since nothing is drawn yet. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples at each corner where the row has samples. The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
