@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] measure.tcl]
 lassign $argv count limit_mv
 set values [measure::log_values [file join $env(SIGNOFF_DIR) run.log]]
 set margins {}
-set crossings {}
 for {set index 0} {$index < $count} {incr index} {
     set error_mv [lindex [measure::require $values [lindex [dict keys $values *error_mv_$index] 0]] 0]
     if {abs($error_mv) > $limit_mv} {
@@ -21,7 +20,6 @@ for {set index 0} {$index < $count} {incr index} {
     }
     lassign [measure::phase_margin $frequencies $reals $imaginaries] margin crossing
     lappend margins $margin
-    lappend crossings $crossing
     puts "phase_margin_${index}_deg = $margin"
     puts "unity_${index}_mhz = [expr {$crossing / 1e6}]"
 }

@@ -10,7 +10,7 @@ Column too high at dark
    With a 1/0.5 um native follower the column sat at 1.52 V, because the native device's V_GS at 4 uA is slightly negative, and SEL could no longer pass it. A 0.6/0.6 um follower puts the column at 1.21 to 1.27 V. The level moves steeply between L = 0.5 and 0.6 um.
 
 Barrier too close to the reset level
-   With ``vovb`` at 1.9 V the photodiode swing to the barrier was only 0.38 V at tt. At 1.75 V the swing was about 0.50 V at tt, but at ff_hot the high-gain reading clipped at 0.636 V, below V_THR, so rows between about 0.6 and 1.4 nA read a flat 0.636 V on high gain and the switch-over moved to 1.4 nA. The barrier level is 1.65 V, which puts the high-gain full well at 5.9 fC at tt, 8.5 fC at ss_cold and 3.8 fC at ff_hot, and the clip above V_THR at every corner. The barrier's V_T does not follow the hard reset, so the full-well ratio falls to 15.2 at ss_cold.
+   With ``vovb`` at 1.9 V the photodiode swing to the barrier was only 0.38 V at tt. At 1.75 V the swing was about 0.50 V at tt, but at ff_hot the high-gain reading clipped at 0.636 V, below V_THR, so rows between about 0.6 and 1.4 nA read a flat 0.636 V on high gain and the switch-over moved to 1.4 nA. The barrier level is 1.65 V, which in the sign-off run put the high-gain full well at 5.9 fC at tt, 8.5 fC at ss_cold and 3.6 fC at ff_hot, and the clip above V_THR at every corner. The barrier's V_T does not follow the hard reset, so the full-well ratio falls to 15.2 at ss_cold.
 
 Start-up branch drew too much
    One 0.42/20 um pull-up drew 1.6 uA. Four in series draw 0.39 uA (the kit's models stop at L = 20 um).
@@ -22,7 +22,7 @@ Stage and buffer
 ----------------
 
 Auto-zero after a saturated row
-   At ten times saturation the column line sits at 0 V, and the reset at clock 0 steps it back by about 1.26 V through C_S onto the summing node. With 10 uA in the OTA and AZ closed only from clock 0 to 5, the stage had not recovered at ss_cold when AZ opened, and a dim row after the saturated one read 19 mV low. AZ now closes at clock 62, once HL has opened, and the OTA runs on 20 uA (``ib_ota`` of 2 uA). Its two bias resistors are half as long, so their drops, which set the cascode headroom, stay as they were. Without that the OTA sat 16 mV from its level at a 0.40 V output at ff_hot. The dim row after saturation then reads within 1.1 mV at every corner, and the column draws 49 uA at tt.
+   At ten times saturation the column line sits at 0 V, and the reset at clock 0 steps it back by about 1.26 V through C_S onto the summing node. With 10 uA in the OTA and AZ closed only from clock 0 to 5, the stage had not recovered at ss_cold when AZ opened, and a dim row after the saturated one read 19 mV low. AZ now closes at clock 62, once HL has opened, and the OTA runs on 20 uA (``ib_ota`` of 2 uA). Its two bias resistors are half as long, so their drops, which set the cascode headroom, stay as they were. Without that the OTA sat 16 mV from its level at a 0.40 V output at ff_hot. In the sign-off run the dim row after saturation then read within 1.0 mV of the dim row after a dark row at every corner, and the column drew 49 uA at tt.
 
 Sign of the C_O step
    The stage is inverting, so a plate that steps up by V_THR - V_REFS lowers the output. The plate of C_O rests at ``vthr`` while ``lgo`` is low and steps to ``vrefs`` when ``lgo`` rises, which lifts the low-gain reading by C_O/C_F x 0.25 V, about 0.27 V.
@@ -71,6 +71,9 @@ Switch-over rows missed the switch-over
 
 Threshold resolution of the trim bench
    With ``reltol`` at 1e-4 the integration error alone moved a measured threshold by up to 6 mV at ff_hot, so a search could end one code off and show 7.2 mV after trim. ``trim`` runs at ``reltol`` 1e-5, which agreed within 0.1 mV with a run at 1e-6 and a 0.25 ns step.
+
+Time step too small at ten times saturation
+   In one whole sign-off run the row cycle at tt stopped at 72.7 us with ngspice's "timestep too small" on the ``rst`` node, while the photodiode was being driven into forward bias by the row at ten times saturation. ``row_cycle`` integrates with ``method=gear``, which ran that row at every corner since.
 
 Column settling after reset
    The column is still 12 mV from its final level 100 ns after RST falls, so the slope of the column against the photodiode is taken from clock 10.

@@ -304,3 +304,101 @@ case worst_post_missing_figure_fails {
     set env(SIGNOFF_DIR) $cases
     raises {exec tclsh [file join $root benches worst.tcl] column_ua lowest column_ua_a column_ua_b}
 }
+
+# posts of row_cycle, full_well and buffer_step on written inputs of known answer
+proc post_folder {name} {
+    global root
+    set folder [file join $root build tests posts $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+proc row_cycle_log {folder mid sat} {
+    set text ""
+    foreach {name value} [list out_dim 0.47 out_mid $mid out_sat $sat gain_dim 0.001 gain_mid 1.8 gain_sat 1.8 \
+            out_below 0.63 out_above 0.67 gain_below 0.001 gain_above 1.8 out_tensat 1.4 gain_tensat 1.8 out_dim_after 0.471 \
+            high_dark 0.451 low_dark 0.670 high_dark_after 0.452 low_dark_after 0.668 \
+            column_start 1.217 column_end 1.1933 pd_start 1.438 pd_end 1.414] {
+        append text "$name = $value\n"
+    }
+    write_file [file join $folder run.log] $text
+}
+case row_cycle_post_known {
+    set folder [post_folder row_cycle]
+    row_cycle_log $folder 0.78 1.01
+    set values [run_post row_cycle.tcl $folder]
+    expr {[near [dict get $values rise_min_mv] 230.0 1e-6] && [dict get $values select_ok] == 1
+          && [near [dict get $values switch_rise_mv] 40.0 1e-6] && [near [dict get $values column_slope] [expr {0.0237 / 0.024}] 1e-9]
+          && [near [dict get $values low_dark_shift_mv] -2.0 1e-6]}
+}
+case row_cycle_post_falling_reading {
+    set folder [post_folder row_cycle_falling]
+    row_cycle_log $folder 1.01 0.78
+    near [dict get [run_post row_cycle.tcl $folder] rise_min_mv] -230.0 1e-6
+}
+case row_cycle_post_missing_fails {
+    set folder [post_folder row_cycle_missing]
+    write_file [file join $folder run.log] "out_dim = 0.47\n"
+    raises {run_post row_cycle.tcl $folder}
+}
+
+# a knee at 5 fC (2 nA for 2.5 us from 10.6 us) and a ladder that reaches 0.90 V at 116 fC
+proc full_well_case {name gain_end} {
+    set folder [post_folder $name]
+    set text ""
+    for {set step 0} {$step <= 6000} {incr step} {
+        set time [expr {10.0e-6 + $step * 1e-9}]
+        set charge [expr {max(0.0, $time - 10.6e-6) * 2e-9}]
+        set level [expr {$charge < 5e-15 ? 0.45 + 0.075e15 * $charge : 0.45 + 0.375 + 0.075e15 / 40 * ($charge - 5e-15)}]
+        append text "$time $level\n"
+    }
+    write_file [file join $folder knee.txt] $text
+    set log "knee_current = 2e-09 from=1.1e-05 to=1.5e-05\nknee_gain_end = $gain_end\n"
+    foreach index {1 2 3 4 5} charge {66e-15 88e-15 110e-15 132e-15 154e-15} {
+        append log "charge_$index = $charge\nladder_$index = [expr {0.80 + 2.0e12 * ($charge - 66e-15)}]\n"
+    }
+    write_file [file join $folder run.log] $log
+    return $folder
+}
+case full_well_post_known {
+    set values [run_post full_well.tcl [full_well_case full_well 0.0004]]
+    expr {[near [dict get $values high_fc] 5.0 0.1] && [near [dict get $values low_fc] 116.0 1e-6]
+          && [near [dict get $values ratio] 23.2 0.5] && [near [dict get $values gain_ratio] 37.5 0.5]}
+}
+case full_well_post_gain_flipped_fails {
+    raises {run_post full_well.tcl [full_well_case full_well_flipped 1.8]}
+}
+
+# steps of 0.5 V with 50 and 70 ns time constants settle in 345 and 484 ns, in either order
+proc step_case {name rise_tau fall_tau} {
+    set folder [post_folder $name]
+    set text ""
+    for {set step 0} {$step <= 7000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        if {$time < 1e-6} {
+            set level 0.4
+        } elseif {$time < 4e-6} {
+            set level [expr {0.9 - 0.5 * exp(-($time - 1e-6) / $rise_tau)}]
+        } else {
+            set level [expr {0.4 + 0.5 * exp(-($time - 4e-6) / $fall_tau) - 0.5 * exp(-3e-6 / $rise_tau)}]
+        }
+        append text "$time $level\n"
+    }
+    write_file [file join $folder step.txt] $text
+    return $folder
+}
+case buffer_step_post_slow_fall {
+    set values [run_post buffer_step.tcl [step_case slow_fall 50e-9 70e-9]]
+    expr {[near [dict get $values settle_ns] [expr {70 * log(1000)}] 1.0] && [near [dict get $values settle_rise_ns] [expr {50 * log(1000)}] 1.0]}
+}
+case buffer_step_post_slow_rise {
+    near [dict get [run_post buffer_step.tcl [step_case slow_rise 70e-9 50e-9]] settle_ns] [expr {70 * log(1000)}] 1.0
+}
+case buffer_step_post_unsettled_fails {
+    raises {run_post buffer_step.tcl [step_case unsettled 2e-6 50e-9]}
+}
