@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pixel column_source bias ota sampler buffer comparator trim_dac
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists sim test clean crossings
 all: netlists
 netlists: $(NETLISTS)
 
@@ -32,3 +32,7 @@ test: netlists
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# the shortest bench of each block at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: netlists
+	tclsh crossings/run.tcl $(JOBS)

@@ -47,13 +47,17 @@ rknee_vrefs vrefs_drive knee_vrefs 1k
 rknee_vthr vthr_drive knee_vthr 1k
 
 * low-gain column: normal row timing, ovf at vovb through integration, a ladder of photocurrents
+* from a tenth to twice the design well, dense near it, so a capacitor far off its size still gives a well
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)
 vhl hl_drive 0 pulse(0 {vdd} 5700n 2n 2n 398n 10u)
 vlgo lgo_drive 0 pulse(0 {vdd} 5700n 2n 2n 4298n 10u)
 vlow_meter low_pd low_source 0
-ilow low_source 0 pwl(0 0 10u 0 10.002u {0.6 * i_low} 20u {0.6 * i_low} 20.002u {0.8 * i_low} 30u {0.8 * i_low}
-+ 30.002u {1.0 * i_low} 40u {1.0 * i_low} 40.002u {1.2 * i_low} 50u {1.2 * i_low} 50.002u {1.4 * i_low} 60u {1.4 * i_low})
+ilow low_source 0 pwl(0 0 10u 0 10.002u {0.1 * i_low} 20u {0.1 * i_low} 20.002u {0.16 * i_low}
++ 30u {0.16 * i_low} 30.002u {0.25 * i_low} 40u {0.25 * i_low} 40.002u {0.4 * i_low} 50u {0.4 * i_low}
++ 50.002u {0.6 * i_low} 60u {0.6 * i_low} 60.002u {0.8 * i_low} 70u {0.8 * i_low} 70.002u {0.95 * i_low}
++ 80u {0.95 * i_low} 80.002u {1.1 * i_low} 90u {1.1 * i_low} 90.002u {1.3 * i_low} 100u {1.3 * i_low}
++ 100.002u {1.6 * i_low} 110u {1.6 * i_low} 110.002u {2.0 * i_low} 120u {2.0 * i_low})
 xlow vddpix vdda 0 low_rst low_sel low_ovf low_vrst low_pd low_az low_hh low_hl low_lgo low_cmp low_cal
 + low_trim4 low_trim3 low_trim2 low_trim1 low_trim0 low_spare low_vrefs low_vthr low_out low_gain column
 clow low_out 0 2p
@@ -79,20 +83,36 @@ rlow_vthr vthr_drive low_vthr 1k
 .control
 set num_threads=1
 save v(knee_out) v(knee_gain) v(low_out) v(low_gain) i(vknee_meter) i(vlow_meter)
-tran 1n 60u 0 5n
+tran 1n 120u 0 5n
 
 * knee trace, and the photocurrent that made it
 wrdata knee.txt v(knee_out)
 meas tran knee_current avg i(vknee_meter) from=11u to=15u
 meas tran knee_gain_end find v(knee_gain) at=15.5u
 
-* ladder readings at clock 95
+* ladder readings and flags at clock 95
 meas tran ladder_1 find v(low_out) at=19.5u
-meas tran ladder_2 find v(low_out) at=29.5u
-meas tran ladder_3 find v(low_out) at=39.5u
-meas tran ladder_4 find v(low_out) at=49.5u
-meas tran ladder_5 find v(low_out) at=59.5u
 meas tran ladder_gain_1 find v(low_gain) at=19.5u
+meas tran ladder_2 find v(low_out) at=29.5u
+meas tran ladder_gain_2 find v(low_gain) at=29.5u
+meas tran ladder_3 find v(low_out) at=39.5u
+meas tran ladder_gain_3 find v(low_gain) at=39.5u
+meas tran ladder_4 find v(low_out) at=49.5u
+meas tran ladder_gain_4 find v(low_gain) at=49.5u
+meas tran ladder_5 find v(low_out) at=59.5u
+meas tran ladder_gain_5 find v(low_gain) at=59.5u
+meas tran ladder_6 find v(low_out) at=69.5u
+meas tran ladder_gain_6 find v(low_gain) at=69.5u
+meas tran ladder_7 find v(low_out) at=79.5u
+meas tran ladder_gain_7 find v(low_gain) at=79.5u
+meas tran ladder_8 find v(low_out) at=89.5u
+meas tran ladder_gain_8 find v(low_gain) at=89.5u
+meas tran ladder_9 find v(low_out) at=99.5u
+meas tran ladder_gain_9 find v(low_gain) at=99.5u
+meas tran ladder_10 find v(low_out) at=109.5u
+meas tran ladder_gain_10 find v(low_gain) at=109.5u
+meas tran ladder_11 find v(low_out) at=119.5u
+meas tran ladder_gain_11 find v(low_gain) at=119.5u
 
 * charge from reset to the low-gain hold
 meas tran charge_1 integ i(vlow_meter) from=10.6u to=16.1u
@@ -100,5 +120,11 @@ meas tran charge_2 integ i(vlow_meter) from=20.6u to=26.1u
 meas tran charge_3 integ i(vlow_meter) from=30.6u to=36.1u
 meas tran charge_4 integ i(vlow_meter) from=40.6u to=46.1u
 meas tran charge_5 integ i(vlow_meter) from=50.6u to=56.1u
+meas tran charge_6 integ i(vlow_meter) from=60.6u to=66.1u
+meas tran charge_7 integ i(vlow_meter) from=70.6u to=76.1u
+meas tran charge_8 integ i(vlow_meter) from=80.6u to=86.1u
+meas tran charge_9 integ i(vlow_meter) from=90.6u to=96.1u
+meas tran charge_10 integ i(vlow_meter) from=100.6u to=106.1u
+meas tran charge_11 integ i(vlow_meter) from=110.6u to=116.1u
 .endc
 .end

@@ -327,3 +327,55 @@ proc measure::worst {rule numbers} {
         }
     }
 }
+
+# batch ngspice on a deck in its own folder; the log text, or an error on any failure
+proc measure::ngspice {deck} {
+    set folder [file dirname $deck]
+    set log [file rootname $deck].log
+    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck > $log 2>@1} message]
+    if {![file readable $log]} {
+        error "ngspice wrote no log for $deck"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    if {[regexp -line {(?i)^.*(error|no such vector|timestep too small|aborted).*$} $text line]} {
+        error "ngspice on $deck: $line"
+    }
+    return $text
+}
+
+# a bench deck written for the corner being run: header and cells in place of its own include,
+# and each old line of replace by its new one
+proc measure::corner_deck {template folder include replace} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set handle [open $template]
+    set text [read $handle]
+    close $handle
+    set root [file dirname [file dirname [file normalize $template]]]
+    set line ".include ../$include"
+    if {[string first $line $text] < 0} {
+        error "$template has no line '$line'"
+    }
+    set lines ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include [file join $root $include]"
+    foreach {old new} $replace {
+        if {[string first $old $text] < 0} {
+            error "$template has no line '$old'"
+        }
+    }
+    set text [string map $replace $text]
+    file mkdir $folder
+    set deck [file join $folder [file tail $template]]
+    set handle [open $deck w]
+    puts -nonewline $handle [string map [list $line $lines] $text]
+    close $handle
+    return $deck
+}

@@ -2,11 +2,12 @@ row cycle of the whole column: dark, dim, mid, saturating and the design-review 
 
 .include ../spice/column.sp
 
-* photocurrents from the full wells that full_well gave at tt in 'signoff run signoff/column.toml' on the
-* schematic (high gain 5.91 fC over the 5.0 us exposure, low gain 114.2 fC over 5.5 us)
-.param i_dim = {0.05 * 5.91f / 5.0u}
-.param i_mid = {0.5 * 114.2f / 5.5u}
-.param i_sat = {1.5 * 114.2f / 5.5u}
+* photocurrents from the full wells at the corner being run, which benches/row_cycle.tcl measures
+* with full_well.sp and writes over these design values
+.param well_high = 5.91f well_low = 114.2f
+.param i_dim = {0.05 * well_high / 5.0u}
+.param i_mid = {0.5 * well_low / 5.5u}
+.param i_sat = {1.5 * well_low / 5.5u}
 .param vrst_level = 1.5 vovb_level = 1.65 vrefs_level = 0.40 vthr_level = 0.65
 
 * the second row is dark in the whole run; the search for the switch-over current sets it alone

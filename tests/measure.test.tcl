@@ -318,37 +318,37 @@ proc write_file {path text} {
     puts -nonewline $handle $text
     close $handle
 }
-proc row_cycle_log {folder mid sat} {
-    set text ""
+source [file join $root benches row_cycle.tcl]
+proc row_cycle_values {mid sat} {
+    set values {}
     foreach {name value} [list out_dim 0.47 out_mid $mid out_sat $sat gain_dim 0.001 gain_mid 1.8 gain_sat 1.8 \
             out_below 0.63 out_above 0.67 gain_below 0.001 gain_above 1.8 out_tensat 1.4 gain_tensat 1.8 out_dim_after 0.471 \
             high_dark 0.451 low_dark 0.670 high_dark_after 0.452 low_dark_after 0.668 \
-            column_start 1.217 column_end 1.1933 pd_start 1.438 pd_end 1.414] {
-        append text "$name = $value\n"
+            column_start 1.217 column_end 1.1933 pd_start 1.438 pd_end 1.414 supply_ua 49.3 switch_na 0.51] {
+        dict set values $name $value
     }
-    write_file [file join $folder run.log] $text
+    return $values
 }
-case row_cycle_post_known {
-    set folder [post_folder row_cycle]
-    row_cycle_log $folder 0.78 1.01
-    set values [run_post row_cycle.tcl $folder]
-    expr {[near [dict get $values rise_min_mv] 230.0 1e-6] && [dict get $values select_ok] == 1
-          && [near [dict get $values switch_rise_mv] 40.0 1e-6] && [near [dict get $values column_slope] [expr {0.0237 / 0.024}] 1e-9]
-          && [near [dict get $values low_dark_shift_mv] -2.0 1e-6]}
+case row_cycle_figures_known {
+    set figures [row_cycle::figures [row_cycle_values 0.78 1.01] 0.9]
+    expr {[near [dict get $figures rise_min_mv] 230.0 1e-6] && [dict get $figures select_ok] == 1
+          && [near [dict get $figures switch_rise_mv] 40.0 1e-6] && [near [dict get $figures column_slope] [expr {0.0237 / 0.024}] 1e-9]
+          && [near [dict get $figures low_dark_shift_mv] -2.0 1e-6] && [near [dict get $figures supply_ua] 49.3 1e-9]}
 }
-case row_cycle_post_falling_reading {
-    set folder [post_folder row_cycle_falling]
-    row_cycle_log $folder 1.01 0.78
-    near [dict get [run_post row_cycle.tcl $folder] rise_min_mv] -230.0 1e-6
+case row_cycle_figures_falling_reading {
+    near [dict get [row_cycle::figures [row_cycle_values 1.01 0.78] 0.9] rise_min_mv] -230.0 1e-6
 }
-case row_cycle_post_missing_fails {
-    set folder [post_folder row_cycle_missing]
-    write_file [file join $folder run.log] "out_dim = 0.47\n"
-    raises {run_post row_cycle.tcl $folder}
+case row_cycle_figures_missing_fails {
+    raises {row_cycle::figures [dict create out_dim 0.47] 0.9}
+}
+case row_cycle_figures_dim_selects_low_gain {
+    set values [row_cycle_values 0.78 1.01]
+    dict set values gain_dim 1.8
+    expr {[dict get [row_cycle::figures $values 0.9] select_ok] == 0}
 }
 
 # a knee at 5 fC (2 nA for 2.5 us from 10.6 us) and a ladder that reaches 0.90 V at 116 fC
-proc full_well_case {name gain_end} {
+proc full_well_case {name gain_end {flags {}}} {
     set folder [post_folder $name]
     set text ""
     for {set step 0} {$step <= 6000} {incr step} {
@@ -359,8 +359,11 @@ proc full_well_case {name gain_end} {
     }
     write_file [file join $folder knee.txt] $text
     set log "knee_current = 2e-09 from=1.1e-05 to=1.5e-05\nknee_gain_end = $gain_end\n"
-    foreach index {1 2 3 4 5} charge {66e-15 88e-15 110e-15 132e-15 154e-15} {
-        append log "charge_$index = $charge\nladder_$index = [expr {0.80 + 2.0e12 * ($charge - 66e-15)}]\n"
+    set index 0
+    foreach charge {11e-15 17.6e-15 27.5e-15 44e-15 66e-15 88e-15 104.5e-15 121e-15 143e-15 176e-15 220e-15} {
+        incr index
+        set flag [expr {$index in $flags ? 0.001 : 1.8}]
+        append log "charge_$index = $charge\nladder_$index = [expr {0.80 + 2.0e12 * ($charge - 66e-15)}]\nladder_gain_$index = $flag\n"
     }
     write_file [file join $folder run.log] $log
     return $folder
@@ -368,10 +371,57 @@ proc full_well_case {name gain_end} {
 case full_well_post_known {
     set values [run_post full_well.tcl [full_well_case full_well 0.0004]]
     expr {[near [dict get $values high_fc] 5.0 0.1] && [near [dict get $values low_fc] 116.0 1e-6]
-          && [near [dict get $values ratio] 23.2 0.5] && [near [dict get $values gain_ratio] 37.5 0.5]}
+          && [near [dict get $values ratio] 23.2 0.5] && [near [dict get $values gain_ratio] 37.5 0.5]
+          && [near [dict get $values low_uv_per_fc] 2000.0 1e-6]}
 }
 case full_well_post_gain_flipped_fails {
     raises {run_post full_well.tcl [full_well_case full_well_flipped 1.8]}
+}
+case full_well_post_high_gain_row_fails {
+    raises {run_post full_well.tcl [full_well_case full_well_high_gain_row 0.0004 {7}]}
+}
+case full_well_post_far_row_on_high_gain_passes {
+    set values [run_post full_well.tcl [full_well_case full_well_far_row 0.0004 {1}]]
+    near [dict get $values low_fc] 116.0 1e-6
+}
+
+# corner decks and the ngspice runner
+case corner_deck_replaces_include {
+    global env root
+    set env(SIGNOFF_HEADER) /nowhere/header.spice
+    set env(SIGNOFF_NETLIST) /nowhere/cells.spice
+    set folder [post_folder corner_deck]
+    write_file [file join $folder template.sp] "title\n.include ../spice/column.sp\n.param a = 1\n"
+    set deck [measure::corner_deck [file join $folder template.sp] [file join $folder out] spice/column.sp {{.param a = 1} {.param a = 2}}]
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    expr {[string first ".include /nowhere/header.spice\n.include /nowhere/cells.spice\n" $text] > 0
+          && [string first ".param a = 2" $text] > 0 && [string first "../spice" $text] < 0}
+}
+case corner_deck_without_include_fails {
+    set folder [post_folder corner_deck_bare]
+    write_file [file join $folder template.sp] "title\n.param a = 1\n"
+    raises {measure::corner_deck [file join $folder template.sp] [file join $folder out] spice/column.sp {}}
+}
+case corner_deck_missing_replacement_fails {
+    set folder [post_folder corner_deck_replacement]
+    write_file [file join $folder template.sp] "title\n.include ../spice/column.sp\n"
+    raises {measure::corner_deck [file join $folder template.sp] [file join $folder out] spice/column.sp {{.param b = 1} {.param b = 2}}}
+}
+case ngspice_divider_known {
+    set folder [post_folder ngspice_divider]
+    write_file [file join $folder divider.sp] "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet middle = v(b)\nprint middle\n.endc\n.end\n"
+    set values [measure::log_values_text [measure::ngspice [file join $folder divider.sp]]]
+    near [lindex [measure::require $values middle] 0] 0.75 1e-9
+}
+case ngspice_bad_deck_fails {
+    set folder [post_folder ngspice_bad]
+    write_file [file join $folder bad.sp] "bad\nv1 a 0 1\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    raises {measure::ngspice [file join $folder bad.sp]}
+}
+case ngspice_missing_deck_fails {
+    raises {measure::ngspice [file join [post_folder ngspice_missing] none.sp]}
 }
 
 # steps of 0.5 V with 50 and 70 ns time constants settle in 345 and 484 ns, in either order

@@ -1,0 +1,89 @@
+#!/usr/bin/env tclsh
+# runs the shortest bench of each block at the crossings of the ranges and writes doc/crossings.rst
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set jobs [expr {[llength $argv] ? [lindex $argv 0] : 6}]
+set out [file join build crossings]
+file delete -force $out
+file mkdir $out
+
+set crossings {
+    slow_cold_high  signoff/column.toml     {--corner ss_cold --at vdd=1.98 --at vddpix=3.6}  {ss, -20 C, both supplies high}
+    slow_hot        signoff/column.toml     {--corner ss_cold --at temp=85}                    {ss, 85 C, both supplies low}
+    fast_hot_low    signoff/column.toml     {--corner ff_hot --at vdd=1.62 --at vddpix=3.0}    {ff, 85 C, both supplies low}
+    fast_cold       signoff/column.toml     {--corner ff_hot --at temp=-20}                    {ff, -20 C, both supplies high}
+    slow_passives   crossings/passives.toml {--corner ss_passives_low}                         {ss, -20 C, both supplies low, res and cap low}
+    fast_passives   crossings/passives.toml {--corner ff_passives_high}                        {ff, 85 C, both supplies high, res and cap high}
+}
+set benches {
+    full_well     pixel
+    bias_startup  {bias and column source}
+    ota_loop      {stage OTA}
+    sampler       sampler
+    buffer_step   buffer
+    buffer_loop   buffer
+    decision      comparator
+    trim_dac      {trim array}
+    read_noise    {column noise}
+    row_cycle     {whole column}
+}
+
+# one job a line for xargs, each with its own folder, log and exit code
+set list [open [file join $out jobs.txt] w]
+foreach {crossing config options -} $crossings {
+    foreach {bench -} $benches {
+        set folder [file join $out $crossing $bench]
+        file mkdir $folder
+        puts $list "signoff sim $config $bench $options --out $folder/run > $folder/log 2>&1; echo \$? > $folder/rc"
+    }
+}
+close $list
+exec xargs -P $jobs -d \n -n 1 sh -c < [file join $out jobs.txt] >@stdout 2>@stderr
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# record, failures too
+set commit [exec git rev-parse --short HEAD]
+if {[exec git status --porcelain -- xschem spice benches signoff layout] ne ""} {
+    append commit " with uncommitted changes"
+}
+set lines {}
+lappend lines "Crossings" "=========" ""
+lappend lines "Written by crossings/run.tcl (\`\`make crossings\`\`) from commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each bench of the table ran once, on the schematic, as \`\`signoff sim CONFIGURATION BENCH OPTIONS\`\` with the options of its crossing. A run that failed is listed with the last line of its log." ""
+set missed 0
+foreach {crossing config options about} $crossings {
+    set title "[string totitle [lindex $about 0]][string range $about [string length [lindex $about 0]] end]"
+    lappend lines $title [string repeat - [string length $title]] "" "Options: \`\`$options\`\` on \`\`$config\`\`." ""
+    lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 16 16 68" "" "   * - Bench" "     - Block" "     - Result"
+    foreach {bench block} $benches {
+        set folder [file join $out $crossing $bench]
+        set log [read_text [file join $folder log]]
+        set code [string trim [read_text [file join $folder rc]]]
+        set results {}
+        foreach line [split $log \n] {
+            if {[regexp {^row (.*)$} $line -> row]} {
+                lappend results $row
+                if {![string match "*, met *" $row]} {
+                    incr missed
+                }
+            }
+        }
+        if {$code ne "0" || ![llength $results]} {
+            incr missed
+            set last [lindex [lsearch -all -inline -not -exact [split $log \n] ""] end]
+            lappend results "failed (exit $code): $last"
+        }
+        lappend lines "   * - \`\`$bench\`\`" "     - $block" "     - [join $results {; }]"
+    }
+    lappend lines ""
+}
+set handle [open [file join doc crossings.rst] w]
+puts $handle [join $lines \n]
+close $handle
+puts "crossings: $missed rows missed or runs failed; written to doc/crossings.rst"
