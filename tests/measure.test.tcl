@@ -452,3 +452,60 @@ case buffer_step_post_slow_rise {
 case buffer_step_post_unsettled_fails {
     raises {run_post buffer_step.tcl [step_case unsettled 2e-6 50e-9]}
 }
+
+# trim placement: groups 1 to 16 symmetric about (10, 10) on a 2 um grid, then one unit moved
+source [file join $root benches trim_placement.tcl]
+proc placement_case {name {moved {}}} {
+    set folder [post_folder $name]
+    set lines {"# unit kind column row x_um y_um"}
+    set index 0
+    foreach {size points} {
+        1 {{10 10}}
+        2 {{8 10} {12 10}}
+        4 {{10 8} {10 12} {6 10} {14 10}}
+        8 {{8 8} {12 12} {8 12} {12 8} {6 6} {14 14} {6 14} {14 6}}
+        16 {{4 4} {16 16} {4 16} {16 4} {4 10} {16 10} {10 4} {10 16} {6 8} {14 12} {6 12} {14 8} {8 6} {12 14} {8 14} {12 6}}
+        d {{-10 -10} {30 30}}
+    } {
+        foreach point $points {
+            incr index
+            if {"$size $index" eq [lrange $moved 0 1]} {
+                set point [list [expr {[lindex $point 0] + [lindex $moved 2]}] [expr {[lindex $point 1] + [lindex $moved 3]}]]
+            }
+            lappend lines "unit$index $size 0 0 [lindex $point 0] [lindex $point 1]"
+        }
+    }
+    write_file [file join $folder placement.txt] [join $lines \n]
+    return [file join $folder placement.txt]
+}
+case placement_symmetric_known {
+    set units [trim_placement::units [placement_case placement_symmetric]]
+    expr {[near [trim_placement::centroid_offset $units] 0.0 1e-9] && [near [trim_placement::gradient_dnl $units 0.01] 0.0 1e-9]}
+}
+case placement_moved_unit_known {
+    set units [trim_placement::units [placement_case placement_moved_x {16 31 10 0}]]
+    set lsb [expr {31.1 / 31}]
+    expr {[near [trim_placement::centroid_offset $units] 0.625 1e-9]
+          && [near [trim_placement::gradient_dnl $units 0.01] [expr {1.1 / $lsb - 1}] 1e-9]}
+}
+case placement_moved_unit_other_axis {
+    set units [trim_placement::units [placement_case placement_moved_y {16 31 0 -10}]]
+    set lsb [expr {30.9 / 31}]
+    near [trim_placement::gradient_dnl $units 0.01] [expr {1.0 - 0.9 / $lsb}] 1e-9
+}
+case placement_garbled_fails {
+    set folder [post_folder placement_garbled]
+    write_file [file join $folder placement.txt] "unit1 1 0 0 ten 10\n"
+    raises {trim_placement::units [file join $folder placement.txt]}
+}
+case placement_short_group_fails {
+    set path [placement_case placement_short]
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    write_file $path [join [lrange $lines 0 end-3] \n]
+    raises {trim_placement::units $path}
+}
+case placement_missing_fails {
+    raises {trim_placement::units [file join [post_folder placement_none] none.txt]}
+}
