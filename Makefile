@@ -32,3 +32,14 @@ test: netlists
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# layout: one Magic script draws and checks the pixel, the trim array and the core. Stdin is
+# closed so that Magic cannot stop at its prompt.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep "drc errors" build/layout.log

@@ -77,3 +77,38 @@ Time step too small at ten times saturation
 
 Column settling after reset
    The column is still 12 mV from its final level 100 ns after RST falls, so the slope of the column against the photodiode is taken from clock 10.
+
+Layout
+------
+
+The cells are drawn by ``layout/core.tcl`` (``make layout``), which prints Magic's full-rule count for each cell. The KLayout deck and LVS ran through ``signoff run CONFIG --only drc,lvs`` on a scratch analog configuration of ``pixel`` and ``trim_dac``, and ``signoff extract CONFIG pixel`` gave the wiring capacitance.
+
+Devices placed by their bounding box
+   A device drawn with its top gate contact only is centred on its bounding box, so its gate sat 0.155 um below the point it was placed at and the wires drawn to it missed. ``make layout`` gave 18 met1.2 errors in the pixel. Every device now has both gate contacts, so it is symmetric, and is placed by its cell origin with ``getcell``.
+
+Thick-oxide marker too narrow on the pixel's substrate ring
+   The kit's thick-oxide substrate ring has 0.17 um of diffusion, so the marker that Magic grows around it was 0.54 um wide. The KLayout deck gave hvi.1 (0.6 um) on the pixel. Diffusion strips on both sides widen the ring to 0.29 um.
+
+Photodiode wiring under the bottom plate
+   With the switches under the overflow capacitor, the pd wire ran under its vss bottom plate, and extraction gave 3.25 fF from pd to vss. The photodiode and the switches now sit beside the capacitor, which leaves 2.35 fF on pd, against about 10 fF of photodiode and follower gate.
+
+Steering wells too close
+   The kit's pfet draws its n-well over both gate contacts, 1.42 um tall. At a row pitch of 2.2 um the wells of two steering pairs were 0.78 um apart, and ``make layout`` gave 232 nwell.2a errors. The rows are 2.7 um apart.
+
+Unit sources tapped at one end
+   The 16.6 um diffusion of a unit source had an n-tap at its source end only, so its far end was beyond 15 um (60 LU.3 errors). Every unit column has a tap strip at both ends.
+
+Via landings on the buses
+   Square 0.5 um metal3 landings on buses 0.75 um apart broke met3.2 (326 errors). The landings are 0.38 by 0.64 um.
+
+Unused gate contacts below the metal1 area
+   The steering switches' unused gate contacts are 0.29 by 0.23 um of metal1, below the minimum area (192 met1.6 errors). They are grown to 0.29 by 0.29 um.
+
+Centroids off in microns
+   The gaps beside the three unit columns hold 8, 12 and 11 buses, so the columns were unevenly spaced. The map was common-centroid, but in ``build/layout/trim_dac_placement.txt`` the centroids of groups 4, 8 and 16 lay 0.75 to 1.1 um right of unit 1. Every column now has the pitch of the widest gap (33 um), and all five centroids fall on unit 1.
+
+Script errors ended in success
+   Magic reports a Tcl error in a batch script and still exits with 0. The script catches every error, and a cell with any full-rule error, and exits with 1. ``make layout`` closes Magic's stdin so that it cannot wait at its prompt.
+
+Ports shorted through the vss rail
+   The first vss rail of the core ran along the substrate ring on metal1 across the col wire, and LVS of the core reported vss and col shorted. The rail now starts right of the pixel's wires.
