@@ -84,7 +84,10 @@ Layout
 The cells are drawn by ``layout/core.tcl`` (``make layout``), which prints Magic's full-rule count for each cell. The KLayout deck and LVS ran through ``signoff run CONFIG --only drc,lvs`` on a scratch analog configuration of ``pixel`` and ``trim_dac``, and ``signoff extract CONFIG pixel`` gave the wiring capacitance.
 
 Devices placed by their bounding box
-   A device drawn with its top gate contact only is centred on its bounding box, so its gate sat 0.155 um below the point it was placed at and the wires drawn to it missed. ``make layout`` gave 18 met1.2 errors in the pixel. Every device now has both gate contacts, so it is symmetric, and is placed by its cell origin with ``getcell``.
+   A device drawn with its top gate contact only is centred on its bounding box, so its gate sat 0.155 um below the point where it was placed, and the wire to the follower's gate left a met1.2 notch. Every device now has both gate contacts, so that it is symmetric, and is placed by its cell origin with ``getcell``. The wires from the drains then leave sideways before they turn, because a straight drop passed 0.015 um from the bottom gate contact (18 met1.2 errors in the pixel).
+
+Overflow stack beside the capacitor
+   The via stack from the overflow switch to the top plate had its metal3 0.48 um from the capacitor, against 1.34 um (capm.11), and its metal3 pads were below the 0.24 um2 minimum (met3.6). The stack sits outside the bottom plate, with 0.5 um square pads.
 
 Thick-oxide marker too narrow on the pixel's substrate ring
    The kit's thick-oxide substrate ring has 0.17 um of diffusion, so the marker that Magic grows around it was 0.54 um wide. The KLayout deck gave hvi.1 (0.6 um) on the pixel. Diffusion strips on both sides widen the ring to 0.29 um.
@@ -99,7 +102,7 @@ Unit sources tapped at one end
    The 16.6 um diffusion of a unit source had an n-tap at its source end only, so its far end was beyond 15 um (60 LU.3 errors). Every unit column has a tap strip at both ends.
 
 Via landings on the buses
-   Square 0.5 um metal3 landings on buses 0.75 um apart broke met3.2 (326 errors). The landings are 0.38 by 0.64 um.
+   Square 0.5 um metal3 landings on buses 0.75 um apart broke met3.2 (326 errors). The landings are 0.38 by 0.64 um, which keeps the metal3 area.
 
 Unused gate contacts below the metal1 area
    The steering switches' unused gate contacts are 0.29 by 0.23 um of metal1, below the minimum area (192 met1.6 errors). They are grown to 0.29 by 0.29 um.
