@@ -263,7 +263,8 @@ proc draw_trim_dac {} {
     }
 
     # buses from the map, then one column pitch for the widest gap so that the centroids hold
-    # in microns too
+    # in microns too. The gate buses sit next to the steering pairs and the quiet ones next to
+    # the following column, whose unit gates are on ib.
     set widest 0
     for {set column 0} {$column < $columns} {incr column} {
         set buses($column) {}
@@ -276,7 +277,7 @@ proc draw_trim_dac {} {
             }
         }
         if {$needed ne ""} {
-            lappend buses($column) raise lower {*}[lsort -unique $needed]
+            set buses($column) [list {*}[lsort -unique $needed] {*}$buses($column) raise lower]
             set widest [expr {max($widest, [llength $buses($column)])}]
         }
     }
