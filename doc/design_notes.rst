@@ -108,10 +108,13 @@ Unused gate contacts below the metal1 area
    The steering switches' unused gate contacts are 0.29 by 0.23 um of metal1, below the minimum area (192 met1.6 errors). They are grown to 0.29 by 0.29 um.
 
 Centroids off in microns
-   The gaps beside the three unit columns hold 8, 12 and 11 buses, so the columns were unevenly spaced. The map was common-centroid, but in ``build/layout/trim_dac_placement.txt`` the centroids of groups 4, 8 and 16 lay 0.75 to 1.1 um right of unit 1. Every column now has the pitch of the widest gap (33 um), and all five centroids fall on unit 1.
+   The gaps beside the three unit columns hold 8, 12 and 11 buses, so the columns were unevenly spaced. The map was common-centroid, but in ``build/layout/trim_dac_placement.txt`` the centroids of groups 4, 8 and 16 lay 0.75 to 1.1 um right of unit 1. Every column now has the pitch of the widest gap (33.7 um with its shield), and all five centroids fall on unit 1.
 
 Code edges coupled into ib
-   With the extracted array in the ``trim_dac`` bench (pixel and trim array from their layouts, bias and comparator from their schematics, no mismatch), the DNL was 0.074 LSB at tt against 0.008 LSB on the schematic, all of it at the major carry. The level falls slowly after each code edge: held 4 us a code, the DNL was 0.029 LSB, and with the wiring capacitance to ib taken out of the extracted netlist it was 0.008 LSB again. The largest part was 0.83 fF from the trim4b bus, the last bus of its gap, to the unit gates of the next column 2.6 um away, so that each edge of trim4b stepped the ib node of about 2.4 pF, which recovers only through the bias diode. The gate buses now sit next to the steering pairs, and raise, lower and vss next to the following column. The coupling fell to 0.40 fF and the DNL to 0.038 LSB at tt (0.037 LSB at ss_cold and ff_hot).
+   With the extracted array in the ``trim_dac`` bench (pixel and trim array from their layouts, bias and comparator from their schematics, no mismatch), the DNL was 0.074 LSB at tt against 0.008 LSB on the schematic, all of it at the major carry. The level falls slowly after each code edge: held 4 us a code, the DNL was 0.029 LSB, and with the wiring capacitance to ib taken out of the extracted netlist it was 0.008 LSB again. The largest part was 0.83 fF from the trim4b bus, the last bus of its gap, to the unit gates of the next column 2.6 um away, so that each edge of trim4b stepped the ib node of about 2.4 pF, which recovers only through the bias diode.
+
+Gate buses moved next to the steering pairs
+   Putting the gate buses first cut that DNL to 0.038 LSB, but the raise track then crossed every gate bus, and raise carried 94 fF of wiring against 75 fF on lower (61 and 60 fF before), an imbalance at the comparator's integrating nodes. The buses keep their order (raise and lower first), and a vss shield closes each gap next to the following column. The DNL is 0.024 LSB at tt and 0.023 LSB at ss_cold and ff_hot, with 61.8 and 60.6 fF of wiring on raise and lower.
 
 Script errors ended in success
    Magic reports a Tcl error in a batch script and still exits with 0. The script catches every error, and a cell with any full-rule error, and exits with 1. ``make layout`` closes Magic's stdin so that it cannot wait at its prompt.

@@ -263,8 +263,8 @@ proc draw_trim_dac {} {
     }
 
     # buses from the map, then one column pitch for the widest gap so that the centroids hold
-    # in microns too. The gate buses sit next to the steering pairs and the quiet ones next to
-    # the following column, whose unit gates are on ib.
+    # in microns too. The last bus of each gap is a vss shield against the next column's unit
+    # gates on ib.
     set widest 0
     for {set column 0} {$column < $columns} {incr column} {
         set buses($column) {}
@@ -277,7 +277,7 @@ proc draw_trim_dac {} {
             }
         }
         if {$needed ne ""} {
-            set buses($column) [list {*}[lsort -unique $needed] {*}$buses($column) raise lower]
+            set buses($column) [list {*}$buses($column) raise lower {*}[lsort -unique $needed] shield]
             set widest [expr {max($widest, [llength $buses($column)])}]
         }
     }
@@ -414,8 +414,9 @@ proc draw_trim_dac {} {
         foreach signal $buses($column) {
             set bus [bus_x $column $signal]
             set channel_right [expr {max($channel_right, $bus)}]
-            rect m3 [expr {$bus - 0.15}] $lane($signal) [expr {$bus + 0.15}] [expr {$array_y + $pitch * ($rows - 2) + 1.0}]
-            via2 $bus $lane($signal)
+            set net [string map {shield vss} $signal]
+            rect m3 [expr {$bus - 0.15}] $lane($net) [expr {$bus + 0.15}] [expr {$array_y + $pitch * ($rows - 2) + 1.0}]
+            via2 $bus $lane($net)
         }
     }
     foreach signal $signals {
