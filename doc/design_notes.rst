@@ -81,7 +81,7 @@ Column settling after reset
 Layout
 ------
 
-The cells are drawn by ``layout/core.tcl`` (``make layout``), which prints Magic's full-rule count for each cell. The KLayout deck and LVS ran through ``signoff run CONFIG --only drc,lvs`` on a scratch analog configuration of ``pixel`` and ``trim_dac``, and ``signoff extract CONFIG pixel`` gave the wiring capacitance. ``doc/layout_core.png`` is drawn by ``$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png``.
+The cells are drawn by ``layout/core.tcl`` (``make layout``), which prints Magic's full-rule count for each cell. The KLayout deck and LVS ran through ``signoff run CONFIG --only drc,lvs`` on a scratch analog configuration of ``pixel`` and ``trim_dac``, and ``signoff extract CONFIG pixel`` gave the wiring capacitance. The ``trim_dac`` bench ran on the extracted array through ``signoff sim CONFIG trim_dac --corner tt`` on a scratch configuration that takes ``pixel`` and ``trim_dac`` from their layouts, with a copy of the deck that includes ``spice/core.sp``. ``doc/layout_core.png`` is drawn by ``$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png``.
 
 Devices placed by their bounding box
    A device drawn with its top gate contact only is centred on its bounding box, so its gate sat 0.155 um below the point where it was placed, and the wire to the follower's gate left a met1.2 notch. Every device now has both gate contacts, so that it is symmetric, and is placed by its cell origin with ``getcell``. The wires from the drains then leave sideways before they turn, because a straight drop passed 0.015 um from the bottom gate contact (18 met1.2 errors in the pixel).
