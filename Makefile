@@ -33,6 +33,18 @@ test: netlists
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# layout: one Magic script draws and checks the pixel, the trim array and the core. Stdin is
+# closed so that Magic cannot stop at its prompt.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1 || { cat $(@D)/magic.log; exit 1; }
+	@grep "drc errors" $(@D)/magic.log
+
 # the shortest bench of each block at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: netlists
 	tclsh crossings/run.tcl $(JOBS)
