@@ -26,7 +26,7 @@ sim: netlists
 	signoff sim signoff/column.toml row_cycle --corner tt
 
 # measurement tests, then sign-off of every configuration
-test: netlists
+test: netlists layout
 	tclsh tests/run.tcl
 	@status=0; \
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
