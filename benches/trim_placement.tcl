@@ -101,6 +101,22 @@ proc trim_placement::gradient_dnl {units slope} {
     return $worst
 }
 
+# unit sources drawn in an extracted netlist: every pfet_01v8 of l = 16 um, dummies included
+proc trim_placement::drawn_units {netlist} {
+    if {![file readable $netlist]} {
+        error "no netlist at $netlist"
+    }
+    set handle [open $netlist]
+    set count 0
+    foreach line [split [read $handle] \n] {
+        if {[regexp -nocase {^x\S*\s.*\ssky130_fd_pr__pfet_01v8\s.*\sl=16(\s|$)} $line]} {
+            incr count
+        }
+    }
+    close $handle
+    return $count
+}
+
 if {[file normalize [info script]] eq [file normalize $argv0]} {
     # a steep 1% of the unit current per um, so what a linear gradient leaves is visible
     set slope 0.01
@@ -110,6 +126,11 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
     }
     if {[catch {
         set units [trim_placement::units $path]
+        # the placement must describe the layout that was extracted
+        set drawn [trim_placement::drawn_units $env(SIGNOFF_NETLIST)]
+        if {$drawn != [llength $units] / 2} {
+            error "the extracted netlist has $drawn unit sources and the placement [expr {[llength $units] / 2}]"
+        }
         puts "centroid_um = [trim_placement::centroid_offset $units]"
         puts "gradient_dnl_lsb = [trim_placement::gradient_dnl $units $slope]"
     } message]} {

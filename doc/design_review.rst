@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had only the specification and the plan and who worked concrete cases through it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 8 come from the first review, whose fixes were in the plan before any circuit was drawn. Rows 9 to 12 come from the second review.
+The plan was reviewed twice before design work, by readers who had only the specification and the plan and who worked concrete cases through it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 8 come from the first review, whose fixes were in the plan before any circuit was drawn. Rows 9 to 12 come from the second review. Rows 13 to 21 come from a reading of the first cut's netlists, waveforms and sign-off run, and of the plans for the drawn core and the model.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,48 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - Damages the calibration logic
      - ``bias_ok`` is a VDDA-level output made by a thick-oxide level shifter that stays low until both supplies are up, and ``bias_startup`` checks its high level.
      - Not built yet, listed under ``bias_ok``
+   * - 13
+     - At ff_hot in the column, with the stage output 11 mV below V_THR at the strobe, both StrongARM outputs stayed near 0.75 V for the whole strobe and ``gain`` kept the previous row's value.
+     - A saturation decision that is not made reads the wrong gain near the switch-over
+     - To be found at the circuit and mended in the comparator.
+     - ``decision`` fires the comparator on its real neighbours at 0.1 to 30 mV either side of its threshold at every corner, with mismatch samples
+   * - 14
+     - The trim bench fed the comparator through 1 kOhm with no load, while in the column the input sits on the OTA output with C_HH and the reference on its own network, and up to 1 mV of difference from kickback was seen.
+     - The locked trimmed-threshold rows judged a threshold that the column does not have
+     - ``trim`` searches and measures on the real sources.
+     - ``trim`` at every corner with 20 mismatch samples
+   * - 15
+     - ``row_cycle`` took its dim, mid and saturating currents from the full wells at tt at every corner, so at ss_cold the dim row was 3.5% of that corner's high-gain well and at ff_hot the saturating row 171% of its low-gain well.
+     - The row cycle at the corners was not the one the specification defines
+     - ``row_cycle`` runs ``full_well``'s deck at its own corner first and sets the three currents from those wells.
+     - ``row_cycle`` prints ``high_well_fc`` and ``low_well_fc`` with its rows at every corner
+   * - 16
+     - The read noise was 620 uV at ff_hot and 673 uV at ff with both supplies low, against 700 uV.
+     - 4% of margin at a crossing
+     - The largest contributions are lowered outside the core.
+     - ``read_noise`` at every corner in CI, and at the crossings in ``make crossings``
+   * - 17
+     - The supply current is 36 uA at ss_cold, 49 uA at tt and 70 uA at ff_hot, because the beta multiplier's current follows the resistor and the mobility.
+     - Met where the specification bounds it (tt)
+     - None. The datasheet gives the spread.
+     - ``row_cycle`` prints ``supply_ua`` at every corner
+   * - 18
+     - Once the core is extracted, ``read_noise`` would lose the device names that its probes and its device groups use, and error at every corner.
+     - Breaks a met row
+     - ``read_noise`` builds the core from the schematics of the pixel, comparator and trim array, and benches on the extracted core probe only nets that it has.
+     - ``read_noise`` at every corner in CI with the core drawn
+   * - 19
+     - A planted circuit fault that patched only the schematic of a drawn block would move no figure, and C_OF at a tenth gave no low-gain well in ``full_well``'s 12 to 28 nA ladder, so the bench crashed.
+     - The circuit faults would not be caught
+     - A fault in the core patches both the schematic and ``layout/core.tcl``, and the ladder spans a tenth to twice the design well.
+     - The faults of ``signoff/core.toml`` and ``signoff/column.toml``
+   * - 20
+     - The calibration logic passes ``cmp`` through and holds the trim code, yet ``row_cycle`` drives both from bench sources, so a pass-through that moved the strobe a clock later would go unseen.
+     - The whole circuit with its logic is never run
+     - ``row_cycle`` will run with the logic's RTL in the loop.
+     - Not built yet, listed under ``calibration-logic``
+   * - 21
+     - A dynamic range taken over the read noise alone leaves out the photodiode's reset kTC, which this row cycle does not cancel, and would read about 3 dB high.
+     - Overstates a headline figure
+     - The noise floor adds reset kTC in power to the read noise.
+     - Not built yet, listed under ``model``

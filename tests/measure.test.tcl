@@ -509,3 +509,16 @@ case placement_short_group_fails {
 case placement_missing_fails {
     raises {trim_placement::units [file join [post_folder placement_none] none.txt]}
 }
+case placement_drawn_units_known {
+    set folder [post_folder placement_netlist]
+    write_file [file join $folder core.spice] [join {
+        "X0 unit1 ib vdda vdda sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=16"
+        "X1 a ib vdda vdda sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=16"
+        "X2 a trim4b raise a sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15"
+        "X3 b ib vdda vdda sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=16.5"
+        "C0 a vss 1.2f"} \n]
+    expr {[trim_placement::drawn_units [file join $folder core.spice]] == 2}
+}
+case placement_drawn_units_missing_fails {
+    raises {trim_placement::drawn_units [file join [post_folder placement_no_netlist] none.spice]}
+}
