@@ -15,9 +15,11 @@ vhigh high 0 {vdd}
 vpixel_high pixel_high 0 {vddpix}
 vovb ovb 0 {vovb_level}
 
-* static phase levels, altered between the analyses
+* static phase levels, altered between the analyses: az closed and hh open when az opens at clock 5,
+* az open and hh closed when hh opens at clock 56
+.csparam vdd_level = {vdd}
 vaz az_drive 0 {vdd}
-vhh hh_drive 0 {vdd}
+vhh hh_drive 0 0
 rrst pixel_high rst 1k
 rsel pixel_high sel 1k
 rovf ovb ovf 1k
@@ -55,8 +57,18 @@ cbias_comparator ib_cmp 0 50f
 cbias_trim ib_trim 0 50f
 cload out 0 2p
 
-* bench only: a DC path for the summing node while az is open, far below the band of interest
-rsum_dc sum cin 1T
+* bench only: a DC path for the summing node while az is open, far below the band of interest. With 1T the
+* leakage of the summing node railed the OTA at the operating point, so it is 1G.
+rsum_dc sum cin 1G
+
+* bench only: the charge frozen on the summing node when az opens, over C_S + C_O, which read_noise.tcl refers
+* to the output by (C_S + C_O) / C_F. The weights hold while C_S = C_F and C_O = 1.08 C_F.
+.param offset_ratio = 1.08
+.param frozen_scale = {1 / (1 + offset_ratio)}
+efrozen_sum frozen_sum 0 sum 0 {(2 + offset_ratio) * frozen_scale}
+efrozen_column frozen_column frozen_sum col 0 {-frozen_scale}
+efrozen_plate frozen_plate frozen_column xsampler.plate 0 {-offset_ratio * frozen_scale}
+efrozen frozen frozen_plate cin 0 {-frozen_scale}
 
 .control
 set num_threads=1
@@ -70,11 +82,12 @@ print @m.xcore.xpixel.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xcore.xpixel.xm2
 * auto-zero phase: column and the opening of az
 noise v(col) vvrefs dec 20 30k 10g 1
 print all > noise_column.txt
-noise v(cin) vvrefs dec 20 30k 10g 1
+noise v(frozen) vvrefs dec 20 30k 10g 1
 print all > noise_autozero.txt
 
 * hold phase: the high-gain sample and the buffer
 alter vaz dc=0
+alter vhh dc=$&vdd_level
 noise v(xsampler.held_high) vvrefs dec 20 30k 10g 1
 print all > noise_hold.txt
 noise v(out) vvrefs dec 20 30k 10g 1

@@ -15,10 +15,26 @@ dict for {name value} [measure::noise_devices [file join $folder switches.txt] {
     dict set on_resistance $name [expr {1.0 / $value}]
 }
 
+# resistors and diodes of a summary, which measure::noise_devices leaves out
+proc passive_devices {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^onoise_total_[rd]\.(\S+)\s*=\s*(\S+)\s*$} $line -> device value]
+            && ![regexp {_(1overf|thermal|id|rs)$} $device]} {
+            dict set found $device $value
+        }
+    }
+    return $found
+}
+
 proc contribution {file groups excluded} {
     global folder on_resistance boltzmann_t column_line
+    set path [file join $folder $file]
     set power 0.0
-    dict for {device rms} [measure::noise_devices [file join $folder $file] {}] {
+    dict for {device rms} [dict merge [measure::noise_devices $path {}] [passive_devices $path]] {
         if {![measure::in_groups $device $groups] || [measure::in_groups $device $excluded]} {
             continue
         }
@@ -38,12 +54,12 @@ proc contribution {file groups excluded} {
 }
 
 # pixel and column, sampled at the reference and at the signal
-set column [contribution noise_column.txt {xcore.xpixel xsource xbias} {xcore.xpixel.xm1}]
+set column [contribution noise_column.txt {xcore.xpixel xsource xbias} {xcore.xpixel.xm1 xbias.xm13 xbias.xm14}]
 # auto-zero: the summing node's noise frozen on C_S and C_O, read through C_F
-set autozero [contribution noise_autozero.txt {xota xsampler} {}]
-# high-gain hold and buffer
-set hold [contribution noise_hold.txt {xota xsampler} {}]
-set buffer [contribution noise_buffer.txt {xbuffer} {}]
+set autozero [contribution noise_autozero.txt {xota xsampler xbias.xm13} {}]
+# high-gain hold and buffer, each with the bias output that feeds it
+set hold [contribution noise_hold.txt {xota xsampler xbias.xm13} {}]
+set buffer [contribution noise_buffer.txt {xbuffer xbias.xm14} {}]
 
 set column_out [expr {sqrt(2.0) * $sampling / $feedback * $column}]
 set autozero_out [expr {($sampling + $offset) / $feedback * $autozero}]
