@@ -31,15 +31,15 @@ C {devices/lab_pin.sym} 540 30 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l11 lab=vdda}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 lab=vdda}
-T {fold sink, 4 units} 820 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M4 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+T {fold sink, 4 long units for low gm} 820 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M4 W=2 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=fold_mirror}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=vbn}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {fold sink, 4 units} 1080 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5 W=2 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+T {fold sink, 4 long units for low gm} 1080 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M5 W=2 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l17 lab=fold_out}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=vbn}
@@ -107,12 +107,12 @@ C {devices/lab_pin.sym} 240 440 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 280 410 0 0 {name=l54 lab=vdda}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l55 lab=vdda}
 T {drop sets sink headroom} 560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 440 0 0 {name=R2 W=0.35 L=107.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 440 0 0 {name=R2 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 410 0 0 {name=l56 lab=vcn}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l57 lab=vbn}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l58 lab=vss}
 T {n reference, 1 unit} 820 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 440 0 0 {name=M14 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 780 440 0 0 {name=M14 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 800 410 0 0 {name=l59 lab=vbn}
 C {devices/lab_pin.sym} 760 440 0 0 {name=l60 lab=vbn}

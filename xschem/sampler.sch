@@ -17,20 +17,20 @@ C {devices/ipin.sym} -600 -330 0 0 {name=p10 lab=hl}
 C {devices/ipin.sym} -600 -300 0 0 {name=p11 lab=lgo}
 C {devices/ipin.sym} -600 -270 0 0 {name=p12 lab=gain}
 C {devices/opin.sym} -600 -240 0 0 {name=p13 lab=mux}
-T {sampling, 0.5 pF} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {sampling, 0.62 pF, kt/c against az recovery} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=17.46 L=17.46 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=sum}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=col}
-T {feedback, 0.5 pF} 300 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {feedback, 0.62 pF, gain of 1} 300 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C2 model=cap_mim_m3_1 W=17.46 L=17.46 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l3 lab=sum}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l4 lab=out}
-T {low-gain offset, 0.54 pF} 560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C3 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
+T {low-gain offset, 0.67 pF} 560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C3 model=cap_mim_m3_1 W=18.13 L=18.13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 lab=sum}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l6 lab=plate}
-T {high-gain hold, 1 pF} 820 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {high-gain hold, 1.5 pF for kt/c} 820 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C4 model=cap_mim_m3_1 W=26.98 L=26.98 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -30 0 0 {name=l7 lab=held_high}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l8 lab=vss}
 T {low-gain hold, 1 pF} 1080 -60 0 0 0.2 0.2 {}
