@@ -22,12 +22,12 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vbn_filtered}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-T {bias noise filter, 0.46 mohm} 300 -50 0 0 0.2 0.2 {}
+T {bias noise filter, 460 kohm} 300 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=R1 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l9 lab=vbn}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l10 lab=vbn_filtered}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l11 lab=vss}
-T {3.9 pf, corner near 90 khz} 300 150 0 0 0.2 0.2 {}
+T {3.9 pF, corner near 90 kHz} 300 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 200 0 0 {name=C1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 170 0 0 {name=l12 lab=vbn_filtered}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l13 lab=vss}

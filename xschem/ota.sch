@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 280 470 0 0 {name=l52 lab=vcn}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} 280 410 0 0 {name=l54 lab=vdda}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l55 lab=vdda}
-T {drop sets sink headroom} 560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 440 0 0 {name=R2 W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
+T {drop splits headroom, sink and cascode} 560 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 440 0 0 {name=R2 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 410 0 0 {name=l56 lab=vcn}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l57 lab=vbn}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l58 lab=vss}
