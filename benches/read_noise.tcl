@@ -57,9 +57,11 @@ proc contribution {file groups excluded} {
 set column [contribution noise_column.txt {xcore.xpixel xsource xbias} {xcore.xpixel.xm1 xbias.xm13 xbias.xm14}]
 # auto-zero: the summing node's noise frozen on C_S and C_O, read through C_F
 set autozero [contribution noise_autozero.txt {xota xsampler xbias.xm13} {}]
-# high-gain hold and buffer, each with the bias output that feeds it
+# high-gain hold, with the bias output that feeds the OTA
 set hold [contribution noise_hold.txt {xota xsampler xbias.xm13} {}]
-set buffer [contribution noise_buffer.txt {xbuffer xbias.xm14} {}]
+# buffer with the whole bias except the OTA's output, because the shared bias core reaches out through
+# ib_buf. Its small share through the column line is then counted twice.
+set buffer [contribution noise_buffer.txt {xbuffer xbias} {xbias.xm13}]
 
 set column_out [expr {sqrt(2.0) * $sampling / $feedback * $column}]
 set autozero_out [expr {($sampling + $offset) / $feedback * $autozero}]
