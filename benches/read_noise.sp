@@ -15,8 +15,8 @@ vhigh high 0 {vdd}
 vpixel_high pixel_high 0 {vddpix}
 vovb ovb 0 {vovb_level}
 
-* static phase levels, altered between the analyses: az closed and hh open when az opens at clock 5,
-* az open and hh closed when hh opens at clock 56
+* static phase levels, altered between the analyses. Az is closed and hh open when az opens at clock 5, and az
+* is open and hh closed when hh opens at clock 56.
 .csparam vdd_level = {vdd}
 vaz az_drive 0 {vdd}
 vhh hh_drive 0 0
@@ -61,8 +61,9 @@ cload out 0 2p
 * leakage of the summing node railed the OTA at the operating point, so it is 1G.
 rsum_dc sum cin 1G
 
-* bench only: the charge frozen on the summing node when az opens, over C_S + C_O, which read_noise.tcl refers
-* to the output by (C_S + C_O) / C_F. The weights hold while C_S = C_F and C_O = 1.08 C_F.
+* bench only: the charge frozen on the summing node when az opens, (C_S + C_O + C_F) v(sum) - C_S v(col)
+* - C_O v(plate) - C_F v(cin), over C_S + C_O so that read_noise.tcl refers it to the output by (C_S + C_O) / C_F.
+* The weights hold while C_S = C_F and C_O = 1.08 C_F.
 .param offset_ratio = 1.08
 .param frozen_scale = {1 / (1 + offset_ratio)}
 efrozen_sum frozen_sum 0 sum 0 {(2 + offset_ratio) * frozen_scale}
