@@ -18,6 +18,9 @@ Start-up branch drew too much
 Comparator and trim bias currents low
    Quarter-width mirror outputs gave 0.229 uA instead of 0.25 uA through the narrow-width effect. The outputs for ``ib_cmp`` and ``ib_trim`` are full-width devices four times longer.
 
+Bias noise on the column line
+   In ``signoff sim signoff/column.toml read_noise --corner tt`` the bias diode of ``vbn`` gave 158 uV of the 245 uV on the column line and the bias resistor 83 uV, because the column sink mirrors ``vbn`` four times over the whole bandwidth of the bias. A 460 kOhm res_high_po and a 3.9 pF MIM in the column source filter the sink's gate near 90 kHz, and with the larger C_S of the stage column_uv fell from 335 to 177 uV at tt. A first filter of 0.93 MOhm and 1.9 pF with the same corner moved the dim row after ten times saturation from -1.0 to -4.1 mV at tt (scratch run of row_cycle's deck), because the sink's gate stepped by 2.5 mV at ss_cold when the column line returned from 0 V, and recovered only over the next row. Twice the capacitance halves the step, and the row reads -1.9 mV at tt and -1.6 mV at ss_cold.
+
 Stage and buffer
 ----------------
 
@@ -38,6 +41,21 @@ High-gain sample after a saturating row
 
 Mux kick at the decision
    When the decision turns ``gain`` from 1 to 0, the mux connects C_HH to the buffer input, which still holds the low-gain reading of the previous row. The kick of about 27 mV on C_HH was not absorbed by clock 56 and left 6.5 mV on the dim row. The comparator now fires at clock 53, three clocks before HH opens. The reading is then decided on 4.7 us of the 5.0 us exposure, so a row just below the switch-over reads at most about 0.66 V against a low-gain start of about 0.676 V, and the output still rises through the switch-over.
+
+Read-noise estimate at a railed OTA
+   The summing node's DC path of 1T let its leakage rail the OTA in the hold phase of ``read_noise``, with the output at 43 mV at tt and 32 mV at ss_cold (``op`` in a scratch copy of the deck), so hold_uv and buffer_uv were read with the output cascode off. The path is 1G, which keeps the output within about 1 mV of its auto-zero level at every corner. For the unchanged design buffer_uv at tt rose from 102 to 265 uV.
+
+Auto-zero noise read at the amplifier output
+   The auto-zero phase was analysed with ``hh`` closed, while it is open when ``az`` opens at clock 5, and it read the OTA output rather than the charge left on the summing node. With ``hh`` open the output read 514 uV at tt, and the frozen charge, which also holds the column line and the C_O plate, reads 289 uV for the same design. Resistors and the bias outputs ``ib_ota`` and ``ib_buf`` were not counted either. With all of this the first cut read 630 uV at tt and 740 uV at ff_hot with both supplies low, above the 700 uV limit.
+
+Stage capacitors against auto-zero recovery
+   Doubling C_S, C_F and C_O took autozero_uv from 289 to 202 uV at tt, but when ``az`` opened after a row at ten times saturation the stage had not recovered at ss_cold, and the dim row read 76.6 mV low (scratch run of row_cycle's deck). The OTA pulls the summing node with no more than its sink current, about 6 uA at ss_cold, and the charge of the column's 1.2 V return through C_S grows with C_S. At 1.5 times with a 1.5 pF C_HH the dim row read 5.7 mV low. The stage uses 1.25 times (0.62 pF, 0.62 pF and 0.67 pF), where it reads 1.6 mV low at ss_cold, and a 1.5 pF C_HH, which lowers hold_uv from 222 to 192 uV at ff_hot with both supplies low and still settles in the ``hh`` window at ss_cold.
+
+OTA sink noise
+   The fold sinks were the largest OTA sources, 153 uV each at the high-gain hold at tt. Sinks and their reference of 2/4 um lower their gm at the same current, but their larger V_DSAT left the output cascode 12 mV from triode at a 0.40 V output at ff_hot with R2 of 75 um. R2 of 70 um shares the headroom, with 55 mV on the sinks and 22 mV on the cascode at ff_hot, where the first cut had the cascode 7 mV into triode.
+
+Gain flag lost at the comparator reset
+   With R2 of 75 um ``signoff sim signoff/column.toml row_cycle --corner ff_hot`` read ``gain`` 0 for the saturating row, because ``outa`` of the comparator jumped from 0 to 1.19 V in one 0.24 ns step when ``cmp`` fell at clock 58 and cleared the latch. The same deck run to the saturating row with a step limit of 2, 4, 6 or 0.1 ns instead of 5 ns kept ``gain`` at 1 with ``outa`` below 0.22 V, and so did the 5 ns run with the column filter, the stage capacitors or the long sinks undone. The flip comes from the integrator at the comparator's reset, not from the stage. The final design reads ``gain`` 1, but the row can flip again on an unrelated change until the reset is made less sensitive.
 
 Comparator and trim
 -------------------
