@@ -38,10 +38,17 @@ rspare low spare 1k
 rgain low gain 1k
 
 * the column, built from its blocks so that the summing node is reachable; the comparator's own
-* flag is left on its wire load and the mux is held on the high-gain reading
+* flag is left on its wire load and the mux is held on the high-gain reading. The core's blocks come
+* from their schematics, whether or not the core is drawn, because the estimate is made on the
+* schematic and reads the pixel switches by device.
+.include ../build/netlist/pixel.spice
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/trim_dac.spice
 xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
 xsource col vbn vbc 0 column_source
-xcore vddpix vdda 0 vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim flag core
+xpixel vddpix 0 vrst rst ovf sel pd ofd col pixel
+xcomparator vdda 0 cin vthr cmp cal flag raise lower ib_cmp comparator
+xtrim vdda 0 trim0 trim1 trim2 trim3 trim4 spare ib_trim raise lower trim_dac
 xota vdda 0 vrefs sum cin ib_ota ota
 xsampler vdda 0 col sum cin vrefs vthr az hh hl lgo gain mux sampler
 xbuffer vdda 0 mux out out ib_buf buffer
@@ -76,7 +83,7 @@ set num_threads=1
 
 * on-resistance of the pixel switches, for a device that the kit gives negative noise
 op
-print @m.xcore.xpixel.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xcore.xpixel.xm2.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xcore.xpixel.xm4.msky130_fd_pr__nfet_g5v0d10v5[gds] > switches.txt
+print @m.xpixel.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xm2.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xm4.msky130_fd_pr__nfet_g5v0d10v5[gds] > switches.txt
 
 * Double sampling 5 us apart cancels what is slower, so every phase is integrated from 30 kHz.
 

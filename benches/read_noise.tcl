@@ -54,7 +54,7 @@ proc contribution {file groups excluded} {
 }
 
 # pixel and column, sampled at the reference and at the signal
-set column [contribution noise_column.txt {xcore.xpixel xsource xbias} {xcore.xpixel.xm1 xbias.xm13 xbias.xm14}]
+set column [contribution noise_column.txt {xpixel xsource xbias} {xpixel.xm1 xbias.xm13 xbias.xm14}]
 # auto-zero: the summing node's noise frozen on C_S and C_O, read through C_F
 set autozero [contribution noise_autozero.txt {xota xsampler xbias.xm13} {}]
 # high-gain hold, with the bias output that feeds the OTA
