@@ -21,9 +21,14 @@ proc pin_over {net layer x y} {
     pin $net $layer $x $y
 }
 
-# one cell of the kit's generator for each size, placed by its origin
+# one cell of the kit's generator for each size, placed by its origin and turned by orient
 proc device {type name x y args} {
     global devices
+    set orient {}
+    if {[dict exists $args orient]} {
+        set orient [dict get $args orient]
+        dict unset args orient
+    }
     set key [list $type {*}$args]
     if {![info exists devices($key)]} {
         box values 0 0 0 0
@@ -32,7 +37,7 @@ proc device {type name x y args} {
         select cell new
         delete
     }
-    getcell $devices($key) child 0 0 parent ${x}um ${y}um
+    getcell $devices($key) {*}$orient child 0 0 parent ${x}um ${y}um
     identify $name
     select clear
 }
@@ -473,6 +478,548 @@ proc draw_trim_dac {} {
     gds write $out/trim_dac.gds
 }
 
+# comparator
+#
+# Sizes as in xschem/comparator.sch: model, w and l in um for each device. XM2 is drawn as
+# tail_units units of its w and l around XM1, in tail_rows rows, and each input device as
+# pair_units units of w / pair_units. The capacitors are cap_w by cap_l.
+set comparator_devices {
+    M1  {pfet_01v8 1 2}
+    M2  {pfet_01v8 1 2}
+    M3  {pfet_01v8 1 0.15}
+    M4  {pfet_01v8_lvt 8 1}
+    M5  {pfet_01v8_lvt 8 1}
+    M6  {pfet_01v8_lvt 1 0.35}
+    M7  {pfet_01v8_lvt 1 0.35}
+    M8  {nfet_01v8 0.5 0.15}
+    M9  {nfet_01v8 0.5 0.15}
+    M10 {nfet_01v8 0.42 1}
+    M11 {nfet_01v8 0.42 1}
+    M12 {nfet_01v8 0.42 0.15}
+    M13 {nfet_01v8 0.42 0.15}
+    M14 {pfet_01v8 0.84 0.15}
+    M15 {nfet_01v8 0.42 0.15}
+    M16 {pfet_01v8 0.84 0.15}
+    M17 {nfet_01v8 0.42 0.15}
+    M18 {pfet_01v8 0.84 0.15}
+    M19 {nfet_01v8 0.42 0.15}
+    M20 {pfet_01v8 0.84 0.15}
+    M21 {pfet_01v8 0.84 0.15}
+    M22 {nfet_01v8 0.42 0.15}
+    M23 {nfet_01v8 0.42 0.15}
+    M24 {pfet_01v8 0.84 0.15}
+    M25 {pfet_01v8 0.84 0.15}
+    M26 {nfet_01v8 0.42 0.15}
+    M27 {nfet_01v8 0.42 0.15}
+    M28 {pfet_01v8 0.84 0.15}
+    M29 {nfet_01v8 0.42 0.15}
+    M30 {nfet_01v8_lvt 0.42 0.15}
+    M31 {pfet_01v8_lvt 0.84 0.35}
+    M32 {nfet_01v8_lvt 0.42 0.15}
+    M33 {pfet_01v8_lvt 0.84 0.35}
+    M34 {nfet_01v8_lvt 0.42 0.15}
+    M35 {pfet_01v8_lvt 0.84 0.35}
+}
+set tail_units 36
+set tail_rows 3
+set pair_units 2
+set cap_w 7
+set cap_l 7
+
+proc model {name} { global comparator_devices; lindex [dict get $comparator_devices $name] 0 }
+proc device_w {name} { global comparator_devices; lindex [dict get $comparator_devices $name] 1 }
+proc device_l {name} { global comparator_devices; lindex [dict get $comparator_devices $name] 2 }
+
+# offsets of a comparator device's source and drain contacts and of its gate contacts
+proc strip_of {name} { side [device_l $name] }
+proc pad_of {name} { gate [device_w $name] [string index [model $name] 0] }
+
+# a device of the table, or with w, id (for units) and orient given; each gate contact of an
+# upright device is grown outward to the metal1 area
+proc mos {name x y args} {
+    set w [device_w $name]
+    set id $name
+    set orient {}
+    foreach key {w id orient} {
+        if {[dict exists $args $key]} {
+            set $key [dict get $args $key]
+            dict unset args $key
+        }
+    }
+    set l [device_l $name]
+    set turned [expr {$orient eq "" ? {} : [list orient $orient]}]
+    device [model $name] $id $x $y w $w l $l nf 1 m 1 guard 0 {*}$turned {*}$args
+    if {$orient ne ""} return
+    set half [expr {max(0.145, $l / 2.0 - 0.02)}]
+    set pad [gate $w [string index [model $name] 0]]
+    rect m1 [expr {$x - $half}] [expr {$y + $pad - 0.115}] [expr {$x + $half}] [expr {$y + $pad + 0.175}]
+    rect m1 [expr {$x - $half}] [expr {$y - $pad - 0.175}] [expr {$x + $half}] [expr {$y - $pad + 0.115}]
+}
+
+# the line beside a device, where its source and drain contacts are brought out
+proc beside {x sign} { expr {$x + $sign * 0.9} }
+
+proc hwire {layer x1 x2 y {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+# m1 from a device's source or drain contact (sign -1 left, 1 right) out to the line beside it
+proc strip_bar {name x y sign {reach 1.05}} {
+    set inner [expr {$x + $sign * ([strip_of $name] - 0.115)}]
+    hwire m1 $inner [expr {$x + $sign * $reach}] $y 0.3
+}
+
+# stacked vias from metal1 to metal3
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# tap strip along a rail: p for vss, n for vdda
+proc tap_row {type x1 x2 y} {
+    if {$type eq "p"} {
+        rect psd $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+        rect psc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    } else {
+        rect nsd $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+        rect nsc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    }
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+proc draw_comparator {} {
+    global out comparator_devices tail_units tail_rows pair_units cap_w cap_l comparator_exit
+    cellname create comparator
+    load comparator
+
+    # x = 0 is the axis of symmetry; the left half carries raise and outa, the right lower and outb
+    set track 0.5
+
+    # logic rows: vss rail, nmos, a channel of six tracks, pmos, vdda rail
+    set rail_vss 0.5
+    set nmos_y 1.6
+    set level0 2.6
+    for {set k 1} {$k <= 6} {incr k} {
+        set level($k) [expr {$level0 + $track * ($k - 1)}]
+    }
+    set pmos_y 6.3
+    set rail_vdda 7.6
+    set left_edge -17.6
+    set right_edge 16.8
+
+    # logic columns: nmos and pmos of each, left of the axis the sr latch's clear half, the cal
+    # inverter and the switches from in and from ref to the pair's first gate
+    set logic {
+        nand2a -13.2 M26 M24
+        nand2b -10.4 M27 M25
+        inv_cal -7.6 M29 M28
+        tg_cal -4.8 M32 M33
+        tg_in -2.0 M30 M31
+        tg_ref 2.0 M34 M35
+        inv_cmp 4.8 M15 M14
+        nand1a 7.6 M22 M20
+        nand1b 10.4 M23 M21
+    }
+    foreach {column x n p} $logic {
+        set at($column) $x
+        mos $n $x $nmos_y
+        mos $p $x $pmos_y
+        foreach sign {-1 1} {
+            strip_bar $n $x $nmos_y $sign
+            strip_bar $p $x $pmos_y $sign
+        }
+    }
+
+    # lines beside the devices, each from one end to the other
+    set lines [list \
+        nand2a -1 $nmos_y $level(1)  nand2a -1 $pmos_y $rail_vdda  nand2a 1 $level(1) $pmos_y \
+        nand2b 1 $rail_vss $nmos_y  nand2b 1 $pmos_y $rail_vdda \
+        inv_cal -1 $rail_vss $nmos_y  inv_cal -1 $pmos_y $rail_vdda  inv_cal 1 $nmos_y $pmos_y \
+        tg_cal -1 $nmos_y $pmos_y  tg_cal 1 $nmos_y $pmos_y \
+        tg_in -1 $nmos_y $pmos_y  tg_in 1 $nmos_y $pmos_y \
+        tg_ref -1 $nmos_y $pmos_y  tg_ref 1 $nmos_y $pmos_y \
+        inv_cmp -1 $rail_vss $level(4)  inv_cmp -1 $pmos_y $rail_vdda  inv_cmp 1 $nmos_y $pmos_y \
+        nand1a -1 $nmos_y $level(2)  nand1a -1 $level(3) $rail_vdda  nand1a 1 $level(2) $pmos_y \
+        nand1b 1 $rail_vss $nmos_y  nand1b 1 $pmos_y $rail_vdda]
+    foreach {column sign y1 y2} $lines {
+        vwire m1 [beside $at($column) $sign] $y1 $y2 0.3
+    }
+
+    # series nodes and the shared drains of the sr latch, inside between the two switches
+    foreach {a b} {nand2a nand2b nand1a nand1b tg_cal tg_in} {
+        foreach y [list $nmos_y $pmos_y] {
+            hwire m1 [beside $at($a) 1] [beside $at($b) -1] $y 0.3
+        }
+    }
+
+    # gates: whole lines from the nmos to the pmos contact, or split where the two differ
+    set n_top [expr {$nmos_y + [pad_of M15] - 0.115}]
+    set p_bottom [expr {$pmos_y - [pad_of M14] + 0.115}]
+    foreach column {nand2a nand2b inv_cal inv_cmp nand1a nand1b} {
+        vwire m1 $at($column) $n_top $p_bottom 0.29
+    }
+    foreach {column n_level p_level} {tg_cal 4 5 tg_in 3 4 tg_ref 3 4} {
+        vwire m1 $at($column) $n_top [expr {$level($n_level) + 0.13}] 0.29
+        vwire m1 $at($column) [expr {$level($p_level) - 0.13}] $p_bottom 0.29
+    }
+
+    # channel tracks: net, level, ends, and the points joined to them
+    set tracks [list \
+        gainb 1 [beside $at(nand2a) -1] $at(nand1b) [list [beside $at(nand2a) -1] [beside $at(nand2a) 1] $at(nand1b)] \
+        gain 2 $at(nand2b) [beside $at(nand1a) 1] [list $at(nand2b) [beside $at(nand1a) -1] [beside $at(nand1a) 1]] \
+        calb 3 [beside $at(inv_cal) 1] $at(tg_in) [list [beside $at(inv_cal) 1] $at(tg_in)] \
+        vdda 3 $at(tg_ref) [beside $at(nand1a) -1] [list $at(tg_ref) [beside $at(nand1a) -1]] \
+        cal 4 $at(inv_cal) $at(tg_in) [list $at(inv_cal) $at(tg_cal) $at(tg_in)] \
+        vss 4 $at(tg_ref) [beside $at(inv_cmp) -1] [list $at(tg_ref) [beside $at(inv_cmp) -1]] \
+        calb 5 [beside $at(inv_cal) 1] $at(tg_cal) [list [beside $at(inv_cal) 1] $at(tg_cal)] \
+        cmpb 5 0 [beside $at(inv_cmp) 1] [list [beside $at(inv_cmp) 1]] \
+        setb 5 $at(nand1a) 8.3 [list $at(nand1a)] \
+        ref 6 [beside $at(tg_cal) -1] [beside $at(tg_ref) -1] [list [beside $at(tg_cal) -1] [beside $at(tg_ref) -1]] \
+        clearb 6 $at(nand2a) -8.3 [list $at(nand2a)]]
+    foreach {net k x1 x2 points} $tracks {
+        hwire m2 $x1 $x2 $level($k)
+        foreach x $points {
+            via1 $x $level($k)
+        }
+    }
+
+    # ports from the bottom edge on metal3
+    set port_x(in) [beside $at(tg_in) 1]
+    set port_x(ref) [beside $at(tg_ref) -1]
+    set port_x(cmp) $at(inv_cmp)
+    set port_x(cal) -6.2
+    set port_x(gain) 6.2
+    set port_x(ib) -17.2
+    foreach {net y} [list in $nmos_y ref $nmos_y cmp $level(4) cal $level(4) gain $level(2)] {
+        vwire m3 $port_x($net) 0 $y 0.3
+        if {$net in {in ref cmp}} {
+            stack $port_x($net) $y
+        } else {
+            via2 $port_x($net) $y
+        }
+    }
+
+    # logic rails and taps, the pmos row in its well
+    hwire m1 -14.6 $right_edge $rail_vss 0.3
+    tap_row p -14.4 11.8 $rail_vss
+    hwire m1 -16.8 11.9 $rail_vdda 0.3
+    tap_row n -14.4 11.8 $rail_vdda
+    rect nwell -14.7 [expr {$pmos_y - 1.12}] 12.0 [expr {$rail_vdda + 0.4}]
+
+    # latch rows: pmos on the logic's vdda rail, a channel of three tracks, nmos, vss rail
+    set latch_p_y 10.3
+    for {set k 1} {$k <= 3} {incr k} {
+        set latch($k) [expr {11.6 + $track * ($k - 1)}]
+    }
+    set latch_n_y 13.6
+    set latch_vss 14.7
+    set bus_lower 15.3
+    set bus_raise 15.9
+
+    # each half: the cross-coupled pair, the output reset, the integrating node's reset and the
+    # inverter to the sr latch, mirrored about the axis
+    foreach {sign n p out_reset reset inv_n inv_p output other node flag flag_level} {
+        -1 M8 M6 M12 M10 M17 M16 outa outb raise clearb 6
+        1 M9 M7 M13 M11 M19 M18 outb outa lower setb 5
+    } {
+        set x [expr {$sign * 2.0}]
+        mos $n $x $latch_n_y
+        mos $p $x $latch_p_y
+        strip_bar $n $x $latch_n_y $sign
+        strip_bar $p $x $latch_p_y $sign
+        set line_out($output) [beside $x $sign]
+        vwire m1 $line_out($output) $latch_p_y $latch_n_y 0.3
+        strip_bar $n $x $latch_n_y [expr {-$sign}]
+        vwire m1 [beside $x [expr {-$sign}]] $latch_n_y $latch_vss 0.3
+        set gate_x($other) $x
+        vwire m1 $x [expr {$latch_p_y + [pad_of $p] - 0.115}] [expr {$latch_n_y - [pad_of $n] + 0.115}] 0.29
+
+        # source and well tap of the pmos on its node
+        strip_bar $p $x $latch_p_y [expr {-$sign}]
+        set tap [expr {$x - $sign * 0.955}]
+        rect nsd [expr {$tap - 0.205}] [expr {$latch_p_y - 0.205}] [expr {$tap + 0.205}] [expr {$latch_p_y + 0.205}]
+        rect nsc [expr {$tap - 0.085}] [expr {$latch_p_y - 0.085}] [expr {$tap + 0.085}] [expr {$latch_p_y + 0.085}]
+        mcon $tap $latch_p_y
+        rect li [expr {$tap - 0.085}] [expr {$latch_p_y - 0.165}] [expr {$tap + 0.085}] [expr {$latch_p_y + 0.165}]
+        rect nwell [expr {min($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y - 0.985}] \
+            [expr {max($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y + 0.985}]
+        set node_x($node) [expr {$sign * 5.1}]
+        via1 [beside $x [expr {-$sign}]] $latch_p_y
+        hwire m2 [beside $x [expr {-$sign}]] $node_x($node) $latch_p_y 0.26
+
+        set x [expr {$sign * 3.6}]
+        mos $out_reset $x $latch_n_y
+        strip_bar $out_reset $x $latch_n_y [expr {-$sign}] 0.85
+        strip_bar $out_reset $x $latch_n_y $sign
+        vwire m1 [beside $x $sign] $latch_n_y $latch_vss 0.3
+        vwire m1 $x [expr {$latch_n_y - [pad_of $out_reset] + 0.115}] [expr {$latch(3) - 0.13}] 0.29
+        via1 $x $latch(3)
+
+        set x [expr {$sign * 6.4}]
+        mos $reset $x $latch_n_y
+        strip_bar $reset $x $latch_n_y [expr {-$sign}] 1.45
+        vwire m1 $node_x($node) $latch_p_y $latch_n_y 0.3
+        strip_bar $reset $x $latch_n_y $sign 1.45
+        vwire m1 [expr {$x + $sign * 1.3}] $latch_n_y $latch_vss 0.3
+        vwire m1 $x [expr {$latch_n_y - [pad_of $reset] + 0.115}] [expr {$latch(3) - 0.13}] 0.29
+        via1 $x $latch(3)
+        stack $node_x($node) $latch_p_y
+
+        set x [expr {$sign * 9.2}]
+        mos $inv_n $x $latch_n_y
+        mos $inv_p $x $latch_p_y
+        set line_flag [beside $x [expr {-$sign}]]
+        foreach {name y} [list $inv_n $latch_n_y $inv_p $latch_p_y] {
+            strip_bar $name $x $y $sign
+            strip_bar $name $x $y [expr {-$sign}]
+        }
+        vwire m1 $line_flag $latch_p_y $latch_n_y 0.3
+        vwire m1 [beside $x $sign] $latch_n_y $latch_vss 0.3
+        vwire m1 [beside $x $sign] $rail_vdda $latch_p_y 0.3
+        set gate_x(inv_$output) $x
+        vwire m1 $x [expr {$latch_p_y + [pad_of $inv_p] - 0.115}] [expr {$latch_n_y - [pad_of $inv_n] + 0.115}] 0.29
+        rect nwell [expr {$x - 0.7}] [expr {$rail_vdda + 0.3}] [expr {$x + 0.7}] [expr {$latch_p_y + 0.92}]
+        stack $line_flag $latch_p_y
+        vwire m3 $line_flag $level($flag_level) $latch_p_y 0.3
+        via2 $line_flag $level($flag_level)
+    }
+
+    # cross-coupling and the reset gates
+    foreach {net k} {outb 1 outa 2} {
+        set points [list $gate_x($net) $line_out($net) $gate_x(inv_$net)]
+        hwire m2 [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $latch($k)
+        foreach x $points {
+            via1 $x $latch($k)
+        }
+    }
+    hwire m2 -6.4 6.4 $latch(3)
+    via2 0 $latch(3)
+    vwire m3 0 $level(5) $latch(3) 0.3
+    via2 0 $level(5)
+
+    # latch rail and tap, the outputs to the trim array
+    hwire m1 -15.0 $right_edge $latch_vss 0.3
+    tap_row p -11.0 11.0 $latch_vss
+    hwire m2 $node_x(raise) $right_edge $bus_raise
+    hwire m2 $node_x(raise) $right_edge $bus_lower
+    foreach {node y} [list raise $bus_raise lower $bus_lower] {
+        vwire m3 $node_x($node) $latch_p_y [expr {$bus_raise + 0.3}] 0.3
+        via2 $node_x($node) $y
+    }
+
+    # input pair: units of both sides interdigitated in one row between dummies, in a well on
+    # common tapped at both ends. Each unit's drain is on its side away from the axis.
+    set gate_ref [expr {$bus_raise + 0.6}]
+    set gate_in [expr {$gate_ref + 0.6}]
+    set unit_w [expr {[device_w M4] / double($pair_units)}]
+    set unit_pad [gate $unit_w p]
+    set pair_y [expr {ceil(($gate_in + 0.32 + $unit_pad + 0.115) * 10) / 10.0}]
+    set unit_strip [strip_of M4]
+    set pair_pitch [expr {2 * $unit_strip + 0.81}]
+    set order {}
+    for {set i 0} {$i < $pair_units} {incr i} {
+        lappend order {*}[expr {$i % 2 ? {B A} : {A B}}]
+    }
+    set order [list D {*}$order D]
+    set drain_y(A) [expr {$pair_y + 1.2}]
+    set drain_y(B) [expr {$pair_y - 1.2}]
+    set gate_y(A) $gate_in
+    set gate_y(B) $gate_ref
+    set half_row [expr {([llength $order] - 1) / 2.0 * $pair_pitch}]
+    set index 0
+    foreach kind $order {
+        set x [expr {($index - ([llength $order] - 1) / 2.0) * $pair_pitch}]
+        set sign [expr {$x < 0 ? -1 : 1}]
+        set name [dict get {A M4 B M5 D M4} $kind]
+        mos $name $x $pair_y w $unit_w id ${name}_$index
+        incr index
+        if {$kind eq "D"} {
+            rect m1 [expr {$x - $unit_strip - 0.115}] [expr {$pair_y - $unit_pad - 0.115}] \
+                [expr {$x + $unit_strip + 0.115}] [expr {$pair_y + $unit_pad + 0.115}]
+            via1 $x $pair_y
+            continue
+        }
+        via1 [expr {$x + $sign * $unit_strip}] $drain_y($kind)
+        via1 [expr {$x - $sign * $unit_strip}] $pair_y
+        vwire m1 $x [expr {$pair_y - $unit_pad + 0.115}] [expr {$gate_y($kind) - 0.13}] 0.29
+        via1 $x $gate_y($kind)
+    }
+    set tap_x [expr {$half_row + [strip_of M4] + 0.345 + 0.27 + 0.205}]
+    foreach sign {-1 1} {
+        set x [expr {$sign * $tap_x}]
+        rect nsd [expr {$x - 0.205}] [expr {$pair_y - 2.0}] [expr {$x + 0.205}] [expr {$pair_y + 2.0}]
+        rect nsc [expr {$x - 0.085}] [expr {$pair_y - 1.8}] [expr {$x + 0.085}] [expr {$pair_y + 1.8}]
+        rect li [expr {$x - 0.085}] [expr {$pair_y - 1.88}] [expr {$x + 0.085}] [expr {$pair_y + 1.88}]
+        rect mcon [expr {$x - 0.085}] [expr {$pair_y - 1.7}] [expr {$x + 0.085}] [expr {$pair_y + 1.7}]
+        rect m1 [expr {min($x + $sign * 0.145, $sign * $half_row)}] [expr {$pair_y - 1.76}] \
+            [expr {max($x + $sign * 0.145, $sign * $half_row)}] [expr {$pair_y + 1.76}]
+    }
+    set pair_edge [expr {$tap_x + 0.385}]
+    rect nwell [expr {-$pair_edge}] [expr {$pair_y - $unit_pad - 0.18}] $pair_edge [expr {$pair_y + $unit_pad + 0.18}]
+    set inner [expr {$pair_pitch / 2.0}]
+    hwire m1 [expr {-$inner + $unit_strip - 0.115}] [expr {$inner - $unit_strip + 0.115}] $pair_y 0.3
+    via1 0 $pair_y
+    foreach y [list $drain_y(A) $drain_y(B)] {
+        hwire m2 $node_x(raise) $node_x(lower) $y
+    }
+    hwire m2 [expr {-$half_row}] $half_row $pair_y
+    foreach y [list $gate_in $gate_ref] {
+        hwire m2 [expr {-$half_row + $pair_pitch}] [expr {$half_row - $pair_pitch}] $y
+    }
+    foreach {net sign y} [list inside -1 $gate_in refside 1 $gate_ref] {
+        set x [beside $at(tg_[dict get {inside in refside ref} $net]) $sign]
+        stack $x $pmos_y
+        vwire m3 $x $pmos_y $y 0.3
+        via2 $x $y
+    }
+
+    # integrating capacitors either side of the pair, their bottom plates on vss at the outer
+    # edge, their top plates to the nodes' lines beside the pair
+    set cap_edge [expr {$node_x(lower) + 0.25 + 1.55}]
+    set cap_x [expr {$cap_edge + $cap_w / 2.0}]
+    set top_y [expr {$drain_y(A) + 0.7}]
+    foreach {name sign node} {C1 -1 raise C2 1 lower} {
+        set x [expr {$sign * $cap_x}]
+        device cap_mim_m3_1 $name [expr {$x + $sign * 0.73}] $pair_y w $cap_w l $cap_l \
+            {*}[expr {$sign < 0 ? {orient h} : {}}]
+        rect m4 [expr {min($x - $sign * ($cap_w / 2.0 - 0.5), $node_x($node) + $sign * 0.25)}] [expr {$top_y - 0.25}] \
+            [expr {max($x - $sign * ($cap_w / 2.0 - 0.5), $node_x($node) + $sign * 0.25)}] [expr {$top_y + 0.25}]
+        via3 $node_x($node) $top_y
+        vwire m3 $node_x($node) $bus_raise $top_y 0.3
+        set y [set drain_y([dict get {raise A lower B} $node])]
+        via2 $node_x($node) $y
+        if {$top_y - $y < 1.0} {
+            rect m3 [expr {$node_x($node) - 0.25}] $y [expr {$node_x($node) + 0.25}] $top_y
+        }
+        set plate [expr {$x + $sign * ($cap_w / 2.0 + 0.63)}]
+        foreach dy {-2.8 0 2.8} {
+            stack $plate [expr {$pair_y + $dy}]
+        }
+        vwire m1 $plate $latch_vss [expr {$pair_y + 2.8}] 0.3
+    }
+
+    # tail switch on the axis, then the tail source: units turned so that their gates join in
+    # columns between them, M1 at the centre, the sites left over at the ends of the middle rows
+    set switch_y [expr {ceil(($pair_y + $unit_pad + 0.18 + 1.27 + [gate [device_w M3] p] + 0.165) * 10) / 10.0}]
+    mos M3 0 $switch_y
+    set low_pad [expr {$switch_y - [pad_of M3]}]
+    stack 0 $low_pad
+    vwire m3 0 $latch(3) $low_pad 0.3
+    set bend [expr {$pair_y + $unit_pad + 0.5}]
+    vwire m1 0 $pair_y $bend 0.23
+    hwire m1 0 0.715 $bend 0.23
+    vwire m1 0.6 $bend $switch_y 0.23
+    strip_bar M3 0 $switch_y 1 0.715
+    strip_bar M3 0 $switch_y -1 0.75
+    via1 -0.6 $switch_y
+    set collector [expr {$switch_y + [pad_of M3] + 0.6}]
+    vwire m2 -0.6 $switch_y $collector 0.26
+
+    set unit_l [device_l M2]
+    set unit_w [device_w M2]
+    set columns [expr {int(ceil(($tail_units + 1) / double($tail_rows)))}]
+    if {$columns % 2 == 0} { incr columns }
+    set spare [expr {$tail_rows * $columns - $tail_units - 1}]
+    if {$spare % 2 || $spare > 2 * $tail_rows} {
+        error "comparator: $tail_units tail units do not fill $tail_rows rows with dummies at the row ends only"
+    }
+    set middle [expr {$tail_rows / 2}]
+    for {set r 0} {$r < $tail_rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set site($r,$c) M2
+        }
+    }
+    set site($middle,[expr {$columns / 2}]) M1
+    for {set i 0} {$i < $spare / 2} {incr i} {
+        set r [expr {$middle + ($i % 2 ? -($i + 1) / 2 : $i / 2)}]
+        set site($r,0) dummy
+        set site($r,[expr {$columns - 1}]) dummy
+    }
+    set column_pitch [expr {$unit_l + 0.3}]
+    set row_pitch [expr {$unit_w + 1.9}]
+    set strip [expr {$unit_l / 2.0 + 0.145}]
+    set band_in [expr {$unit_l / 2.0 - 0.295}]
+    set row0 [expr {ceil(($switch_y + [pad_of M3] + 0.175 + 0.14 + $strip + 0.13) * 10) / 10.0}]
+    set row_top [expr {$row0 + $row_pitch * ($tail_rows - 1)}]
+    set ib_y [expr {$row_top + $strip + 0.13 + 0.3}]
+    set vdda_y [expr {$ib_y + 0.5}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set column_x($c) [expr {($c - ($columns - 1) / 2.0) * $column_pitch}]
+    }
+    for {set r 0} {$r < $tail_rows} {incr r} {
+        set y [expr {$row0 + $row_pitch * $r}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set xc $column_x($c)
+            mos [string map {dummy M2} $site($r,$c)] $xc $y orient 90 id T${r}_$c
+            via1 [expr {$xc - 0.25}] [expr {$y + $strip}]
+            switch -- $site($r,$c) {
+                M2 { via1 [expr {$xc + 0.25}] [expr {$y - $strip}] }
+                M1 { hwire m1 [expr {$xc + 0.4}] [expr {$xc + $band_in + 0.1}] [expr {$y - $strip}] 0.23 }
+                dummy {
+                    rect m1 [expr {$xc - $band_in - 0.23}] [expr {$y - $strip - 0.115}] \
+                        [expr {$xc + $band_in + 0.23}] [expr {$y + $strip + 0.115}]
+                }
+            }
+        }
+    }
+
+    # gate columns between the units, narrowed beside a dummy
+    for {set c 0} {$c < $columns - 1} {incr c} {
+        for {set r 0} {$r < $tail_rows} {incr r} {
+            set y [expr {$row0 + $row_pitch * $r}]
+            set y1 [expr {$r == 0 ? $y - $unit_l / 2.0 + 0.02 : $y - $row_pitch / 2.0}]
+            set y2 [expr {$r == $tail_rows - 1 ? $ib_y : $y + $row_pitch / 2.0}]
+            set x1 [expr {$column_x($c) + $band_in}]
+            set x2 [expr {$column_x([expr {$c + 1}]) - $band_in}]
+            if {$site($r,$c) eq "dummy"} { set x1 [expr {$x2 - 0.23}] }
+            if {$site($r,[expr {$c + 1}]) eq "dummy"} { set x2 [expr {$x1 + 0.23}] }
+            rect m1 $x1 $y1 $x2 $y2
+        }
+    }
+
+    # vdda and tail tracks over each column, the tail collector under the array, ib over it
+    for {set c 0} {$c < $columns} {incr c} {
+        vwire m2 [expr {$column_x($c) - 0.25}] [expr {$row0 + $strip}] $vdda_y
+        via1 [expr {$column_x($c) - 0.25}] $vdda_y
+        vwire m2 [expr {$column_x($c) + 0.25}] $collector [expr {$row_top - $strip}]
+    }
+    hwire m2 [expr {$column_x(0) + 0.12}] [expr {$column_x([expr {$columns - 1}]) + 0.38}] $collector 0.3
+    hwire m1 [expr {$port_x(ib) - 0.2}] [expr {$column_x([expr {$columns - 2}]) + $unit_l / 2.0 + 0.595}] $ib_y 0.3
+    stack $port_x(ib) $ib_y
+    vwire m3 $port_x(ib) 0 $ib_y 0.3
+    hwire m1 -16.8 $right_edge $vdda_y 0.3
+    tap_row n [expr {$column_x(0) - 1.0}] [expr {$column_x([expr {$columns - 1}]) + 1.0}] $vdda_y
+    set tail_edge [expr {$column_x([expr {$columns - 1}]) + 1.3}]
+    rect nwell [expr {-$tail_edge}] [expr {$switch_y - 1.0}] $tail_edge [expr {$vdda_y + 0.4}]
+
+    # vss from the latch rail down the right edge, vdda up the left edge
+    vwire m2 16.3 $rail_vss $latch_vss 0.3
+    via1 16.3 $rail_vss
+    via1 16.3 $latch_vss
+    vwire m2 -16.5 $rail_vdda $vdda_y 0.3
+    via1 -16.5 $rail_vdda
+    via1 -16.5 $vdda_y
+
+    # ports
+    foreach net {in ref cmp cal gain ib} {
+        pin $net m3 $port_x($net) 0.2
+    }
+    pin raise m2 [expr {$right_edge - 0.2}] $bus_raise
+    pin lower m2 [expr {$right_edge - 0.2}] $bus_lower
+    pin vdda m1 [expr {$right_edge - 0.3}] $vdda_y
+    pin vss m1 [expr {$right_edge - 0.3}] $rail_vss
+
+    check comparator
+    gds write $out/comparator.gds
+}
+
 # core: the pixel inside an n-well ring on vddpix and a substrate ring, the comparator's place,
 # and the trim array; every port is brought to the bottom edge or labelled on the cell below
 proc draw_core {} {
@@ -579,6 +1126,7 @@ proc draw_core {} {
 if {[catch {
     draw_pixel
     draw_trim_dac
+    draw_comparator
     draw_core
 } problem]} {
     puts stderr "layout/core.tcl: $::errorInfo"
