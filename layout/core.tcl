@@ -1007,10 +1007,12 @@ proc draw_comparator {} {
     via1 -16.5 $rail_vdda
     via1 -16.5 $vdda_y
 
-    # ports
+    # ports, and where the core meets them
     foreach net {in ref cmp cal gain ib} {
         pin $net m3 $port_x($net) 0.2
     }
+    set comparator_exit [dict create raise $bus_raise lower $bus_lower right $right_edge \
+        vdda $vdda_y vss $rail_vss {*}[array get port_x]]
     pin raise m2 [expr {$right_edge - 0.2}] $bus_raise
     pin lower m2 [expr {$right_edge - 0.2}] $bus_lower
     pin vdda m1 [expr {$right_edge - 0.3}] $vdda_y
@@ -1023,7 +1025,7 @@ proc draw_comparator {} {
 # core: the pixel inside an n-well ring on vddpix and a substrate ring, the comparator's place,
 # and the trim array; every port is brought to the bottom edge or labelled on the cell below
 proc draw_core {} {
-    global out lane trim_top
+    global out lane trim_top comparator_exit
     cellname create core
     load core
 
@@ -1035,6 +1037,13 @@ proc draw_core {} {
     identify xpixel
     getcell trim_dac child 0 0 parent ${trim_x}um ${trim_y}um
     identify xtrim
+    set comparator_x 50.0
+    set comparator_y [expr {$trim_y + $lane(raise) - [dict get $comparator_exit raise]}]
+    if {abs($trim_y + $lane(lower) - $comparator_y - [dict get $comparator_exit lower]) > 0.001} {
+        error "the comparator's lower does not meet the trim array's lane"
+    }
+    getcell comparator child 0 0 parent ${comparator_x}um ${comparator_y}um
+    identify xcomparator
     select clear
 
     # n-well ring on vddpix, thick-oxide taps as in the pixel
@@ -1110,13 +1119,20 @@ proc draw_core {} {
     pin_over vdda m1 [expr {$trim_x + 4.0}] [expr {$trim_y + $trim_top + 0.75}]
     pin_over ib_trim m2 [expr {$trim_x + 9.5}] [expr {$trim_y + $trim_top + 1.4}]
 
-    # the comparator's ports, held for its layout
-    set index 0
-    foreach name {cin vthr cmp cal ib_cmp gain} {
-        set x [expr {36.0 + 3.0 * $index}]
-        rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 3.0
+    # the comparator's ports down to the bottom edge; raise and lower straight on into the trim
+    # array's lanes, both from the same point inside the comparator
+    foreach {name port} {cin in vthr ref cmp cmp cal cal ib_cmp ib gain gain} {
+        set x [expr {$comparator_x + [dict get $comparator_exit $port]}]
+        rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$comparator_y + 0.4}]
         pin $name m3 $x 0.2
-        incr index
+    }
+    set right [expr {$comparator_x + [dict get $comparator_exit right]}]
+    foreach net {raise lower} {
+        hwire m2 [expr {$right - 0.4}] [expr {$trim_x + 0.4}] [expr {$trim_y + $lane($net)}]
+    }
+    hwire m1 [expr {$right - 0.4}] [expr {$trim_x + 0.8}] [expr {$comparator_y + [dict get $comparator_exit vdda]}] 0.3
+    foreach x {-12.0 14.0} {
+        vwire m1 [expr {$comparator_x + $x}] $ring_bottom [expr {$comparator_y + [dict get $comparator_exit vss]}] 0.3
     }
 
     check core
