@@ -87,6 +87,16 @@ proc check {cell} {
     }
 }
 
+# Magic reports a file that it cannot write and goes on, so the file itself is checked
+proc write_gds {cell} {
+    global out
+    file delete -force $out/$cell.gds
+    gds write $out/$cell.gds
+    if {![file exists $out/$cell.gds]} {
+        error "$cell: $out/$cell.gds was not written"
+    }
+}
+
 # mos terminals from the generator's rules: contacts at l/2 + 0.145 from the gate centre,
 # the top gate contact at w/2 + 0.275 (nfet) or 0.32 (pfet) above it
 proc side {l} { expr {$l / 2.0 + 0.145} }
@@ -178,7 +188,7 @@ proc draw_pixel {} {
     }
     pin vss m1 [expr {$pixel_width - 0.3}] 12.0
     check pixel
-    gds write $out/pixel.gds
+    write_gds pixel
 }
 
 # trim array
@@ -475,7 +485,7 @@ proc draw_trim_dac {} {
     rect m3 1.45 $rail_vss 1.75 $lane(vss)
     via2 1.6 $lane(vss)
     check trim_dac
-    gds write $out/trim_dac.gds
+    write_gds trim_dac
 }
 
 # comparator
@@ -556,6 +566,9 @@ proc mos {name x y args} {
     rect m1 [expr {$x - $half}] [expr {$y - $pad - 0.175}] [expr {$x + $half}] [expr {$y - $pad + 0.115}]
 }
 
+# a height rounded up to the next tenth of a micron
+proc tenth {y} { expr {ceil($y * 10 - 1e-6) / 10.0} }
+
 # the line beside a device, where its source and drain contacts are brought out
 proc beside {x sign} { expr {$x + $sign * 0.9} }
 
@@ -599,8 +612,40 @@ proc draw_comparator {} {
     cellname create comparator
     load comparator
 
-    # x = 0 is the axis of symmetry; the left half carries raise and outa, the right lower and outb
+    # Floor plan. x = 0 is the axis of symmetry, the left half carries raise and outa, the right
+    # half lower and outb. Upward: logic, latch, the raise and lower bus, the pair between the
+    # capacitors, the tail switch and the tail source. The latch's columns are set by its
+    # devices, the integrating nodes come up in lines at +-node outside them, the capacitors lie
+    # outside those and the tail source spans the width above; side is the wider of the two.
     set track 0.5
+    set latch_x(pair) 2.0
+    set latch_x(out_reset) [expr {$latch_x(pair) + 1.6}]
+    set reset_line [expr {[strip_of M10] + 0.655}]
+    set latch_x(reset) [expr {$latch_x(out_reset) + 1.5 + $reset_line}]
+    set latch_x(inverter) [expr {$latch_x(reset) + $reset_line + 1.5}]
+    set node [expr {$latch_x(reset) - $reset_line}]
+    set node_x(raise) [expr {-$node}]
+    set node_x(lower) $node
+
+    set unit_w [expr {[device_w M4] / double($pair_units)}]
+    set unit_strip [expr {max([strip_of M4], [strip_of M5])}]
+    set pair_pitch [expr {2 * $unit_strip + 0.81}]
+    set half_row [expr {($pair_units + 0.5) * $pair_pitch}]
+    set tap_x [expr {$half_row + $unit_strip + 0.145 + 0.27 + 0.205}]
+    set pair_edge [expr {$tap_x + 0.385}]
+    set cap_edge [expr {max($node + 0.25 + 1.55, $pair_edge)}]
+    set cap_x [expr {$cap_edge + $cap_w / 2.0}]
+    set cap_outer [expr {$cap_edge + $cap_w + 1.66}]
+
+    set columns [expr {int(ceil(($tail_units + 1) / double($tail_rows)))}]
+    if {$columns % 2 == 0} { incr columns }
+    set column_pitch [expr {[device_w M2] + 1.3}]
+    set tail_edge [expr {($columns - 1) / 2.0 * $column_pitch + [device_w M2] / 2.0 + 0.8}]
+
+    set side [expr {max($cap_outer, $tail_edge, $latch_x(inverter) + 5.5)}]
+    set spine_vdda [expr {-$side - 0.94}]
+    set spine_vss [expr {$side + 0.74}]
+    set right_edge [expr {$side + 1.24}]
 
     # logic rows: vss rail, nmos, a channel of six tracks, pmos, vdda rail
     set rail_vss 0.5
@@ -611,8 +656,6 @@ proc draw_comparator {} {
     }
     set pmos_y 6.3
     set rail_vdda 7.6
-    set left_edge -17.6
-    set right_edge 16.8
 
     # logic columns: nmos and pmos of each, left of the axis the sr latch's clear half, the cal
     # inverter and the switches from in and from ref to the pair's first gate
@@ -696,7 +739,7 @@ proc draw_comparator {} {
     set port_x(cmp) $at(inv_cmp)
     set port_x(cal) -6.2
     set port_x(gain) 6.2
-    set port_x(ib) -17.2
+    set port_x(ib) [expr {-$side - 1.64}]
     foreach {net y} [list in $nmos_y ref $nmos_y cmp $level(4) cal $level(4) gain $level(2)] {
         vwire m3 $port_x($net) 0 $y 0.3
         if {$net in {in ref cmp}} {
@@ -709,19 +752,22 @@ proc draw_comparator {} {
     # logic rails and taps, the pmos row in its well
     hwire m1 -14.6 $right_edge $rail_vss 0.3
     tap_row p -14.4 11.8 $rail_vss
-    hwire m1 -16.8 11.9 $rail_vdda 0.3
+    hwire m1 [expr {$spine_vdda - 0.3}] 11.9 $rail_vdda 0.3
     tap_row n -14.4 11.8 $rail_vdda
     rect nwell -14.7 [expr {$pmos_y - 1.12}] 12.0 [expr {$rail_vdda + 0.4}]
 
-    # latch rows: pmos on the logic's vdda rail, a channel of three tracks, nmos, vss rail
-    set latch_p_y 10.3
-    for {set k 1} {$k <= 3} {incr k} {
-        set latch($k) [expr {11.6 + $track * ($k - 1)}]
+    # latch rows: pmos on the logic's vdda rail, a channel of four tracks, nmos, vss rail. The
+    # channel has cmpb at both edges and the cross-coupling between, so outa and outb each have
+    # cmpb on one side and each other on the other.
+    set latch_p_y [tenth [expr {$rail_vdda + 0.385 + 1.27 + [device_w M6] / 2.0 + 0.485}]]
+    set latch(1) [tenth [expr {$latch_p_y + [pad_of M6] + 0.115 + 0.32}]]
+    for {set k 2} {$k <= 4} {incr k} {
+        set latch($k) [expr {$latch(1) + $track * ($k - 1)}]
     }
-    set latch_n_y 13.6
-    set latch_vss 14.7
-    set bus_lower 15.3
-    set bus_raise 15.9
+    set latch_n_y [tenth [expr {$latch(4) + 0.32 + [pad_of M8] + 0.115}]]
+    set latch_vss [tenth [expr {$latch_n_y + [pad_of M8] + 0.085 + 0.235 + 0.205}]]
+    set bus_lower [expr {$latch_vss + 0.6}]
+    set bus_raise [expr {$bus_lower + 0.6}]
 
     # each half: the cross-coupled pair, the output reset, the integrating node's reset and the
     # inverter to the sr latch, mirrored about the axis
@@ -729,7 +775,7 @@ proc draw_comparator {} {
         -1 M8 M6 M12 M10 M17 M16 outa outb raise clearb 6
         1 M9 M7 M13 M11 M19 M18 outb outa lower setb 5
     } {
-        set x [expr {$sign * 2.0}]
+        set x [expr {$sign * $latch_x(pair)}]
         mos $n $x $latch_n_y
         mos $p $x $latch_p_y
         strip_bar $n $x $latch_n_y $sign
@@ -750,29 +796,28 @@ proc draw_comparator {} {
         rect li [expr {$tap - 0.085}] [expr {$latch_p_y - 0.165}] [expr {$tap + 0.085}] [expr {$latch_p_y + 0.165}]
         rect nwell [expr {min($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y - 0.985}] \
             [expr {max($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y + 0.985}]
-        set node_x($node) [expr {$sign * 5.1}]
         via1 [beside $x [expr {-$sign}]] $latch_p_y
         hwire m2 [beside $x [expr {-$sign}]] $node_x($node) $latch_p_y 0.26
 
-        set x [expr {$sign * 3.6}]
+        set x [expr {$sign * $latch_x(out_reset)}]
         mos $out_reset $x $latch_n_y
         strip_bar $out_reset $x $latch_n_y [expr {-$sign}] 0.85
         strip_bar $out_reset $x $latch_n_y $sign
         vwire m1 [beside $x $sign] $latch_n_y $latch_vss 0.3
-        vwire m1 $x [expr {$latch_n_y - [pad_of $out_reset] + 0.115}] [expr {$latch(3) - 0.13}] 0.29
-        via1 $x $latch(3)
+        vwire m1 $x [expr {$latch_n_y - [pad_of $out_reset] + 0.115}] [expr {$latch(4) - 0.13}] 0.29
+        via1 $x $latch(4)
 
-        set x [expr {$sign * 6.4}]
+        set x [expr {$sign * $latch_x(reset)}]
         mos $reset $x $latch_n_y
-        strip_bar $reset $x $latch_n_y [expr {-$sign}] 1.45
+        strip_bar $reset $x $latch_n_y [expr {-$sign}] [expr {$reset_line + 0.15}]
         vwire m1 $node_x($node) $latch_p_y $latch_n_y 0.3
-        strip_bar $reset $x $latch_n_y $sign 1.45
-        vwire m1 [expr {$x + $sign * 1.3}] $latch_n_y $latch_vss 0.3
-        vwire m1 $x [expr {$latch_n_y - [pad_of $reset] + 0.115}] [expr {$latch(3) - 0.13}] 0.29
-        via1 $x $latch(3)
+        strip_bar $reset $x $latch_n_y $sign [expr {$reset_line + 0.15}]
+        vwire m1 [expr {$x + $sign * $reset_line}] $latch_n_y $latch_vss 0.3
+        vwire m1 $x [expr {$latch_n_y - [pad_of $reset] + 0.115}] [expr {$latch(4) - 0.13}] 0.29
+        via1 $x $latch(4)
         stack $node_x($node) $latch_p_y
 
-        set x [expr {$sign * 9.2}]
+        set x [expr {$sign * $latch_x(inverter)}]
         mos $inv_n $x $latch_n_y
         mos $inv_p $x $latch_p_y
         set line_flag [beside $x [expr {-$sign}]]
@@ -792,21 +837,24 @@ proc draw_comparator {} {
     }
 
     # cross-coupling and the reset gates
-    foreach {net k} {outb 1 outa 2} {
+    foreach {net k} {outa 2 outb 3} {
         set points [list $gate_x($net) $line_out($net) $gate_x(inv_$net)]
         hwire m2 [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $latch($k)
         foreach x $points {
             via1 $x $latch($k)
         }
     }
-    hwire m2 -6.4 6.4 $latch(3)
-    via2 0 $latch(3)
-    vwire m3 0 $level(5) $latch(3) 0.3
+    foreach k {1 4} {
+        hwire m2 [expr {-$latch_x(reset)}] $latch_x(reset) $latch($k)
+        via2 0 $latch($k)
+    }
+    vwire m3 0 $level(5) $latch(4) 0.3
     via2 0 $level(5)
 
     # latch rail and tap, the outputs to the trim array
-    hwire m1 -15.0 $right_edge $latch_vss 0.3
-    tap_row p -11.0 11.0 $latch_vss
+    hwire m1 [expr {-$cap_x - $cap_w / 2.0 - 1.1}] $right_edge $latch_vss 0.3
+    set tap_end [expr {$latch_x(inverter) + 1.8}]
+    tap_row p [expr {-$tap_end}] $tap_end $latch_vss
     hwire m2 $node_x(raise) $right_edge $bus_raise
     hwire m2 $node_x(raise) $right_edge $bus_lower
     foreach {node y} [list raise $bus_raise lower $bus_lower] {
@@ -818,21 +866,18 @@ proc draw_comparator {} {
     # common tapped at both ends. Each unit's drain is on its side away from the axis.
     set gate_ref [expr {$bus_raise + 0.6}]
     set gate_in [expr {$gate_ref + 0.6}]
-    set unit_w [expr {[device_w M4] / double($pair_units)}]
     set unit_pad [gate $unit_w p]
-    set pair_y [expr {ceil(($gate_in + 0.32 + $unit_pad + 0.115) * 10) / 10.0}]
-    set unit_strip [strip_of M4]
-    set pair_pitch [expr {2 * $unit_strip + 0.81}]
+    set pair_y [tenth [expr {$gate_in + 0.32 + $unit_pad + 0.115}]]
     set order {}
     for {set i 0} {$i < $pair_units} {incr i} {
         lappend order {*}[expr {$i % 2 ? {B A} : {A B}}]
     }
     set order [list D {*}$order D]
-    set drain_y(A) [expr {$pair_y + 1.2}]
-    set drain_y(B) [expr {$pair_y - 1.2}]
+    set spread [expr {min(1.2, $unit_w / 2.0 - 0.4)}]
+    set drain_y(A) [expr {$pair_y + $spread}]
+    set drain_y(B) [expr {$pair_y - $spread}]
     set gate_y(A) $gate_in
     set gate_y(B) $gate_ref
-    set half_row [expr {([llength $order] - 1) / 2.0 * $pair_pitch}]
     set index 0
     foreach kind $order {
         set x [expr {($index - ([llength $order] - 1) / 2.0) * $pair_pitch}]
@@ -851,17 +896,16 @@ proc draw_comparator {} {
         vwire m1 $x [expr {$pair_y - $unit_pad + 0.115}] [expr {$gate_y($kind) - 0.13}] 0.29
         via1 $x $gate_y($kind)
     }
-    set tap_x [expr {$half_row + [strip_of M4] + 0.345 + 0.27 + 0.205}]
     foreach sign {-1 1} {
         set x [expr {$sign * $tap_x}]
-        rect nsd [expr {$x - 0.205}] [expr {$pair_y - 2.0}] [expr {$x + 0.205}] [expr {$pair_y + 2.0}]
-        rect nsc [expr {$x - 0.085}] [expr {$pair_y - 1.8}] [expr {$x + 0.085}] [expr {$pair_y + 1.8}]
-        rect li [expr {$x - 0.085}] [expr {$pair_y - 1.88}] [expr {$x + 0.085}] [expr {$pair_y + 1.88}]
-        rect mcon [expr {$x - 0.085}] [expr {$pair_y - 1.7}] [expr {$x + 0.085}] [expr {$pair_y + 1.7}]
-        rect m1 [expr {min($x + $sign * 0.145, $sign * $half_row)}] [expr {$pair_y - 1.76}] \
-            [expr {max($x + $sign * 0.145, $sign * $half_row)}] [expr {$pair_y + 1.76}]
+        set h [expr {$unit_w / 2.0}]
+        rect nsd [expr {$x - 0.205}] [expr {$pair_y - $h}] [expr {$x + 0.205}] [expr {$pair_y + $h}]
+        rect nsc [expr {$x - 0.085}] [expr {$pair_y - $h + 0.2}] [expr {$x + 0.085}] [expr {$pair_y + $h - 0.2}]
+        rect li [expr {$x - 0.085}] [expr {$pair_y - $h + 0.12}] [expr {$x + 0.085}] [expr {$pair_y + $h - 0.12}]
+        rect mcon [expr {$x - 0.085}] [expr {$pair_y - $h + 0.3}] [expr {$x + 0.085}] [expr {$pair_y + $h - 0.3}]
+        rect m1 [expr {min($x + $sign * 0.145, $sign * $half_row)}] [expr {$pair_y - $h + 0.24}] \
+            [expr {max($x + $sign * 0.145, $sign * $half_row)}] [expr {$pair_y + $h - 0.24}]
     }
-    set pair_edge [expr {$tap_x + 0.385}]
     rect nwell [expr {-$pair_edge}] [expr {$pair_y - $unit_pad - 0.18}] $pair_edge [expr {$pair_y + $unit_pad + 0.18}]
     set inner [expr {$pair_pitch / 2.0}]
     hwire m1 [expr {-$inner + $unit_strip - 0.115}] [expr {$inner - $unit_strip + 0.115}] $pair_y 0.3
@@ -882,8 +926,6 @@ proc draw_comparator {} {
 
     # integrating capacitors either side of the pair, their bottom plates on vss at the outer
     # edge, their top plates to the nodes' lines beside the pair
-    set cap_edge [expr {$node_x(lower) + 0.25 + 1.55}]
-    set cap_x [expr {$cap_edge + $cap_w / 2.0}]
     set top_y [expr {$drain_y(A) + 0.7}]
     foreach {name sign node} {C1 -1 raise C2 1 lower} {
         set x [expr {$sign * $cap_x}]
@@ -893,7 +935,7 @@ proc draw_comparator {} {
             [expr {max($x - $sign * ($cap_w / 2.0 - 0.5), $node_x($node) + $sign * 0.25)}] [expr {$top_y + 0.25}]
         via3 $node_x($node) $top_y
         vwire m3 $node_x($node) $bus_raise $top_y 0.3
-        set y [set drain_y([dict get {raise A lower B} $node])]
+        set y $drain_y([dict get {raise A lower B} $node])
         via2 $node_x($node) $y
         if {$top_y - $y < 1.0} {
             rect m3 [expr {$node_x($node) - 0.25}] $y [expr {$node_x($node) + 0.25}] $top_y
@@ -907,11 +949,11 @@ proc draw_comparator {} {
 
     # tail switch on the axis, then the tail source: units turned so that their gates join in
     # columns between them, M1 at the centre, the sites left over at the ends of the middle rows
-    set switch_y [expr {ceil(($pair_y + $unit_pad + 0.18 + 1.27 + [gate [device_w M3] p] + 0.165) * 10) / 10.0}]
+    set switch_y [tenth [expr {$pair_y + $unit_pad + 0.18 + 1.27 + [gate [device_w M3] p] + 0.165}]]
     mos M3 0 $switch_y
     set low_pad [expr {$switch_y - [pad_of M3]}]
     stack 0 $low_pad
-    vwire m3 0 $latch(3) $low_pad 0.3
+    vwire m3 0 $latch(4) $low_pad 0.3
     set bend [expr {$pair_y + $unit_pad + 0.5}]
     vwire m1 0 $pair_y $bend 0.23
     hwire m1 0 0.715 $bend 0.23
@@ -924,8 +966,6 @@ proc draw_comparator {} {
 
     set unit_l [device_l M2]
     set unit_w [device_w M2]
-    set columns [expr {int(ceil(($tail_units + 1) / double($tail_rows)))}]
-    if {$columns % 2 == 0} { incr columns }
     set spare [expr {$tail_rows * $columns - $tail_units - 1}]
     if {$spare % 2 || $spare > 2 * $tail_rows} {
         error "comparator: $tail_units tail units do not fill $tail_rows rows with dummies at the row ends only"
@@ -942,11 +982,10 @@ proc draw_comparator {} {
         set site($r,0) dummy
         set site($r,[expr {$columns - 1}]) dummy
     }
-    set column_pitch [expr {$unit_l + 0.3}]
-    set row_pitch [expr {$unit_w + 1.9}]
+    set row_pitch [expr {$unit_l + 0.9}]
     set strip [expr {$unit_l / 2.0 + 0.145}]
-    set band_in [expr {$unit_l / 2.0 - 0.295}]
-    set row0 [expr {ceil(($switch_y + [pad_of M3] + 0.175 + 0.14 + $strip + 0.13) * 10) / 10.0}]
+    set band_in [expr {$unit_w / 2.0 + 0.205}]
+    set row0 [tenth [expr {$switch_y + [pad_of M3] + 0.175 + 0.14 + $strip + 0.13}]]
     set row_top [expr {$row0 + $row_pitch * ($tail_rows - 1)}]
     set ib_y [expr {$row_top + $strip + 0.13 + 0.3}]
     set vdda_y [expr {$ib_y + 0.5}]
@@ -958,10 +997,10 @@ proc draw_comparator {} {
         for {set c 0} {$c < $columns} {incr c} {
             set xc $column_x($c)
             mos [string map {dummy M2} $site($r,$c)] $xc $y orient 90 id T${r}_$c
-            via1 [expr {$xc - 0.25}] [expr {$y + $strip}]
+            via1 $xc [expr {$y + $strip}]
             switch -- $site($r,$c) {
-                M2 { via1 [expr {$xc + 0.25}] [expr {$y - $strip}] }
-                M1 { hwire m1 [expr {$xc + 0.4}] [expr {$xc + $band_in + 0.1}] [expr {$y - $strip}] 0.23 }
+                M2 { via1 $xc [expr {$y - $strip}] }
+                M1 { hwire m1 [expr {$xc + $unit_w / 2.0 - 0.1}] [expr {$xc + $band_in + 0.1}] [expr {$y - $strip}] 0.23 }
                 dummy {
                     rect m1 [expr {$xc - $band_in - 0.23}] [expr {$y - $strip - 0.115}] \
                         [expr {$xc + $band_in + 0.23}] [expr {$y + $strip + 0.115}]
@@ -984,34 +1023,37 @@ proc draw_comparator {} {
         }
     }
 
-    # vdda and tail tracks over each column, the tail collector under the array, ib over it
-    for {set c 0} {$c < $columns} {incr c} {
-        vwire m2 [expr {$column_x($c) - 0.25}] [expr {$row0 + $strip}] $vdda_y
-        via1 [expr {$column_x($c) - 0.25}] $vdda_y
-        vwire m2 [expr {$column_x($c) + 0.25}] $collector [expr {$row_top - $strip}]
+    # vdda and tail along each row, so that they cross the gate columns rather than run beside
+    # them; vdda to the left edge, tail down the right end to the collector under the array
+    set last $column_x([expr {$columns - 1}])
+    set tail_x [expr {$last + 1.1}]
+    for {set r 0} {$r < $tail_rows} {incr r} {
+        set y [expr {$row0 + $row_pitch * $r}]
+        hwire m2 $spine_vdda $last [expr {$y + $strip}]
+        hwire m2 $column_x(0) $tail_x [expr {$y - $strip}]
     }
-    hwire m2 [expr {$column_x(0) + 0.12}] [expr {$column_x([expr {$columns - 1}]) + 0.38}] $collector 0.3
-    hwire m1 [expr {$port_x(ib) - 0.2}] [expr {$column_x([expr {$columns - 2}]) + $unit_l / 2.0 + 0.595}] $ib_y 0.3
+    vwire m2 $tail_x $collector [expr {$row_top - $strip}]
+    hwire m2 -0.73 $tail_x $collector 0.3
+    hwire m1 [expr {$port_x(ib) - 0.2}] [expr {$column_x([expr {$columns - 2}]) + $column_pitch - $band_in}] $ib_y 0.3
     stack $port_x(ib) $ib_y
     vwire m3 $port_x(ib) 0 $ib_y 0.3
-    hwire m1 -16.8 $right_edge $vdda_y 0.3
+    hwire m1 [expr {$spine_vdda - 0.3}] $right_edge $vdda_y 0.3
     tap_row n [expr {$column_x(0) - 1.0}] [expr {$column_x([expr {$columns - 1}]) + 1.0}] $vdda_y
-    set tail_edge [expr {$column_x([expr {$columns - 1}]) + 1.3}]
     rect nwell [expr {-$tail_edge}] [expr {$switch_y - 1.0}] $tail_edge [expr {$vdda_y + 0.4}]
 
     # vss from the latch rail down the right edge, vdda up the left edge
-    vwire m2 16.3 $rail_vss $latch_vss 0.3
-    via1 16.3 $rail_vss
-    via1 16.3 $latch_vss
-    vwire m2 -16.5 $rail_vdda $vdda_y 0.3
-    via1 -16.5 $rail_vdda
-    via1 -16.5 $vdda_y
+    vwire m2 $spine_vss $rail_vss $latch_vss 0.3
+    via1 $spine_vss $rail_vss
+    via1 $spine_vss $latch_vss
+    vwire m2 $spine_vdda $rail_vdda $vdda_y 0.3
+    via1 $spine_vdda $rail_vdda
+    via1 $spine_vdda $vdda_y
 
     # ports, and where the core meets them
     foreach net {in ref cmp cal gain ib} {
         pin $net m3 $port_x($net) 0.2
     }
-    set comparator_exit [dict create raise $bus_raise lower $bus_lower right $right_edge \
+    set comparator_exit [dict create raise $bus_raise lower $bus_lower left [expr {$side + 1.79}] right $right_edge \
         vdda $vdda_y vss $rail_vss {*}[array get port_x]]
     pin raise m2 [expr {$right_edge - 0.2}] $bus_raise
     pin lower m2 [expr {$right_edge - 0.2}] $bus_lower
@@ -1019,7 +1061,7 @@ proc draw_comparator {} {
     pin vss m1 [expr {$right_edge - 0.3}] $rail_vss
 
     check comparator
-    gds write $out/comparator.gds
+    write_gds comparator
 }
 
 # core: the pixel inside an n-well ring on vddpix and a substrate ring, the comparator's place,
@@ -1029,15 +1071,16 @@ proc draw_core {} {
     cellname create core
     load core
 
+    # the comparator clear of the pixel's row lines, the trim array clear of the comparator
     set pixel_x 6.0
     set pixel_y 6.0
-    set trim_x 75.0
+    set comparator_x [expr {ceil((32.2 + [dict get $comparator_exit left]) * 2) / 2.0}]
+    set trim_x [expr {max(75.0, ceil($comparator_x + [dict get $comparator_exit right] + 8.2))}]
     set trim_y 3.0
     getcell pixel child 0 0 parent ${pixel_x}um ${pixel_y}um
     identify xpixel
     getcell trim_dac child 0 0 parent ${trim_x}um ${trim_y}um
     identify xtrim
-    set comparator_x 50.0
     set comparator_y [expr {$trim_y + $lane(raise) - [dict get $comparator_exit raise]}]
     if {abs($trim_y + $lane(lower) - $comparator_y - [dict get $comparator_exit lower]) > 0.001} {
         error "the comparator's lower does not meet the trim array's lane"
@@ -1136,7 +1179,7 @@ proc draw_core {} {
     }
 
     check core
-    gds write $out/core.gds
+    write_gds core
 }
 
 if {[catch {
