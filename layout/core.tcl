@@ -612,11 +612,11 @@ proc draw_comparator {} {
     cellname create comparator
     load comparator
 
-    # Floor plan. x = 0 is the axis of symmetry, the left half carries raise and outa, the right
-    # half lower and outb. Upward: logic, latch, the raise and lower bus, the pair between the
-    # capacitors, the tail switch and the tail source. The latch's columns are set by its
-    # devices, the integrating nodes come up in lines at +-node outside them, the capacitors lie
-    # outside those and the tail source spans the width above; side is the wider of the two.
+    # Floor plan, upward: logic, latch, the bus to the trim array, the pair between the
+    # capacitors, the tail switch and the tail source. x = 0 is the axis of symmetry, with raise
+    # and outa on the left. The integrating nodes come up at +-node beside the latch, the
+    # capacitors lie outside them, and side is the half width of the capacitors or the tail
+    # source, whichever is wider.
     set track 0.5
     set latch_x(pair) 2.0
     set latch_x(out_reset) [expr {$latch_x(pair) + 1.6}]
@@ -657,8 +657,7 @@ proc draw_comparator {} {
     set pmos_y 6.3
     set rail_vdda 7.6
 
-    # logic columns: nmos and pmos of each, left of the axis the sr latch's clear half, the cal
-    # inverter and the switches from in and from ref to the pair's first gate
+    # logic columns, nmos under pmos
     set logic {
         nand2a -13.2 M26 M24
         nand2b -10.4 M27 M25
@@ -680,7 +679,7 @@ proc draw_comparator {} {
         }
     }
 
-    # lines beside the devices, each from one end to the other
+    # lines beside the devices
     set lines [list \
         nand2a -1 $nmos_y $level(1)  nand2a -1 $pmos_y $rail_vdda  nand2a 1 $level(1) $pmos_y \
         nand2b 1 $rail_vss $nmos_y  nand2b 1 $pmos_y $rail_vdda \
@@ -695,14 +694,14 @@ proc draw_comparator {} {
         vwire m1 [beside $at($column) $sign] $y1 $y2 0.3
     }
 
-    # series nodes and the shared drains of the sr latch, inside between the two switches
+    # nand series nodes and drains, inside between the switches
     foreach {a b} {nand2a nand2b nand1a nand1b tg_cal tg_in} {
         foreach y [list $nmos_y $pmos_y] {
             hwire m1 [beside $at($a) 1] [beside $at($b) -1] $y 0.3
         }
     }
 
-    # gates: whole lines from the nmos to the pmos contact, or split where the two differ
+    # gates, split where nmos and pmos differ
     set n_top [expr {$nmos_y + [pad_of M15] - 0.115}]
     set p_bottom [expr {$pmos_y - [pad_of M14] + 0.115}]
     foreach column {nand2a nand2b inv_cal inv_cmp nand1a nand1b} {
@@ -713,7 +712,7 @@ proc draw_comparator {} {
         vwire m1 $at($column) [expr {$level($p_level) - 0.13}] $p_bottom 0.29
     }
 
-    # channel tracks: net, level, ends, and the points joined to them
+    # channel tracks: net, level, ends, joined points
     set tracks [list \
         gainb 1 [beside $at(nand2a) -1] $at(nand1b) [list [beside $at(nand2a) -1] [beside $at(nand2a) 1] $at(nand1b)] \
         gain 2 $at(nand2b) [beside $at(nand1a) 1] [list $at(nand2b) [beside $at(nand1a) -1] [beside $at(nand1a) 1]] \
@@ -749,16 +748,15 @@ proc draw_comparator {} {
         }
     }
 
-    # logic rails and taps, the pmos row in its well
+    # logic rails and taps
     hwire m1 -14.6 $right_edge $rail_vss 0.3
     tap_row p -14.4 11.8 $rail_vss
     hwire m1 [expr {$spine_vdda - 0.3}] 11.9 $rail_vdda 0.3
     tap_row n -14.4 11.8 $rail_vdda
     rect nwell -14.7 [expr {$pmos_y - 1.12}] 12.0 [expr {$rail_vdda + 0.4}]
 
-    # latch rows: pmos on the logic's vdda rail, a channel of four tracks, nmos, vss rail. The
-    # channel has cmpb at both edges and the cross-coupling between, so outa and outb each have
-    # cmpb on one side and each other on the other.
+    # latch rows: pmos on the logic's vdda rail, a channel, nmos, vss rail. cmpb runs along
+    # both edges of the channel so that outa and outb each have it on one side.
     set latch_p_y [tenth [expr {$rail_vdda + 0.385 + 1.27 + [device_w M6] / 2.0 + 0.485}]]
     set latch(1) [tenth [expr {$latch_p_y + [pad_of M6] + 0.115 + 0.32}]]
     for {set k 2} {$k <= 4} {incr k} {
@@ -769,8 +767,7 @@ proc draw_comparator {} {
     set bus_lower [expr {$latch_vss + 0.6}]
     set bus_raise [expr {$bus_lower + 0.6}]
 
-    # each half: the cross-coupled pair, the output reset, the integrating node's reset and the
-    # inverter to the sr latch, mirrored about the axis
+    # latch halves, mirrored about the axis
     foreach {sign n p out_reset reset inv_n inv_p output other node flag flag_level} {
         -1 M8 M6 M12 M10 M17 M16 outa outb raise clearb 6
         1 M9 M7 M13 M11 M19 M18 outb outa lower setb 5
@@ -787,7 +784,7 @@ proc draw_comparator {} {
         set gate_x($other) $x
         vwire m1 $x [expr {$latch_p_y + [pad_of $p] - 0.115}] [expr {$latch_n_y - [pad_of $n] + 0.115}] 0.29
 
-        # source and well tap of the pmos on its node
+        # pmos source and well tap on the node
         strip_bar $p $x $latch_p_y [expr {-$sign}]
         set tap [expr {$x - $sign * 0.955}]
         rect nsd [expr {$tap - 0.205}] [expr {$latch_p_y - 0.205}] [expr {$tap + 0.205}] [expr {$latch_p_y + 0.205}]
@@ -851,20 +848,27 @@ proc draw_comparator {} {
     vwire m3 0 $level(5) $latch(4) 0.3
     via2 0 $level(5)
 
-    # latch rail and tap, the outputs to the trim array
+    # latch rail and tap, then the bus to the trim array between vss shields, which keep the
+    # reset gates' cmpb off lower
     hwire m1 [expr {-$cap_x - $cap_w / 2.0 - 1.1}] $right_edge $latch_vss 0.3
     set tap_end [expr {$latch_x(inverter) + 1.8}]
     tap_row p [expr {-$tap_end}] $tap_end $latch_vss
-    hwire m2 $node_x(raise) $right_edge $bus_raise
-    hwire m2 $node_x(raise) $right_edge $bus_lower
+    set shield_high [expr {$bus_raise + 0.6}]
+    set vss_drop [expr {$cap_x + $cap_w / 2.0 + 0.63}]
+    foreach y [list $latch_vss $bus_lower $bus_raise $shield_high] {
+        hwire m2 $node_x(raise) $right_edge $y
+    }
+    foreach x [list [expr {$node_x(raise) + 0.4}] $vss_drop] {
+        via1 $x $latch_vss
+    }
+    via1 $vss_drop $shield_high
     foreach {node y} [list raise $bus_raise lower $bus_lower] {
         vwire m3 $node_x($node) $latch_p_y [expr {$bus_raise + 0.3}] 0.3
         via2 $node_x($node) $y
     }
 
-    # input pair: units of both sides interdigitated in one row between dummies, in a well on
-    # common tapped at both ends. Each unit's drain is on its side away from the axis.
-    set gate_ref [expr {$bus_raise + 0.6}]
+    # input pair interdigitated between dummies in its own well, drains away from the axis
+    set gate_ref [expr {$shield_high + 0.6}]
     set gate_in [expr {$gate_ref + 0.6}]
     set unit_pad [gate $unit_w p]
     set pair_y [tenth [expr {$gate_in + 0.32 + $unit_pad + 0.115}]]
@@ -924,8 +928,7 @@ proc draw_comparator {} {
         via2 $x $y
     }
 
-    # integrating capacitors either side of the pair, their bottom plates on vss at the outer
-    # edge, their top plates to the nodes' lines beside the pair
+    # integrating capacitors beside the pair
     set top_y [expr {$drain_y(A) + 0.7}]
     foreach {name sign node} {C1 -1 raise C2 1 lower} {
         set x [expr {$sign * $cap_x}]
@@ -940,15 +943,15 @@ proc draw_comparator {} {
         if {$top_y - $y < 1.0} {
             rect m3 [expr {$node_x($node) - 0.25}] $y [expr {$node_x($node) + 0.25}] $top_y
         }
-        set plate [expr {$x + $sign * ($cap_w / 2.0 + 0.63)}]
+        set plate [expr {$sign * $vss_drop}]
         foreach dy {-2.8 0 2.8} {
             stack $plate [expr {$pair_y + $dy}]
         }
         vwire m1 $plate $latch_vss [expr {$pair_y + 2.8}] 0.3
     }
 
-    # tail switch on the axis, then the tail source: units turned so that their gates join in
-    # columns between them, M1 at the centre, the sites left over at the ends of the middle rows
+    # tail switch, then the tail source: turned units around M1, their gates joined in columns,
+    # dummies at the ends of the middle rows
     set switch_y [tenth [expr {$pair_y + $unit_pad + 0.18 + 1.27 + [gate [device_w M3] p] + 0.165}]]
     mos M3 0 $switch_y
     set low_pad [expr {$switch_y - [pad_of M3]}]
@@ -1023,8 +1026,7 @@ proc draw_comparator {} {
         }
     }
 
-    # vdda and tail along each row, so that they cross the gate columns rather than run beside
-    # them; vdda to the left edge, tail down the right end to the collector under the array
+    # vdda and tail along the rows
     set last $column_x([expr {$columns - 1}])
     set tail_x [expr {$last + 1.1}]
     for {set r 0} {$r < $tail_rows} {incr r} {
@@ -1041,7 +1043,7 @@ proc draw_comparator {} {
     tap_row n [expr {$column_x(0) - 1.0}] [expr {$column_x([expr {$columns - 1}]) + 1.0}] $vdda_y
     rect nwell [expr {-$tail_edge}] [expr {$switch_y - 1.0}] $tail_edge [expr {$vdda_y + 0.4}]
 
-    # vss from the latch rail down the right edge, vdda up the left edge
+    # vss down the right edge, vdda up the left
     vwire m2 $spine_vss $rail_vss $latch_vss 0.3
     via1 $spine_vss $rail_vss
     via1 $spine_vss $latch_vss
