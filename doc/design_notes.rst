@@ -83,6 +83,8 @@ Layout
 
 The cells are drawn by ``layout/core.tcl`` (``make layout``), which prints Magic's full-rule count for each cell. The KLayout deck and LVS ran through ``signoff run CONFIG --only drc,lvs`` on a scratch analog configuration of ``pixel`` and ``trim_dac``, and ``signoff extract CONFIG pixel`` gave the wiring capacitance. The ``trim_dac`` bench ran on the extracted array through ``signoff sim CONFIG trim_dac --corner tt`` on a scratch configuration that takes ``pixel`` and ``trim_dac`` from their layouts, with a copy of the deck that includes ``spice/core.sp``. ``doc/layout_core.png`` is drawn by ``$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png``.
 
+The comparator is a cell of its own, drawn from a table of the schematic's device sizes at the top of its section of the script. From its bottom edge, where its ports are, it holds the logic (the NAND latch, the cmp and cal inverters and the input switches), the latch with its resets and the inverters to the NAND latch, the bus of raise and lower to the trim array between two vss shields, the input pair interdigitated between dummies (D A B B A D, each unit 4/1 um) with C1 and C2 on either side, the tail switch, and the tail source as 39 units turned on their side in three rows, with M1 at the centre and a dummy at each end of the middle row. The left half carries raise and outa and the right half lower and outb. Raise and lower leave on two parallel tracks of equal length that run on into the trim array's lanes. The comparator was checked alone through ``signoff run CONFIG --only drc,lvs`` and ``signoff extract CONFIG comparator`` on a scratch configuration of ``comparator``, and the core the same way on one of ``core``. Capacitances below are the sums of the extracted capacitors on a net. The ``trim`` bench ran on the drawn core through ``signoff sim CONFIG BENCH --corner tt --samples 0`` on a scratch configuration that takes ``pixel``, ``comparator`` and ``trim_dac`` from their layouts or from their schematics, with a copy of ``benches/trim.tcl`` that includes ``spice/core.sp``.
+
 Devices placed by their bounding box
    A device drawn with its top gate contact only is centred on its bounding box, so its gate sat 0.155 um below the point where it was placed, and the wire to the follower's gate left a met1.2 notch. Every device now has both gate contacts, so that it is symmetric, and is placed by its cell origin with ``getcell``. The wires from the drains then leave sideways before they turn, because a straight drop passed 0.015 um from the bottom gate contact (18 met1.2 errors in the pixel).
 
@@ -121,3 +123,24 @@ Script errors ended in success
 
 Ports shorted through the vss rail
    The first vss rail of the core ran along the substrate ring on metal1 across the col wire, and LVS of the core reported vss and col shorted. The rail now starts right of the pixel's wires.
+
+GDS written nowhere
+   A loop variable named ``out`` in the comparator's section replaced the output folder. Magic printed "Cannot open outb/comparator.gds to write GDS-II stream output", went on, and ``make layout`` ended with success. Every cell is written by a step that fails when its file is missing.
+
+Tap strips and gate contacts of the comparator
+   The first ``make layout`` of the logic rows gave 16 li.5 errors at the ends of the tap strips, whose local interconnect must pass the contacts by 0.08 um in one direction, and 54 met1.6 errors on gate contacts of 0.29 by 0.23 um. The strips' local interconnect is longer, and every gate contact is grown outward by 0.06 um.
+
+Reset gates next to the latch's substrate tap
+   The top gate contacts of the latch's nmos were 0.185 um from the tap under the vss rail, against 0.235 um (24 errors of licon.9 and psdm.5a). The rail sits 0.1 um higher.
+
+Pair gates on the wrong side of the switches
+   The first ``signoff extract`` of the comparator found the gates of the pair on in and ref, because the stacks up to the pair were taken from the switches' input side. They now leave from inside and refside.
+
+cmpb beside outa only
+   With cmpb along one edge of the latch's channel, extraction gave 1.03 fF from cmpb to outa and 0.50 fF to outb. cmpb now runs along both edges with the cross-coupled tracks between, and the two are 1.31 and 1.33 fF, with 5.35 and 5.36 fF in all on outa and outb.
+
+Lower bus next to the reset gates
+   The bus of lower ran 0.6 um above the latch's vss rail, over the contacts of the reset gates on cmpb. Extraction gave 0.96 fF from cmpb to lower against 0.68 fF to raise, 0.27 fF of it on the lower bus, and in the ``trim`` bench at tt the untrimmed threshold error was 2.55 mV against 0.83 mV with the comparator's schematic in the same core (0.91 mV with those capacitors taken out). vss shields on metal2 below and above the bus bring the two to 0.73 and 0.68 fF and the error to 2.19 mV. The search trims it to -0.36 mV.
+
+Trim step with the drawn comparator
+   In the ``trim`` bench at tt the step is 2.67 mV with the drawn comparator, against 2.37 mV with its schematic in the same core and 2.28 mV on the schematic alone. About half of the rise comes from the 18 fF that extraction puts on common, 9.0 fF of it the pair's own n-well to the substrate, which the schematic's body connection requires: with common's extracted capacitors taken out the step was 2.50 mV. This is not fixed in the layout, and the step is left to the comparator's sizing.
