@@ -21,9 +21,14 @@ proc pin_over {net layer x y} {
     pin $net $layer $x $y
 }
 
-# one cell of the kit's generator for each size, placed by its origin
+# one cell of the kit's generator for each size, placed by its origin and turned by orient
 proc device {type name x y args} {
     global devices
+    set orient {}
+    if {[dict exists $args orient]} {
+        set orient [dict get $args orient]
+        dict unset args orient
+    }
     set key [list $type {*}$args]
     if {![info exists devices($key)]} {
         box values 0 0 0 0
@@ -32,7 +37,7 @@ proc device {type name x y args} {
         select cell new
         delete
     }
-    getcell $devices($key) child 0 0 parent ${x}um ${y}um
+    getcell $devices($key) {*}$orient child 0 0 parent ${x}um ${y}um
     identify $name
     select clear
 }
@@ -79,6 +84,16 @@ proc check {cell} {
     select clear
     if {$count ne "" && $count > 0} {
         error "$cell has $count drc errors"
+    }
+}
+
+# Magic reports a file that it cannot write and goes on, so the file itself is checked
+proc write_gds {cell} {
+    global out
+    file delete -force $out/$cell.gds
+    gds write $out/$cell.gds
+    if {![file exists $out/$cell.gds]} {
+        error "$cell: $out/$cell.gds was not written"
     }
 }
 
@@ -173,7 +188,7 @@ proc draw_pixel {} {
     }
     pin vss m1 [expr {$pixel_width - 0.3}] 12.0
     check pixel
-    gds write $out/pixel.gds
+    write_gds pixel
 }
 
 # trim array
@@ -470,24 +485,610 @@ proc draw_trim_dac {} {
     rect m3 1.45 $rail_vss 1.75 $lane(vss)
     via2 1.6 $lane(vss)
     check trim_dac
-    gds write $out/trim_dac.gds
+    write_gds trim_dac
+}
+
+# comparator
+#
+# Sizes as in xschem/comparator.sch: model, w and l in um for each device. XM2 is drawn as
+# tail_units units of its w and l around XM1, in tail_rows rows, and each input device as
+# pair_units units of w / pair_units. The capacitors are cap_w by cap_l.
+set comparator_devices {
+    M1  {pfet_01v8 1 2}
+    M2  {pfet_01v8 1 2}
+    M3  {pfet_01v8 1 0.15}
+    M4  {pfet_01v8_lvt 8 1}
+    M5  {pfet_01v8_lvt 8 1}
+    M6  {pfet_01v8_lvt 1 0.35}
+    M7  {pfet_01v8_lvt 1 0.35}
+    M8  {nfet_01v8 0.5 0.15}
+    M9  {nfet_01v8 0.5 0.15}
+    M10 {nfet_01v8 0.42 1}
+    M11 {nfet_01v8 0.42 1}
+    M12 {nfet_01v8 0.42 0.15}
+    M13 {nfet_01v8 0.42 0.15}
+    M14 {pfet_01v8 0.84 0.15}
+    M15 {nfet_01v8 0.42 0.15}
+    M16 {pfet_01v8 0.84 0.15}
+    M17 {nfet_01v8 0.42 0.15}
+    M18 {pfet_01v8 0.84 0.15}
+    M19 {nfet_01v8 0.42 0.15}
+    M20 {pfet_01v8 0.84 0.15}
+    M21 {pfet_01v8 0.84 0.15}
+    M22 {nfet_01v8 0.42 0.15}
+    M23 {nfet_01v8 0.42 0.15}
+    M24 {pfet_01v8 0.84 0.15}
+    M25 {pfet_01v8 0.84 0.15}
+    M26 {nfet_01v8 0.42 0.15}
+    M27 {nfet_01v8 0.42 0.15}
+    M28 {pfet_01v8 0.84 0.15}
+    M29 {nfet_01v8 0.42 0.15}
+    M30 {nfet_01v8_lvt 0.42 0.15}
+    M31 {pfet_01v8_lvt 0.84 0.35}
+    M32 {nfet_01v8_lvt 0.42 0.15}
+    M33 {pfet_01v8_lvt 0.84 0.35}
+    M34 {nfet_01v8_lvt 0.42 0.15}
+    M35 {pfet_01v8_lvt 0.84 0.35}
+}
+set tail_units 36
+set tail_rows 3
+set pair_units 2
+set cap_w 7
+set cap_l 7
+
+proc model {name} { global comparator_devices; lindex [dict get $comparator_devices $name] 0 }
+proc device_w {name} { global comparator_devices; lindex [dict get $comparator_devices $name] 1 }
+proc device_l {name} { global comparator_devices; lindex [dict get $comparator_devices $name] 2 }
+
+# offsets of a comparator device's source and drain contacts and of its gate contacts
+proc strip_of {name} { side [device_l $name] }
+proc pad_of {name} { gate [device_w $name] [string index [model $name] 0] }
+
+# a device of the table, or with w, id (for units) and orient given; each gate contact of an
+# upright device is grown outward to the metal1 area
+proc mos {name x y args} {
+    set w [device_w $name]
+    set id $name
+    set orient {}
+    foreach key {w id orient} {
+        if {[dict exists $args $key]} {
+            set $key [dict get $args $key]
+            dict unset args $key
+        }
+    }
+    set l [device_l $name]
+    set turned [expr {$orient eq "" ? {} : [list orient $orient]}]
+    device [model $name] $id $x $y w $w l $l nf 1 m 1 guard 0 {*}$turned {*}$args
+    if {$orient ne ""} return
+    set half [expr {max(0.145, $l / 2.0 - 0.02)}]
+    set pad [gate $w [string index [model $name] 0]]
+    rect m1 [expr {$x - $half}] [expr {$y + $pad - 0.115}] [expr {$x + $half}] [expr {$y + $pad + 0.175}]
+    rect m1 [expr {$x - $half}] [expr {$y - $pad - 0.175}] [expr {$x + $half}] [expr {$y - $pad + 0.115}]
+}
+
+# a height rounded up to the next tenth of a micron
+proc tenth {y} { expr {ceil($y * 10 - 1e-6) / 10.0} }
+
+# the line beside a device, where its source and drain contacts are brought out
+proc beside {x sign} { expr {$x + $sign * 0.9} }
+
+proc hwire {layer x1 x2 y {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+# m1 from a device's source or drain contact (sign -1 left, 1 right) out to the line beside it
+proc strip_bar {name x y sign {reach 1.05}} {
+    set inner [expr {$x + $sign * ([strip_of $name] - 0.115)}]
+    hwire m1 $inner [expr {$x + $sign * $reach}] $y 0.3
+}
+
+# stacked vias from metal1 to metal3
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# tap strip along a rail: p for vss, n for vdda
+proc tap_row {type x1 x2 y} {
+    if {$type eq "p"} {
+        rect psd $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+        rect psc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    } else {
+        rect nsd $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+        rect nsc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    }
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+proc draw_comparator {} {
+    global out comparator_devices tail_units tail_rows pair_units cap_w cap_l comparator_exit
+    cellname create comparator
+    load comparator
+
+    # Floor plan, upward: logic, latch, the bus to the trim array, the pair between the
+    # capacitors, the tail switch and the tail source. x = 0 is the axis of symmetry, with raise
+    # and outa on the left. The integrating nodes come up at +-node beside the latch, the
+    # capacitors lie outside them, and side is the half width of the capacitors or the tail
+    # source, whichever is wider.
+    set track 0.5
+    set latch_x(pair) 2.0
+    set latch_x(out_reset) [expr {$latch_x(pair) + 1.6}]
+    set reset_line [expr {[strip_of M10] + 0.655}]
+    set latch_x(reset) [expr {$latch_x(out_reset) + 1.5 + $reset_line}]
+    set latch_x(inverter) [expr {$latch_x(reset) + $reset_line + 1.5}]
+    set node [expr {$latch_x(reset) - $reset_line}]
+    set node_x(raise) [expr {-$node}]
+    set node_x(lower) $node
+
+    set unit_w [expr {[device_w M4] / double($pair_units)}]
+    set unit_strip [expr {max([strip_of M4], [strip_of M5])}]
+    set pair_pitch [expr {2 * $unit_strip + 0.81}]
+    set half_row [expr {($pair_units + 0.5) * $pair_pitch}]
+    set tap_x [expr {$half_row + $unit_strip + 0.145 + 0.27 + 0.205}]
+    set pair_edge [expr {$tap_x + 0.385}]
+    set cap_edge [expr {max($node + 0.25 + 1.55, $pair_edge)}]
+    set cap_x [expr {$cap_edge + $cap_w / 2.0}]
+    set cap_outer [expr {$cap_edge + $cap_w + 1.66}]
+
+    set columns [expr {int(ceil(($tail_units + 1) / double($tail_rows)))}]
+    if {$columns % 2 == 0} { incr columns }
+    set column_pitch [expr {[device_w M2] + 1.3}]
+    set tail_edge [expr {($columns - 1) / 2.0 * $column_pitch + [device_w M2] / 2.0 + 0.8}]
+
+    set side [expr {max($cap_outer, $tail_edge, $latch_x(inverter) + 5.5)}]
+    set spine_vdda [expr {-$side - 0.94}]
+    set spine_vss [expr {$side + 0.74}]
+    set right_edge [expr {$side + 1.24}]
+
+    # logic rows: vss rail, nmos, a channel of six tracks, pmos, vdda rail
+    set rail_vss 0.5
+    set nmos_y 1.6
+    set level0 2.6
+    for {set k 1} {$k <= 6} {incr k} {
+        set level($k) [expr {$level0 + $track * ($k - 1)}]
+    }
+    set pmos_y 6.3
+    set rail_vdda 7.6
+
+    # logic columns, nmos under pmos
+    set logic {
+        nand2a -13.2 M26 M24
+        nand2b -10.4 M27 M25
+        inv_cal -7.6 M29 M28
+        tg_cal -4.8 M32 M33
+        tg_in -2.0 M30 M31
+        tg_ref 2.0 M34 M35
+        inv_cmp 4.8 M15 M14
+        nand1a 7.6 M22 M20
+        nand1b 10.4 M23 M21
+    }
+    foreach {column x n p} $logic {
+        set at($column) $x
+        mos $n $x $nmos_y
+        mos $p $x $pmos_y
+        foreach sign {-1 1} {
+            strip_bar $n $x $nmos_y $sign
+            strip_bar $p $x $pmos_y $sign
+        }
+    }
+
+    # lines beside the devices
+    set lines [list \
+        nand2a -1 $nmos_y $level(1)  nand2a -1 $pmos_y $rail_vdda  nand2a 1 $level(1) $pmos_y \
+        nand2b 1 $rail_vss $nmos_y  nand2b 1 $pmos_y $rail_vdda \
+        inv_cal -1 $rail_vss $nmos_y  inv_cal -1 $pmos_y $rail_vdda  inv_cal 1 $nmos_y $pmos_y \
+        tg_cal -1 $nmos_y $pmos_y  tg_cal 1 $nmos_y $pmos_y \
+        tg_in -1 $nmos_y $pmos_y  tg_in 1 $nmos_y $pmos_y \
+        tg_ref -1 $nmos_y $pmos_y  tg_ref 1 $nmos_y $pmos_y \
+        inv_cmp -1 $rail_vss $level(4)  inv_cmp -1 $pmos_y $rail_vdda  inv_cmp 1 $nmos_y $pmos_y \
+        nand1a -1 $nmos_y $level(2)  nand1a -1 $level(3) $rail_vdda  nand1a 1 $level(2) $pmos_y \
+        nand1b 1 $rail_vss $nmos_y  nand1b 1 $pmos_y $rail_vdda]
+    foreach {column sign y1 y2} $lines {
+        vwire m1 [beside $at($column) $sign] $y1 $y2 0.3
+    }
+
+    # nand series nodes and drains, inside between the switches
+    foreach {a b} {nand2a nand2b nand1a nand1b tg_cal tg_in} {
+        foreach y [list $nmos_y $pmos_y] {
+            hwire m1 [beside $at($a) 1] [beside $at($b) -1] $y 0.3
+        }
+    }
+
+    # gates, split where nmos and pmos differ
+    set n_top [expr {$nmos_y + [pad_of M15] - 0.115}]
+    set p_bottom [expr {$pmos_y - [pad_of M14] + 0.115}]
+    foreach column {nand2a nand2b inv_cal inv_cmp nand1a nand1b} {
+        vwire m1 $at($column) $n_top $p_bottom 0.29
+    }
+    foreach {column n_level p_level} {tg_cal 4 5 tg_in 3 4 tg_ref 3 4} {
+        vwire m1 $at($column) $n_top [expr {$level($n_level) + 0.13}] 0.29
+        vwire m1 $at($column) [expr {$level($p_level) - 0.13}] $p_bottom 0.29
+    }
+
+    # channel tracks: net, level, ends, joined points
+    set tracks [list \
+        gainb 1 [beside $at(nand2a) -1] $at(nand1b) [list [beside $at(nand2a) -1] [beside $at(nand2a) 1] $at(nand1b)] \
+        gain 2 $at(nand2b) [beside $at(nand1a) 1] [list $at(nand2b) [beside $at(nand1a) -1] [beside $at(nand1a) 1]] \
+        calb 3 [beside $at(inv_cal) 1] $at(tg_in) [list [beside $at(inv_cal) 1] $at(tg_in)] \
+        vdda 3 $at(tg_ref) [beside $at(nand1a) -1] [list $at(tg_ref) [beside $at(nand1a) -1]] \
+        cal 4 $at(inv_cal) $at(tg_in) [list $at(inv_cal) $at(tg_cal) $at(tg_in)] \
+        vss 4 $at(tg_ref) [beside $at(inv_cmp) -1] [list $at(tg_ref) [beside $at(inv_cmp) -1]] \
+        calb 5 [beside $at(inv_cal) 1] $at(tg_cal) [list [beside $at(inv_cal) 1] $at(tg_cal)] \
+        cmpb 5 0 [beside $at(inv_cmp) 1] [list [beside $at(inv_cmp) 1]] \
+        setb 5 $at(nand1a) 8.3 [list $at(nand1a)] \
+        ref 6 [beside $at(tg_cal) -1] [beside $at(tg_ref) -1] [list [beside $at(tg_cal) -1] [beside $at(tg_ref) -1]] \
+        clearb 6 $at(nand2a) -8.3 [list $at(nand2a)]]
+    foreach {net k x1 x2 points} $tracks {
+        hwire m2 $x1 $x2 $level($k)
+        foreach x $points {
+            via1 $x $level($k)
+        }
+    }
+
+    # ports from the bottom edge on metal3
+    set port_x(in) [beside $at(tg_in) 1]
+    set port_x(ref) [beside $at(tg_ref) -1]
+    set port_x(cmp) $at(inv_cmp)
+    set port_x(cal) -6.2
+    set port_x(gain) 6.2
+    set port_x(ib) [expr {-$side - 1.64}]
+    foreach {net y} [list in $nmos_y ref $nmos_y cmp $level(4) cal $level(4) gain $level(2)] {
+        vwire m3 $port_x($net) 0 $y 0.3
+        if {$net in {in ref cmp}} {
+            stack $port_x($net) $y
+        } else {
+            via2 $port_x($net) $y
+        }
+    }
+
+    # logic rails and taps
+    hwire m1 -14.6 $right_edge $rail_vss 0.3
+    tap_row p -14.4 11.8 $rail_vss
+    hwire m1 [expr {$spine_vdda - 0.3}] 11.9 $rail_vdda 0.3
+    tap_row n -14.4 11.8 $rail_vdda
+    rect nwell -14.7 [expr {$pmos_y - 1.12}] 12.0 [expr {$rail_vdda + 0.4}]
+
+    # latch rows: pmos on the logic's vdda rail, a channel, nmos, vss rail. cmpb runs along
+    # both edges of the channel so that outa and outb each have it on one side.
+    set latch_p_y [tenth [expr {$rail_vdda + 0.385 + 1.27 + [device_w M6] / 2.0 + 0.485}]]
+    set latch(1) [tenth [expr {$latch_p_y + [pad_of M6] + 0.115 + 0.32}]]
+    for {set k 2} {$k <= 4} {incr k} {
+        set latch($k) [expr {$latch(1) + $track * ($k - 1)}]
+    }
+    set latch_n_y [tenth [expr {$latch(4) + 0.32 + [pad_of M8] + 0.115}]]
+    set latch_vss [tenth [expr {$latch_n_y + [pad_of M8] + 0.085 + 0.235 + 0.205}]]
+    set bus_lower [expr {$latch_vss + 0.6}]
+    set bus_raise [expr {$bus_lower + 0.6}]
+
+    # latch halves, mirrored about the axis
+    foreach {sign n p out_reset reset inv_n inv_p output other node flag flag_level} {
+        -1 M8 M6 M12 M10 M17 M16 outa outb raise clearb 6
+        1 M9 M7 M13 M11 M19 M18 outb outa lower setb 5
+    } {
+        set x [expr {$sign * $latch_x(pair)}]
+        mos $n $x $latch_n_y
+        mos $p $x $latch_p_y
+        strip_bar $n $x $latch_n_y $sign
+        strip_bar $p $x $latch_p_y $sign
+        set line_out($output) [beside $x $sign]
+        vwire m1 $line_out($output) $latch_p_y $latch_n_y 0.3
+        strip_bar $n $x $latch_n_y [expr {-$sign}]
+        vwire m1 [beside $x [expr {-$sign}]] $latch_n_y $latch_vss 0.3
+        set gate_x($other) $x
+        vwire m1 $x [expr {$latch_p_y + [pad_of $p] - 0.115}] [expr {$latch_n_y - [pad_of $n] + 0.115}] 0.29
+
+        # pmos source and well tap on the node
+        strip_bar $p $x $latch_p_y [expr {-$sign}]
+        set tap [expr {$x - $sign * 0.955}]
+        rect nsd [expr {$tap - 0.205}] [expr {$latch_p_y - 0.205}] [expr {$tap + 0.205}] [expr {$latch_p_y + 0.205}]
+        rect nsc [expr {$tap - 0.085}] [expr {$latch_p_y - 0.085}] [expr {$tap + 0.085}] [expr {$latch_p_y + 0.085}]
+        mcon $tap $latch_p_y
+        rect li [expr {$tap - 0.085}] [expr {$latch_p_y - 0.165}] [expr {$tap + 0.085}] [expr {$latch_p_y + 0.165}]
+        rect nwell [expr {min($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y - 0.985}] \
+            [expr {max($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y + 0.985}]
+        via1 [beside $x [expr {-$sign}]] $latch_p_y
+        hwire m2 [beside $x [expr {-$sign}]] $node_x($node) $latch_p_y 0.26
+
+        set x [expr {$sign * $latch_x(out_reset)}]
+        mos $out_reset $x $latch_n_y
+        strip_bar $out_reset $x $latch_n_y [expr {-$sign}] 0.85
+        strip_bar $out_reset $x $latch_n_y $sign
+        vwire m1 [beside $x $sign] $latch_n_y $latch_vss 0.3
+        vwire m1 $x [expr {$latch_n_y - [pad_of $out_reset] + 0.115}] [expr {$latch(4) - 0.13}] 0.29
+        via1 $x $latch(4)
+
+        set x [expr {$sign * $latch_x(reset)}]
+        mos $reset $x $latch_n_y
+        strip_bar $reset $x $latch_n_y [expr {-$sign}] [expr {$reset_line + 0.15}]
+        vwire m1 $node_x($node) $latch_p_y $latch_n_y 0.3
+        strip_bar $reset $x $latch_n_y $sign [expr {$reset_line + 0.15}]
+        vwire m1 [expr {$x + $sign * $reset_line}] $latch_n_y $latch_vss 0.3
+        vwire m1 $x [expr {$latch_n_y - [pad_of $reset] + 0.115}] [expr {$latch(4) - 0.13}] 0.29
+        via1 $x $latch(4)
+        stack $node_x($node) $latch_p_y
+
+        set x [expr {$sign * $latch_x(inverter)}]
+        mos $inv_n $x $latch_n_y
+        mos $inv_p $x $latch_p_y
+        set line_flag [beside $x [expr {-$sign}]]
+        foreach {name y} [list $inv_n $latch_n_y $inv_p $latch_p_y] {
+            strip_bar $name $x $y $sign
+            strip_bar $name $x $y [expr {-$sign}]
+        }
+        vwire m1 $line_flag $latch_p_y $latch_n_y 0.3
+        vwire m1 [beside $x $sign] $latch_n_y $latch_vss 0.3
+        vwire m1 [beside $x $sign] $rail_vdda $latch_p_y 0.3
+        set gate_x(inv_$output) $x
+        vwire m1 $x [expr {$latch_p_y + [pad_of $inv_p] - 0.115}] [expr {$latch_n_y - [pad_of $inv_n] + 0.115}] 0.29
+        rect nwell [expr {$x - 0.7}] [expr {$rail_vdda + 0.3}] [expr {$x + 0.7}] [expr {$latch_p_y + 0.92}]
+        stack $line_flag $latch_p_y
+        vwire m3 $line_flag $level($flag_level) $latch_p_y 0.3
+        via2 $line_flag $level($flag_level)
+    }
+
+    # cross-coupling and the reset gates
+    foreach {net k} {outa 2 outb 3} {
+        set points [list $gate_x($net) $line_out($net) $gate_x(inv_$net)]
+        hwire m2 [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $latch($k)
+        foreach x $points {
+            via1 $x $latch($k)
+        }
+    }
+    foreach k {1 4} {
+        hwire m2 [expr {-$latch_x(reset)}] $latch_x(reset) $latch($k)
+        via2 0 $latch($k)
+    }
+    vwire m3 0 $level(5) $latch(4) 0.3
+    via2 0 $level(5)
+
+    # latch rail and tap, then the bus to the trim array between vss shields, which keep the
+    # reset gates' cmpb off lower
+    hwire m1 [expr {-$cap_x - $cap_w / 2.0 - 1.1}] $right_edge $latch_vss 0.3
+    set tap_end [expr {$latch_x(inverter) + 1.8}]
+    tap_row p [expr {-$tap_end}] $tap_end $latch_vss
+    set shield_high [expr {$bus_raise + 0.6}]
+    set vss_drop [expr {$cap_x + $cap_w / 2.0 + 0.63}]
+    foreach y [list $latch_vss $bus_lower $bus_raise $shield_high] {
+        hwire m2 $node_x(raise) $right_edge $y
+    }
+    foreach x [list [expr {$node_x(raise) + 0.4}] $vss_drop] {
+        via1 $x $latch_vss
+    }
+    via1 $vss_drop $shield_high
+    foreach {node y} [list raise $bus_raise lower $bus_lower] {
+        vwire m3 $node_x($node) $latch_p_y [expr {$bus_raise + 0.3}] 0.3
+        via2 $node_x($node) $y
+    }
+
+    # input pair interdigitated between dummies in its own well, drains away from the axis
+    set gate_ref [expr {$shield_high + 0.6}]
+    set gate_in [expr {$gate_ref + 0.6}]
+    set unit_pad [gate $unit_w p]
+    set pair_y [tenth [expr {$gate_in + 0.32 + $unit_pad + 0.115}]]
+    set order {}
+    for {set i 0} {$i < $pair_units} {incr i} {
+        lappend order {*}[expr {$i % 2 ? {B A} : {A B}}]
+    }
+    set order [list D {*}$order D]
+    set spread [expr {min(1.2, $unit_w / 2.0 - 0.4)}]
+    set drain_y(A) [expr {$pair_y + $spread}]
+    set drain_y(B) [expr {$pair_y - $spread}]
+    set gate_y(A) $gate_in
+    set gate_y(B) $gate_ref
+    set index 0
+    foreach kind $order {
+        set x [expr {($index - ([llength $order] - 1) / 2.0) * $pair_pitch}]
+        set sign [expr {$x < 0 ? -1 : 1}]
+        set name [dict get {A M4 B M5 D M4} $kind]
+        mos $name $x $pair_y w $unit_w id ${name}_$index
+        incr index
+        if {$kind eq "D"} {
+            rect m1 [expr {$x - $unit_strip - 0.115}] [expr {$pair_y - $unit_pad - 0.115}] \
+                [expr {$x + $unit_strip + 0.115}] [expr {$pair_y + $unit_pad + 0.115}]
+            via1 $x $pair_y
+            continue
+        }
+        via1 [expr {$x + $sign * $unit_strip}] $drain_y($kind)
+        via1 [expr {$x - $sign * $unit_strip}] $pair_y
+        vwire m1 $x [expr {$pair_y - $unit_pad + 0.115}] [expr {$gate_y($kind) - 0.13}] 0.29
+        via1 $x $gate_y($kind)
+    }
+    foreach sign {-1 1} {
+        set x [expr {$sign * $tap_x}]
+        set h [expr {$unit_w / 2.0}]
+        rect nsd [expr {$x - 0.205}] [expr {$pair_y - $h}] [expr {$x + 0.205}] [expr {$pair_y + $h}]
+        rect nsc [expr {$x - 0.085}] [expr {$pair_y - $h + 0.2}] [expr {$x + 0.085}] [expr {$pair_y + $h - 0.2}]
+        rect li [expr {$x - 0.085}] [expr {$pair_y - $h + 0.12}] [expr {$x + 0.085}] [expr {$pair_y + $h - 0.12}]
+        rect mcon [expr {$x - 0.085}] [expr {$pair_y - $h + 0.3}] [expr {$x + 0.085}] [expr {$pair_y + $h - 0.3}]
+        rect m1 [expr {min($x + $sign * 0.145, $sign * $half_row)}] [expr {$pair_y - $h + 0.24}] \
+            [expr {max($x + $sign * 0.145, $sign * $half_row)}] [expr {$pair_y + $h - 0.24}]
+    }
+    rect nwell [expr {-$pair_edge}] [expr {$pair_y - $unit_pad - 0.18}] $pair_edge [expr {$pair_y + $unit_pad + 0.18}]
+    set inner [expr {$pair_pitch / 2.0}]
+    hwire m1 [expr {-$inner + $unit_strip - 0.115}] [expr {$inner - $unit_strip + 0.115}] $pair_y 0.3
+    via1 0 $pair_y
+    foreach y [list $drain_y(A) $drain_y(B)] {
+        hwire m2 $node_x(raise) $node_x(lower) $y
+    }
+    hwire m2 [expr {-$half_row}] $half_row $pair_y
+    foreach y [list $gate_in $gate_ref] {
+        hwire m2 [expr {-$half_row + $pair_pitch}] [expr {$half_row - $pair_pitch}] $y
+    }
+    foreach {net sign y} [list inside -1 $gate_in refside 1 $gate_ref] {
+        set x [beside $at(tg_[dict get {inside in refside ref} $net]) $sign]
+        stack $x $pmos_y
+        vwire m3 $x $pmos_y $y 0.3
+        via2 $x $y
+    }
+
+    # integrating capacitors beside the pair
+    set top_y [expr {$drain_y(A) + 0.7}]
+    foreach {name sign node} {C1 -1 raise C2 1 lower} {
+        set x [expr {$sign * $cap_x}]
+        device cap_mim_m3_1 $name [expr {$x + $sign * 0.73}] $pair_y w $cap_w l $cap_l \
+            {*}[expr {$sign < 0 ? {orient h} : {}}]
+        rect m4 [expr {min($x - $sign * ($cap_w / 2.0 - 0.5), $node_x($node) + $sign * 0.25)}] [expr {$top_y - 0.25}] \
+            [expr {max($x - $sign * ($cap_w / 2.0 - 0.5), $node_x($node) + $sign * 0.25)}] [expr {$top_y + 0.25}]
+        via3 $node_x($node) $top_y
+        vwire m3 $node_x($node) $bus_raise $top_y 0.3
+        set y $drain_y([dict get {raise A lower B} $node])
+        via2 $node_x($node) $y
+        if {$top_y - $y < 1.0} {
+            rect m3 [expr {$node_x($node) - 0.25}] $y [expr {$node_x($node) + 0.25}] $top_y
+        }
+        set plate [expr {$sign * $vss_drop}]
+        foreach dy {-2.8 0 2.8} {
+            stack $plate [expr {$pair_y + $dy}]
+        }
+        vwire m1 $plate $latch_vss [expr {$pair_y + 2.8}] 0.3
+    }
+
+    # tail switch, then the tail source: turned units around M1, their gates joined in columns,
+    # dummies at the ends of the middle rows
+    set switch_y [tenth [expr {$pair_y + $unit_pad + 0.18 + 1.27 + [gate [device_w M3] p] + 0.165}]]
+    mos M3 0 $switch_y
+    set low_pad [expr {$switch_y - [pad_of M3]}]
+    stack 0 $low_pad
+    vwire m3 0 $latch(4) $low_pad 0.3
+    set bend [expr {$pair_y + $unit_pad + 0.5}]
+    vwire m1 0 $pair_y $bend 0.23
+    hwire m1 0 0.715 $bend 0.23
+    vwire m1 0.6 $bend $switch_y 0.23
+    strip_bar M3 0 $switch_y 1 0.715
+    strip_bar M3 0 $switch_y -1 0.75
+    via1 -0.6 $switch_y
+    set collector [expr {$switch_y + [pad_of M3] + 0.6}]
+    vwire m2 -0.6 $switch_y $collector 0.26
+
+    set unit_l [device_l M2]
+    set unit_w [device_w M2]
+    set spare [expr {$tail_rows * $columns - $tail_units - 1}]
+    if {$spare % 2 || $spare > 2 * $tail_rows} {
+        error "comparator: $tail_units tail units do not fill $tail_rows rows with dummies at the row ends only"
+    }
+    set middle [expr {$tail_rows / 2}]
+    for {set r 0} {$r < $tail_rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set site($r,$c) M2
+        }
+    }
+    set site($middle,[expr {$columns / 2}]) M1
+    for {set i 0} {$i < $spare / 2} {incr i} {
+        set r [expr {$middle + ($i % 2 ? -($i + 1) / 2 : $i / 2)}]
+        set site($r,0) dummy
+        set site($r,[expr {$columns - 1}]) dummy
+    }
+    set row_pitch [expr {$unit_l + 0.9}]
+    set strip [expr {$unit_l / 2.0 + 0.145}]
+    set band_in [expr {$unit_w / 2.0 + 0.205}]
+    set row0 [tenth [expr {$switch_y + [pad_of M3] + 0.175 + 0.14 + $strip + 0.13}]]
+    set row_top [expr {$row0 + $row_pitch * ($tail_rows - 1)}]
+    set ib_y [expr {$row_top + $strip + 0.13 + 0.3}]
+    set vdda_y [expr {$ib_y + 0.5}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set column_x($c) [expr {($c - ($columns - 1) / 2.0) * $column_pitch}]
+    }
+    for {set r 0} {$r < $tail_rows} {incr r} {
+        set y [expr {$row0 + $row_pitch * $r}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set xc $column_x($c)
+            mos [string map {dummy M2} $site($r,$c)] $xc $y orient 90 id T${r}_$c
+            via1 $xc [expr {$y + $strip}]
+            switch -- $site($r,$c) {
+                M2 { via1 $xc [expr {$y - $strip}] }
+                M1 { hwire m1 [expr {$xc + $unit_w / 2.0 - 0.1}] [expr {$xc + $band_in + 0.1}] [expr {$y - $strip}] 0.23 }
+                dummy {
+                    rect m1 [expr {$xc - $band_in - 0.23}] [expr {$y - $strip - 0.115}] \
+                        [expr {$xc + $band_in + 0.23}] [expr {$y + $strip + 0.115}]
+                }
+            }
+        }
+    }
+
+    # gate columns between the units, narrowed beside a dummy
+    for {set c 0} {$c < $columns - 1} {incr c} {
+        for {set r 0} {$r < $tail_rows} {incr r} {
+            set y [expr {$row0 + $row_pitch * $r}]
+            set y1 [expr {$r == 0 ? $y - $unit_l / 2.0 + 0.02 : $y - $row_pitch / 2.0}]
+            set y2 [expr {$r == $tail_rows - 1 ? $ib_y : $y + $row_pitch / 2.0}]
+            set x1 [expr {$column_x($c) + $band_in}]
+            set x2 [expr {$column_x([expr {$c + 1}]) - $band_in}]
+            if {$site($r,$c) eq "dummy"} { set x1 [expr {$x2 - 0.23}] }
+            if {$site($r,[expr {$c + 1}]) eq "dummy"} { set x2 [expr {$x1 + 0.23}] }
+            rect m1 $x1 $y1 $x2 $y2
+        }
+    }
+
+    # vdda and tail along the rows
+    set last $column_x([expr {$columns - 1}])
+    set tail_x [expr {$last + 1.1}]
+    for {set r 0} {$r < $tail_rows} {incr r} {
+        set y [expr {$row0 + $row_pitch * $r}]
+        hwire m2 $spine_vdda $last [expr {$y + $strip}]
+        hwire m2 $column_x(0) $tail_x [expr {$y - $strip}]
+    }
+    vwire m2 $tail_x $collector [expr {$row_top - $strip}]
+    hwire m2 -0.73 $tail_x $collector 0.3
+    hwire m1 [expr {$port_x(ib) - 0.2}] [expr {$column_x([expr {$columns - 2}]) + $column_pitch - $band_in}] $ib_y 0.3
+    stack $port_x(ib) $ib_y
+    vwire m3 $port_x(ib) 0 $ib_y 0.3
+    hwire m1 [expr {$spine_vdda - 0.3}] $right_edge $vdda_y 0.3
+    tap_row n [expr {$column_x(0) - 1.0}] [expr {$column_x([expr {$columns - 1}]) + 1.0}] $vdda_y
+    rect nwell [expr {-$tail_edge}] [expr {$switch_y - 1.0}] $tail_edge [expr {$vdda_y + 0.4}]
+
+    # vss down the right edge, vdda up the left
+    vwire m2 $spine_vss $rail_vss $latch_vss 0.3
+    via1 $spine_vss $rail_vss
+    via1 $spine_vss $latch_vss
+    vwire m2 $spine_vdda $rail_vdda $vdda_y 0.3
+    via1 $spine_vdda $rail_vdda
+    via1 $spine_vdda $vdda_y
+
+    # ports, and where the core meets them
+    foreach net {in ref cmp cal gain ib} {
+        pin $net m3 $port_x($net) 0.2
+    }
+    set comparator_exit [dict create raise $bus_raise lower $bus_lower left [expr {$side + 1.79}] right $right_edge \
+        vdda $vdda_y vss $rail_vss {*}[array get port_x]]
+    pin raise m2 [expr {$right_edge - 0.2}] $bus_raise
+    pin lower m2 [expr {$right_edge - 0.2}] $bus_lower
+    pin vdda m1 [expr {$right_edge - 0.3}] $vdda_y
+    pin vss m1 [expr {$right_edge - 0.3}] $rail_vss
+
+    check comparator
+    write_gds comparator
 }
 
 # core: the pixel inside an n-well ring on vddpix and a substrate ring, the comparator's place,
 # and the trim array; every port is brought to the bottom edge or labelled on the cell below
 proc draw_core {} {
-    global out lane trim_top
+    global out lane trim_top comparator_exit
     cellname create core
     load core
 
+    # the comparator clear of the pixel's row lines, the trim array clear of the comparator
     set pixel_x 6.0
     set pixel_y 6.0
-    set trim_x 75.0
+    set comparator_x [expr {ceil((32.2 + [dict get $comparator_exit left]) * 2) / 2.0}]
+    set trim_x [expr {max(75.0, ceil($comparator_x + [dict get $comparator_exit right] + 8.2))}]
     set trim_y 3.0
     getcell pixel child 0 0 parent ${pixel_x}um ${pixel_y}um
     identify xpixel
     getcell trim_dac child 0 0 parent ${trim_x}um ${trim_y}um
     identify xtrim
+    set comparator_y [expr {$trim_y + $lane(raise) - [dict get $comparator_exit raise]}]
+    if {abs($trim_y + $lane(lower) - $comparator_y - [dict get $comparator_exit lower]) > 0.001} {
+        error "the comparator's lower does not meet the trim array's lane"
+    }
+    getcell comparator child 0 0 parent ${comparator_x}um ${comparator_y}um
+    identify xcomparator
     select clear
 
     # n-well ring on vddpix, thick-oxide taps as in the pixel
@@ -563,22 +1164,30 @@ proc draw_core {} {
     pin_over vdda m1 [expr {$trim_x + 4.0}] [expr {$trim_y + $trim_top + 0.75}]
     pin_over ib_trim m2 [expr {$trim_x + 9.5}] [expr {$trim_y + $trim_top + 1.4}]
 
-    # the comparator's ports, held for its layout
-    set index 0
-    foreach name {cin vthr cmp cal ib_cmp gain} {
-        set x [expr {36.0 + 3.0 * $index}]
-        rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 3.0
+    # the comparator's ports down to the bottom edge; raise and lower straight on into the trim
+    # array's lanes, both from the same point inside the comparator
+    foreach {name port} {cin in vthr ref cmp cmp cal cal ib_cmp ib gain gain} {
+        set x [expr {$comparator_x + [dict get $comparator_exit $port]}]
+        rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$comparator_y + 0.4}]
         pin $name m3 $x 0.2
-        incr index
+    }
+    set right [expr {$comparator_x + [dict get $comparator_exit right]}]
+    foreach net {raise lower} {
+        hwire m2 [expr {$right - 0.4}] [expr {$trim_x + 0.4}] [expr {$trim_y + $lane($net)}]
+    }
+    hwire m1 [expr {$right - 0.4}] [expr {$trim_x + 0.8}] [expr {$comparator_y + [dict get $comparator_exit vdda]}] 0.3
+    foreach x {-12.0 14.0} {
+        vwire m1 [expr {$comparator_x + $x}] $ring_bottom [expr {$comparator_y + [dict get $comparator_exit vss]}] 0.3
     }
 
     check core
-    gds write $out/core.gds
+    write_gds core
 }
 
 if {[catch {
     draw_pixel
     draw_trim_dac
+    draw_comparator
     draw_core
 } problem]} {
     puts stderr "layout/core.tcl: $::errorInfo"
