@@ -71,7 +71,7 @@ foreach size {1 2 4 8 16 1} {
             mos $x [expr {$y + 140}] M[incr device] pfet_01v8 0.42 0.15 raise trim${group}b $cell $cell
             mos $x [expr {$y + 280}] M[incr device] pfet_01v8 0.42 0.15 lower trim$group $cell $cell
         } else {
-            mos $x [expr {$y + 140}] M[incr device] pfet_01v8 0.42 0.15 lower spareb $cell $cell {spare, half step down}
+            mos $x [expr {$y + 140}] M[incr device] pfet_01v8 0.42 0.15 lower spareb $cell vdda {spare, half step down, well on vdda so lower never forward-biases it}
             mos $x [expr {$y + 280}] M[incr device] pfet_01v8 0.42 0.15 vss spare $cell $cell {dump off the latch}
         }
     }

@@ -35,18 +35,18 @@ C {devices/lab_pin.sym} 220 210 0 0 {name=l9 lab=common}
 C {devices/lab_pin.sym} 180 180 0 0 {name=l10 lab=cmpb}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l12 lab=vdda}
-T {lvt pair, own well} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 360 0 0 {name=M4 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt pair, own well, short l for a small trim step} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 360 0 0 {name=M4 W=32 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l13 lab=raise}
-C {devices/lab_pin.sym} -20 360 0 0 {name=l14 lab=inside}
+C {devices/lab_pin.sym} -20 360 0 0 {name=l14 lab=gate_in}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l15 lab=common}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l16 lab=common}
-T {lvt pair, own well} 440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 360 0 0 {name=M5 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt pair, own well, short l for a small trim step} 440 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 360 0 0 {name=M5 W=32 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l17 lab=lower}
-C {devices/lab_pin.sym} 380 360 0 0 {name=l18 lab=refside}
+C {devices/lab_pin.sym} 380 360 0 0 {name=l18 lab=gate_ref}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l19 lab=common}
 C {devices/lab_pin.sym} 420 360 0 0 {name=l20 lab=common}
 T {slow integration, trim over pair} 640 320 0 0 0.2 0.2 {}
@@ -56,15 +56,15 @@ C {devices/lab_pin.sym} 600 410 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 380 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 350 0 0 {name=l23 lab=lower}
 C {devices/lab_pin.sym} 700 410 0 0 {name=l24 lab=vss}
-T {lvt, own well, trips early} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 540 0 0 {name=M6 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt, own well, trips early, wide for offset} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 540 0 0 {name=M6 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l25 lab=outa}
 C {devices/lab_pin.sym} -20 540 0 0 {name=l26 lab=outb}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l27 lab=raise}
 C {devices/lab_pin.sym} 20 540 0 0 {name=l28 lab=raise}
-T {lvt, own well, trips early} 440 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 540 0 0 {name=M7 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt, own well, trips early, wide for offset} 440 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 540 0 0 {name=M7 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l29 lab=outb}
 C {devices/lab_pin.sym} 380 540 0 0 {name=l30 lab=outa}
@@ -253,3 +253,18 @@ C {devices/lab_pin.sym} 2620 750 0 0 {name=l141 lab=refside}
 C {devices/lab_pin.sym} 2580 720 0 0 {name=l142 lab=vss}
 C {devices/lab_pin.sym} 2620 690 0 0 {name=l143 lab=ref}
 C {devices/lab_pin.sym} 2620 720 0 0 {name=l144 lab=vdda}
+T {50 k and 400 f, 20 ns: the strobe kick stays on both gates alike} 2840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=R1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2800 -30 0 0 {name=l145 lab=inside}
+C {devices/lab_pin.sym} 2800 30 0 0 {name=l146 lab=gate_in}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l147 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 0 0 0 {name=R2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3000 -30 0 0 {name=l148 lab=refside}
+C {devices/lab_pin.sym} 3000 30 0 0 {name=l149 lab=gate_ref}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l150 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 180 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 150 0 0 {name=l151 lab=gate_in}
+C {devices/lab_pin.sym} 2800 210 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 180 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 150 0 0 {name=l153 lab=gate_ref}
+C {devices/lab_pin.sym} 3000 210 0 0 {name=l154 lab=vss}
