@@ -1,5 +1,5 @@
 # benches/trim.tcl on stand-ins of known threshold
-proc run_trim {name offset step {netlist cells.spice}} {
+proc run_trim {name offset step {netlist cells.spice} {gain 1}} {
     global root cases env
     set folder [file join $root build tests trim $name]
     file delete -force $folder
@@ -10,7 +10,7 @@ proc run_trim {name offset step {netlist cells.spice}} {
     close $handle
     set handle [open $header w]
     puts $handle [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $text]
-    puts $handle ".param fake_offset=$offset fake_step=$step"
+    puts $handle ".param fake_offset=$offset fake_step=$step fake_gain=$gain"
     close $handle
     set env(SIGNOFF_HEADER) $header
     set env(SIGNOFF_NETLIST) [file join $cases trim $netlist]
@@ -34,4 +34,7 @@ case trim_rounds_not_truncates {
 }
 case trim_missing_netlist_fails {
     raises {run_trim missing 0 2e-3 no_such.spice}
+}
+case trim_wrong_stage_gain_fails {
+    raises {run_trim half_gain 0 2e-3 cells.spice 0.5}
 }

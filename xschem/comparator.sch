@@ -36,14 +36,14 @@ C {devices/lab_pin.sym} 180 180 0 0 {name=l10 lab=cmpb}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l12 lab=vdda}
 T {lvt pair, own well, short l for a small trim step} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 360 0 0 {name=M4 W=32 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 360 0 0 {name=M4 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l13 lab=raise}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l14 lab=gate_in}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l15 lab=common}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l16 lab=common}
 T {lvt pair, own well, short l for a small trim step} 440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 360 0 0 {name=M5 W=32 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 360 0 0 {name=M5 W=16 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l17 lab=lower}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l18 lab=gate_ref}

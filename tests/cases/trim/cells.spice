@@ -1,5 +1,6 @@
 * deliberately simple stand-ins with a known threshold, for the tests of benches/trim.tcl:
-* threshold = vthr + fake_offset + fake_step * (code - 15.5) - spare * fake_step / 2
+* threshold = vthr + fake_offset + fake_step * (code - 15.5) - spare * fake_step / 2,
+* and a stage whose output is vrefs plus fake_gain times the fall of the column from 1.266 V
 
 .subckt bias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim
 rn vbn vss 1meg
@@ -22,4 +23,20 @@ boutb outb vss v = v(vdda) - v(gain)
 
 .subckt core vddpix vdda vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain
 xcomparator vdda vss cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare gain fake_comparator
+rphotodiode pd vss 1meg
+roverflow ofd vss 1meg
 .ends core
+
+.subckt ota vdda vss inp inn out ib
+rout out vss 1meg
+.ends ota
+
+.subckt sampler vdda vss col sum out vrefs vthr az hh hl lgo gain mux
+bstage out vss v = v(vrefs) + fake_gain * (1.266 - v(col))
+rsum sum vss 1meg
+rmux mux vss 1meg
+.ends sampler
+
+.subckt buffer vdda vss inp inn out ib
+rout out vss 1meg
+.ends buffer

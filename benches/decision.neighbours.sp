@@ -1,0 +1,37 @@
+* the comparator's neighbours in the column, for benches that place the core at their top level:
+* the stage drives cin with C_HH closed on it, vthr carries the plate of C_O, and the pixel idles
+
+.subckt comparator_neighbours vddpix vdda vss col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd
+xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
+xstage vdda vss col vrefs vthr az hh hl lgo gain ib_ota mux cin stage
+xbuffer vdda vss mux out out ib_buf buffer
+cload out vss 2p
+
+* wire loads as in the column
+ccolumn col vss 1p
+cphotodiode pd vss 2f
+coverflow ofd vss 2f
+cstage cin vss 20f
+cmux mux vss 20f
+cbias_ota ib_ota vss 50f
+cbias_buffer ib_buf vss 50f
+cbias_comparator ib_cmp vss 50f
+cbias_trim ib_trim vss 50f
+
+* references through 1 k
+vvrst vrst_drive vss 1.5
+rvrst vrst_drive vrst 1k
+vvrefs vrefs_drive vss 0.40
+rvrefs vrefs_drive vrefs 1k
+vvthr vthr_drive vss 0.65
+rvthr vthr_drive vthr 1k
+
+* idle row and phases: rst and ovf high, sel low, hl open, C_O plate on vthr
+vpixel_high pixel_high vss {vddpix}
+rrst pixel_high rst 1k
+rovf pixel_high ovf 1k
+vlow low vss 0
+rsel low sel 1k
+rhl low hl 1k
+rlgo low lgo 1k
+.ends comparator_neighbours
