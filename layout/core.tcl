@@ -87,9 +87,16 @@ proc check {cell} {
     }
 }
 
-# Magic reports a file that it cannot write and goes on, so the file itself is checked
+# Magic reports a file that it cannot write and goes on, so the file itself is checked. After a
+# full-rule check or an earlier GDS write, Magic leaves the RPM layer of a poly resistor out of
+# the stream until a check in the fast style has run, so one runs first.
 proc write_gds {cell} {
     global out
+    drc style drc(fast)
+    select top cell
+    drc check
+    drc catchup
+    select clear
     file delete -force $out/$cell.gds
     gds write $out/$cell.gds
     if {![file exists $out/$cell.gds]} {
@@ -235,6 +242,56 @@ proc bus_x {column name} {
     expr {$island($column) + 3.4 + $bus_pitch * [lsearch -exact $buses($column) $name]}
 }
 
+# the spare's steering pair: the switch to lower in the unit column's own well on vdda, the switch
+# to vss and the tap in a well on the unit node, and the drain to lower over both on metal4
+proc spare_row {column xc xi y gate_a gate_b} {
+    set xb [expr {$xc + 9.7}]
+    set xa [expr {$xi + 1.5}]
+    set xt [expr {$xa + 0.84}]
+
+    rect m1 [expr {$xc + 8.03}] [expr {$y - 0.15}] [expr {$xb - 0.22}] [expr {$y + 0.15}]
+    rect m1 [expr {$xc + 8.6}] [expr {$y - 1.2}] [expr {$xc + 8.9}] [expr {$y + 0.15}]
+    rect m1 [expr {$xc + 8.6}] [expr {$y - 1.2}] [expr {$xt + 0.15}] [expr {$y - 1.0}]
+    rect m1 [expr {$xt - 0.15}] [expr {$y - 1.2}] [expr {$xt + 0.15}] [expr {$y + 0.15}]
+
+    rect nwell [expr {$xc + 9.0}] [expr {$y - 0.71}] [expr {$xb + 0.545}] [expr {$y + 0.71}]
+    rect nwell [expr {$xa - 0.545}] [expr {$y - 0.71}] [expr {$xt + 0.385}] [expr {$y + 0.71}]
+    device pfet_01v8 A${column}_spare $xa $y w 0.42 l 0.15 nf 1 m 1 guard 0
+    device pfet_01v8 B${column}_spare $xb $y w 0.42 l 0.15 nf 1 m 1 guard 0
+    rect nsd [expr {$xt - 0.205}] [expr {$y - 0.205}] [expr {$xt + 0.205}] [expr {$y + 0.205}]
+    box values [expr {$xt - 0.085}]um [expr {$y - 0.085}]um [expr {$xt + 0.085}]um [expr {$y + 0.085}]um
+    paint nsc
+    mcon $xt $y
+    rect li [expr {$xt - 0.085}] [expr {$y - 0.165}] [expr {$xt + 0.085}] [expr {$y + 0.165}]
+    rect m1 [expr {$xa + 0.22}] [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
+
+    rect m1 [expr {$xa - 0.145}] [expr {$y - 0.705}] [expr {$xa + 0.145}] [expr {$y - 0.415}]
+    rect m1 [expr {$xb - 0.145}] [expr {$y + 0.415}] [expr {$xb + 0.145}] [expr {$y + 0.705}]
+
+    set bus [bus_x $column vss]
+    via1 [expr {$xa - 0.22}] $y
+    rect m2 [expr {$xa - 0.35}] [expr {$y - 0.1}] $bus [expr {$y + 0.1}]
+    via2 $bus $y
+
+    set x [expr {$xb + 0.22}]
+    set bus [bus_x $column lower]
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+    rect m4 $x [expr {$y - 0.15}] $bus [expr {$y + 0.15}]
+    via3 $bus $y
+
+    foreach {gate x sign} [list $gate_a $xa 1 $gate_b $xb -1] {
+        set bus [bus_x $column $gate]
+        set pad [expr {$y + $sign * 0.53}]
+        set track [expr {$y + $sign * 1.0}]
+        via1 $x $pad
+        rect m2 [expr {$x - 0.13}] [expr {min($pad, $track) - 0.1}] [expr {$x + 0.13}] [expr {max($pad, $track) + 0.1}]
+        rect m2 [expr {$x - 0.13}] [expr {$track - 0.1}] $bus [expr {$track + 0.1}]
+        via2 $bus $track
+    }
+}
+
 proc draw_trim_dac {} {
     global out placement island buses bus_pitch lane trim_top
     cellname create trim_dac
@@ -363,8 +420,8 @@ proc draw_trim_dac {} {
     pin vdda m1 [expr {$centre(0) - 8.0}] [expr {$top + 0.75}]
     pin ib m2 $centre(0) [expr {$top + 1.4}]
 
-    # steering pairs in their own wells on the unit nodes: the switch to raise (or to vss for the
-    # spare) left, a tap on the unit node, the switch to lower right
+    # steering pairs in their own wells on the unit nodes: the switch to raise left, a tap on the
+    # unit node, the switch to lower right
     for {set column 0} {$column < $columns} {incr column} {
         if {![info exists island($column)]} continue
         set xc $centre($column)
@@ -373,6 +430,11 @@ proc draw_trim_dac {} {
             if {![info exists gates($column,$row)]} continue
             lassign $gates($column,$row) gate_a gate_b drain
             set y [expr {$array_y + $pitch * $row}]
+
+            if {$drain eq "vss"} {
+                spare_row $column $xc $xi $y $gate_a $gate_b
+                continue
+            }
 
             rect m1 [expr {$xc + 8.03}] [expr {$y - 0.15}] [expr {$xc + 8.9}] [expr {$y + 0.15}]
             rect m1 [expr {$xc + 8.6}] [expr {$y - 1.2}] [expr {$xc + 8.9}] [expr {$y + 0.15}]
@@ -492,15 +554,17 @@ proc draw_trim_dac {} {
 #
 # Sizes as in xschem/comparator.sch: model, w and l in um for each device. XM2 is drawn as
 # tail_units units of its w and l around XM1, in tail_rows rows, and each input device as
-# pair_units units of w / pair_units. The capacitors are cap_w by cap_l.
+# pair_units units of w / pair_units. The integrating capacitors are cap_w by cap_l, the gate
+# capacitors XC3 and XC4 gate_cap_w by gate_cap_l, and the gate resistors XR1 and XR2
+# gate_res_w by gate_res_l, each drawn straight.
 set comparator_devices {
     M1  {pfet_01v8 1 2}
     M2  {pfet_01v8 1 2}
     M3  {pfet_01v8 1 0.15}
-    M4  {pfet_01v8_lvt 8 1}
-    M5  {pfet_01v8_lvt 8 1}
-    M6  {pfet_01v8_lvt 1 0.35}
-    M7  {pfet_01v8_lvt 1 0.35}
+    M4  {pfet_01v8_lvt 16 0.5}
+    M5  {pfet_01v8_lvt 16 0.5}
+    M6  {pfet_01v8_lvt 2 0.35}
+    M7  {pfet_01v8_lvt 2 0.35}
     M8  {nfet_01v8 0.5 0.15}
     M9  {nfet_01v8 0.5 0.15}
     M10 {nfet_01v8 0.42 1}
@@ -535,6 +599,10 @@ set tail_rows 3
 set pair_units 2
 set cap_w 7
 set cap_l 7
+set gate_cap_w 14
+set gate_cap_l 14
+set gate_res_w 0.35
+set gate_res_l 50
 
 proc model {name} { global comparator_devices; lindex [dict get $comparator_devices $name] 0 }
 proc device_w {name} { global comparator_devices; lindex [dict get $comparator_devices $name] 1 }
@@ -609,14 +677,15 @@ proc tap_row {type x1 x2 y} {
 
 proc draw_comparator {} {
     global out comparator_devices tail_units tail_rows pair_units cap_w cap_l comparator_exit
+    global gate_cap_w gate_cap_l gate_res_w gate_res_l
     cellname create comparator
     load comparator
 
     # Floor plan, upward: logic, latch, the bus to the trim array, the pair between the
-    # capacitors, the tail switch and the tail source. x = 0 is the axis of symmetry, with raise
-    # and outa on the left. The integrating nodes come up at +-node beside the latch, the
-    # capacitors lie outside them, and side is the half width of the capacitors or the tail
-    # source, whichever is wider.
+    # capacitors, the tail switch, the tail source and the gate capacitors. x = 0 is the axis of
+    # symmetry, with raise, outa and gate_in on the left. The integrating nodes come up at +-node
+    # beside the latch, the capacitors lie outside them, and side is the half width of the
+    # widest row. The gate resistors run straight up both outer edges at +-res_x.
     set track 0.5
     set latch_x(pair) 2.0
     set latch_x(out_reset) [expr {$latch_x(pair) + 1.6}]
@@ -642,10 +711,15 @@ proc draw_comparator {} {
     set column_pitch [expr {[device_w M2] + 1.3}]
     set tail_edge [expr {($columns - 1) / 2.0 * $column_pitch + [device_w M2] / 2.0 + 0.8}]
 
-    set side [expr {max($cap_outer, $tail_edge, $latch_x(inverter) + 5.5)}]
+    set gate_gap 2.0
+    set gate_cap_x [expr {$gate_gap + $gate_cap_w / 2.0}]
+    set gate_feed 3.0
+
+    set side [expr {max($cap_outer, $tail_edge, $latch_x(inverter) + 5.5, $gate_cap_x + $gate_cap_w / 2.0 + 0.2)}]
     set spine_vdda [expr {-$side - 0.94}]
-    set spine_vss [expr {$side + 0.74}]
-    set right_edge [expr {$side + 1.24}]
+    set spine_vss [expr {$side + 1.35}]
+    set res_x [expr {$side + 2.4}]
+    set right_edge [expr {$res_x + 0.9}]
 
     # logic rows: vss rail, nmos, a channel of six tracks, pmos, vdda rail
     set rail_vss 0.5
@@ -791,8 +865,9 @@ proc draw_comparator {} {
         rect nsc [expr {$tap - 0.085}] [expr {$latch_p_y - 0.085}] [expr {$tap + 0.085}] [expr {$latch_p_y + 0.085}]
         mcon $tap $latch_p_y
         rect li [expr {$tap - 0.085}] [expr {$latch_p_y - 0.165}] [expr {$tap + 0.085}] [expr {$latch_p_y + 0.165}]
-        rect nwell [expr {min($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y - 0.985}] \
-            [expr {max($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y + 0.985}]
+        set well [expr {[pad_of $p] + 0.165}]
+        rect nwell [expr {min($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y - $well}] \
+            [expr {max($x + $sign * 0.645, $tap + $sign * -0.385)}] [expr {$latch_p_y + $well}]
         via1 [beside $x [expr {-$sign}]] $latch_p_y
         hwire m2 [beside $x [expr {-$sign}]] $node_x($node) $latch_p_y 0.26
 
@@ -918,14 +993,13 @@ proc draw_comparator {} {
         hwire m2 $node_x(raise) $node_x(lower) $y
     }
     hwire m2 [expr {-$half_row}] $half_row $pair_y
+    set reach [expr {max($half_row - $pair_pitch, $gate_feed + 0.2)}]
     foreach y [list $gate_in $gate_ref] {
-        hwire m2 [expr {-$half_row + $pair_pitch}] [expr {$half_row - $pair_pitch}] $y
+        hwire m2 [expr {-$reach}] $reach $y
     }
-    foreach {net sign y} [list inside -1 $gate_in refside 1 $gate_ref] {
-        set x [beside $at(tg_[dict get {inside in refside ref} $net]) $sign]
-        stack $x $pmos_y
-        vwire m3 $x $pmos_y $y 0.3
-        via2 $x $y
+    foreach {sign y} [list -1 $gate_in 1 $gate_ref] {
+        via2 [expr {$sign * $gate_feed}] $y
+        via3 [expr {$sign * $gate_feed}] $y
     }
 
     # integrating capacitors beside the pair
@@ -1043,6 +1117,41 @@ proc draw_comparator {} {
     tap_row n [expr {$column_x(0) - 1.0}] [expr {$column_x([expr {$columns - 1}]) + 1.0}] $vdda_y
     rect nwell [expr {-$tail_edge}] [expr {$switch_y - 1.0}] $tail_edge [expr {$vdda_y + 0.4}]
 
+    # gate capacitors above the tail source, bottom plates joined on the axis and taken to the vss
+    # spine; the resistors' upper ends meet the top plates and the lower ends the input switches
+    set res_pad [expr {$gate_res_l / 2.0 + 0.9975}]
+    set plate_half [expr {$gate_cap_l / 2.0 - 0.195}]
+    set filter_y [expr {$vdda_y + 1.2 + $gate_cap_l / 2.0}]
+    set res_low [expr {max(2.0, $filter_y - $plate_half + 0.4 - 2 * $res_pad)}]
+    set filter_y [expr {max($filter_y, $res_low + 2 * $res_pad - $plate_half + 0.4)}]
+    set res_high [expr {$res_low + 2 * $res_pad}]
+    set gate_top [expr {$filter_y + $gate_cap_l / 2.0 + 0.2}]
+    foreach {sign cap res line} [list -1 C3 R1 in 1 C4 R2 ref] {
+        set gate_line [dict get [list in $gate_in ref $gate_ref] $line]
+        set x [expr {$sign * $gate_cap_x}]
+        device cap_mim_m3_1 $cap [expr {$x - $sign * 0.73}] $filter_y w $gate_cap_w l $gate_cap_l \
+            {*}[expr {$sign > 0 ? {orient h} : {}}]
+        set xr [expr {$sign * $res_x}]
+        device res_high_po_0p35 $res $xr [expr {$res_low + $res_pad}] w $gate_res_w l $gate_res_l nx 1 m 1 guard 0
+        foreach y [list $res_low $res_high] {
+            stack $xr $y
+            via3 $xr $y
+        }
+        hwire m4 $xr [expr {$x + $sign * ($gate_cap_w / 2.0 - 0.7)}] $res_high 0.3
+        vwire m4 [expr {$sign * $gate_feed}] $gate_line $filter_y 0.3
+
+        set x [beside $at(tg_$line) $sign]
+        stack $x $pmos_y
+        via3 $x $pmos_y
+        hwire m4 $x [expr {$xr + $sign * 0.15}] $pmos_y 0.3
+        vwire m4 $xr $pmos_y $res_low 0.3
+    }
+    set joint [expr {$gate_gap - 1.66}]
+    rect m3 [expr {-$joint - 0.1}] [expr {$filter_y - $gate_cap_l / 2.0 - 0.2}] [expr {$joint + 0.1}] $gate_top
+    hwire m3 [expr {$gate_cap_x + $gate_cap_w / 2.0}] [expr {$spine_vss + 0.15}] $filter_y 0.5
+    vwire m3 $spine_vss $latch_vss $filter_y 0.3
+    via2 $spine_vss $latch_vss
+
     # vss down the right edge, vdda up the left
     vwire m2 $spine_vss $rail_vss $latch_vss 0.3
     via1 $spine_vss $rail_vss
@@ -1055,7 +1164,7 @@ proc draw_comparator {} {
     foreach net {in ref cmp cal gain ib} {
         pin $net m3 $port_x($net) 0.2
     }
-    set comparator_exit [dict create raise $bus_raise lower $bus_lower left [expr {$side + 1.79}] right $right_edge \
+    set comparator_exit [dict create raise $bus_raise lower $bus_lower left [expr {$res_x + 0.9}] right $right_edge \
         vdda $vdda_y vss $rail_vss {*}[array get port_x]]
     pin raise m2 [expr {$right_edge - 0.2}] $bus_raise
     pin lower m2 [expr {$right_edge - 0.2}] $bus_lower
