@@ -989,8 +989,9 @@ proc draw_comparator {} {
     set inner [expr {$pair_pitch / 2.0}]
     hwire m1 [expr {-$inner + $unit_strip - 0.115}] [expr {$inner - $unit_strip + 0.115}] $pair_y 0.3
     via1 0 $pair_y
+    set drain_reach [expr {max($node_x(lower), $half_row - $pair_pitch + $unit_strip + 0.13)}]
     foreach y [list $drain_y(A) $drain_y(B)] {
-        hwire m2 $node_x(raise) $node_x(lower) $y
+        hwire m2 [expr {-$drain_reach}] $drain_reach $y
     }
     hwire m2 [expr {-$half_row}] $half_row $pair_y
     set reach [expr {max($half_row - $pair_pitch, $gate_feed + 0.2)}]
@@ -1138,7 +1139,7 @@ proc draw_comparator {} {
             via3 $xr $y
         }
         hwire m4 $xr [expr {$x + $sign * ($gate_cap_w / 2.0 - 0.7)}] $res_high 0.3
-        vwire m4 [expr {$sign * $gate_feed}] $gate_line $filter_y 0.3
+        vwire m4 [expr {$sign * $gate_feed}] $gate_line [expr {$filter_y - $plate_half + 0.5}] 0.3
 
         set x [beside $at(tg_$line) $sign]
         stack $x $pmos_y
