@@ -101,7 +101,23 @@ Layout
 
 The cells are drawn by ``layout/core.tcl`` (``make layout``), which prints Magic's full-rule count for each cell. The KLayout deck and LVS ran through ``signoff run CONFIG --only drc,lvs`` on a scratch analog configuration of ``pixel`` and ``trim_dac``, and ``signoff extract CONFIG pixel`` gave the wiring capacitance. The ``trim_dac`` bench ran on the extracted array through ``signoff sim CONFIG trim_dac --corner tt`` on a scratch configuration that takes ``pixel`` and ``trim_dac`` from their layouts, with a copy of the deck that includes ``spice/core.sp``. ``doc/layout_core.png`` is drawn by ``$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png``.
 
-The comparator is a cell of its own, drawn from a table of the schematic's device sizes at the top of its section of the script. From its bottom edge, where its ports are, it holds the logic (the NAND latch, the cmp and cal inverters and the input switches), the latch with its resets and the inverters to the NAND latch, the bus of raise and lower to the trim array between two vss shields, the input pair interdigitated between dummies (D A B B A D, each unit 4/1 um) with C1 and C2 on either side, the tail switch, and the tail source as 39 units turned on their side in three rows, with M1 at the centre and a dummy at each end of the middle row. The left half carries raise and outa and the right half lower and outb. Raise and lower leave on two parallel tracks of equal length that run on into the trim array's lanes. The comparator was checked alone through ``signoff run CONFIG --only drc,lvs`` and ``signoff extract CONFIG comparator`` on a scratch configuration of ``comparator``, and the core the same way on one of ``core``. Capacitances below are the sums of the extracted capacitors on a net. The ``trim`` bench ran on the drawn core through ``signoff sim CONFIG BENCH --corner tt --samples 0`` on a scratch configuration that takes ``pixel``, ``comparator`` and ``trim_dac`` from their layouts or from their schematics, with a copy of ``benches/trim.tcl`` that includes ``spice/core.sp``.
+The comparator is a cell of its own, drawn from a table of the schematic's device sizes at the top of its section of the script. From its bottom edge, where its ports are, it holds the logic (the NAND latch, the cmp and cal inverters and the input switches), the latch with its resets and the inverters to the NAND latch, the bus of raise and lower to the trim array between two vss shields, the input pair interdigitated between dummies (D A B B A D, each unit 8/0.5 um) with C1 and C2 on either side, the tail switch, the tail source as 39 units turned on their side in three rows, with M1 at the centre and a dummy at each end of the middle row, and the gate capacitors C3 and C4 side by side above it, with their bottom plates joined on the axis. The gate resistors R1 and R2 are single straight strips along the two outer edges, from the height of the input switches up to the top plates, so that neither has a bend. The left half carries raise, outa and gate_in and the right half lower, outb and gate_ref. Raise and lower leave on two parallel tracks of equal length that run on into the trim array's lanes. The comparator was checked alone through ``signoff run CONFIG --only drc,lvs`` and ``signoff extract CONFIG comparator`` on a scratch configuration of ``comparator``, and the core the same way on one of ``core``. Capacitances below are the sums of the extracted capacitors on a net. The ``trim`` bench ran on the drawn core through ``signoff sim CONFIG BENCH --corner tt --samples 0`` on a scratch configuration that takes ``pixel``, ``comparator`` and ``trim_dac`` from their layouts or from their schematics, with a copy of ``benches/trim.tcl`` that includes ``spice/core.sp``.
+
+The spare unit's switch to lower has its body on vdda, so it sits in the n-well of the unit sources of its column, and the switch to vss and the tap on the unit node keep a well of their own beside it. Its drain crosses to the lower bus on metal4.
+
+``signoff extract signoff/core.toml core`` gives this wiring on the comparator's nets (in and ref are the core's cin and vthr):
+
+=========================  ==========  ==============================================
+Net                        Wiring fF   Largest parts
+=========================  ==========  ==============================================
+raise, lower               83.1, 82.6  26.6 between them, 23.7 of it in the trim array
+outa, outb                 5.61, 5.63  1.33 and 1.35 to cmpb
+gate_in, gate_ref          26.0, 26.5  21.1 and 21.7 to vss
+in, ref                    1.73, 4.04
+common                     26.1        12.2 to vss, most of it the pair's well
+=========================  ==========  ==============================================
+
+The gate lines lie below the pair, gate_in nearer to the drain line of lower, so gate_in couples 0.22 fF to lower and gate_ref 0.13 fF to raise, against 0.92 and 0.88 fF to their own drain nodes.
 
 Devices placed by their bounding box
    A device drawn with its top gate contact only is centred on its bounding box, so its gate sat 0.155 um below the point where it was placed, and the wire to the follower's gate left a met1.2 notch. Every device now has both gate contacts, so that it is symmetric, and is placed by its cell origin with ``getcell``. The wires from the drains then leave sideways before they turn, because a straight drop passed 0.015 um from the bottom gate contact (18 met1.2 errors in the pixel).
@@ -162,3 +178,15 @@ Lower bus next to the reset gates
 
 Trim step with the drawn comparator
    In the ``trim`` bench at tt the step is 2.67 mV with the drawn comparator, against 2.37 mV with its schematic in the same core and 2.28 mV on the schematic alone. About half of the rise comes from the 18 fF that extraction puts on common, 9.0 fF of it the pair's own n-well to the substrate, which the schematic's body connection requires: with common's extracted capacitors taken out the step was 2.50 mV. This is not fixed in the layout, and the step is left to the comparator's sizing.
+
+Resistor implant missing from the stream
+   The first ``signoff extract CONFIG comparator`` of the gate resistors found two res_generic_po and no res_high_po, because the GDS had no RPM layer. Magic leaves RPM out of a GDS written after a full-rule check or after an earlier GDS write of the same session, until a check in the fast style has run, and ``write_gds`` now runs one first. The same fault had left the HVNTM over the pixel's native follower out of ``pixel.gds`` (4.93 um2 of HVNTM against 6.43 um2 now), which neither the KLayout deck nor LVS reported.
+
+Gate capacitors next to the vss spine
+   The first ``make layout`` with the gate capacitors gave 3 errors on the comparator. The metal3 spine that brings vss up to their bottom plates ran 0.79 um from the capacitor against 1.34 um (capm.11), and the metal4 links from the input switches ended on the resistors' drops and left notches (met4.1). The spine sits 1.35 um outside the widest row, and each link runs on across its drop.
+
+Gate feed on the wrong line
+   ``signoff extract CONFIG comparator`` then found M5's gates on a net of their own, because the drop from C4 ended at the height of the gate_in line. Each drop now ends on its own line.
+
+Outer pair units without drains
+   With four units to each input device (a trial edit of ``pair_units``), LVS counted 9 pfet_01v8_lvt against 7, because the drain lines stopped at the integrating nodes' columns (5.1 um from the axis) and missed the outer units' drains at 6.0 um. The drain lines now reach the outermost drains. Pairs from 8 to 24 um wide, with L of 0.5 or 1 um and 1 to 4 units, and latch PMOS of 1 to 3 um, each pass Magic's rules and ``signoff extract`` of the comparator against a netlist edited to the same sizes.

@@ -242,7 +242,7 @@ proc bus_x {column name} {
     expr {$island($column) + 3.4 + $bus_pitch * [lsearch -exact $buses($column) $name]}
 }
 
-# the spare's steering pair: the switch to lower in the unit column's own well on vdda, the switch
+# the spare's steering pair: the switch to lower in the unit column's well on vdda, the switch
 # to vss and the tap in a well on the unit node, and the drain to lower over both on metal4
 proc spare_row {column xc xi y gate_a gate_b} {
     set xb [expr {$xc + 9.7}]
@@ -711,6 +711,7 @@ proc draw_comparator {} {
     set column_pitch [expr {[device_w M2] + 1.3}]
     set tail_edge [expr {($columns - 1) / 2.0 * $column_pitch + [device_w M2] / 2.0 + 0.8}]
 
+    # gate capacitors' inner edges and the drops from their top plates to the gate lines
     set gate_gap 2.0
     set gate_cap_x [expr {$gate_gap + $gate_cap_w / 2.0}]
     set gate_feed 3.0
@@ -1120,17 +1121,18 @@ proc draw_comparator {} {
 
     # gate capacitors above the tail source, bottom plates joined on the axis and taken to the vss
     # spine; the resistors' upper ends meet the top plates and the lower ends the input switches
+    # a resistor's end contacts are l/2 + 0.9975 from its centre
     set res_pad [expr {$gate_res_l / 2.0 + 0.9975}]
     set plate_half [expr {$gate_cap_l / 2.0 - 0.195}]
-    set filter_y [expr {$vdda_y + 1.2 + $gate_cap_l / 2.0}]
-    set res_low [expr {max(2.0, $filter_y - $plate_half + 0.4 - 2 * $res_pad)}]
-    set filter_y [expr {max($filter_y, $res_low + 2 * $res_pad - $plate_half + 0.4)}]
+    set gate_cap_y [expr {$vdda_y + 1.2 + $gate_cap_l / 2.0}]
+    set res_low [expr {max(2.0, $gate_cap_y - $plate_half + 0.4 - 2 * $res_pad)}]
+    set gate_cap_y [expr {max($gate_cap_y, $res_low + 2 * $res_pad - $plate_half + 0.4)}]
     set res_high [expr {$res_low + 2 * $res_pad}]
-    set gate_top [expr {$filter_y + $gate_cap_l / 2.0 + 0.2}]
+    set gate_top [expr {$gate_cap_y + $gate_cap_l / 2.0 + 0.2}]
     foreach {sign cap res line} [list -1 C3 R1 in 1 C4 R2 ref] {
         set gate_line [dict get [list in $gate_in ref $gate_ref] $line]
         set x [expr {$sign * $gate_cap_x}]
-        device cap_mim_m3_1 $cap [expr {$x - $sign * 0.73}] $filter_y w $gate_cap_w l $gate_cap_l \
+        device cap_mim_m3_1 $cap [expr {$x - $sign * 0.73}] $gate_cap_y w $gate_cap_w l $gate_cap_l \
             {*}[expr {$sign > 0 ? {orient h} : {}}]
         set xr [expr {$sign * $res_x}]
         device res_high_po_0p35 $res $xr [expr {$res_low + $res_pad}] w $gate_res_w l $gate_res_l nx 1 m 1 guard 0
@@ -1139,7 +1141,7 @@ proc draw_comparator {} {
             via3 $xr $y
         }
         hwire m4 $xr [expr {$x + $sign * ($gate_cap_w / 2.0 - 0.7)}] $res_high 0.3
-        vwire m4 [expr {$sign * $gate_feed}] $gate_line [expr {$filter_y - $plate_half + 0.5}] 0.3
+        vwire m4 [expr {$sign * $gate_feed}] $gate_line [expr {$gate_cap_y - $plate_half + 0.5}] 0.3
 
         set x [beside $at(tg_$line) $sign]
         stack $x $pmos_y
@@ -1148,9 +1150,9 @@ proc draw_comparator {} {
         vwire m4 $xr $pmos_y $res_low 0.3
     }
     set joint [expr {$gate_gap - 1.66}]
-    rect m3 [expr {-$joint - 0.1}] [expr {$filter_y - $gate_cap_l / 2.0 - 0.2}] [expr {$joint + 0.1}] $gate_top
-    hwire m3 [expr {$gate_cap_x + $gate_cap_w / 2.0}] [expr {$spine_vss + 0.15}] $filter_y 0.5
-    vwire m3 $spine_vss $latch_vss $filter_y 0.3
+    rect m3 [expr {-$joint - 0.1}] [expr {$gate_cap_y - $gate_cap_l / 2.0 - 0.2}] [expr {$joint + 0.1}] $gate_top
+    hwire m3 [expr {$gate_cap_x + $gate_cap_w / 2.0}] [expr {$spine_vss + 0.15}] $gate_cap_y 0.5
+    vwire m3 $spine_vss $latch_vss $gate_cap_y 0.3
     via2 $spine_vss $latch_vss
 
     # vss down the right edge, vdda up the left
