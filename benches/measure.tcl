@@ -379,3 +379,23 @@ proc measure::corner_deck {template folder include replace} {
     close $handle
     return $deck
 }
+
+# a net inside a block of a drawn cell, as the cell's netlist names it: hierarchical on the
+# schematic (xdut.xcomparator.outa), flat in an extraction (xdut.xcomparator_outa)
+proc measure::inner_net {netlist instance path} {
+    if {![file readable $netlist]} {
+        error "no netlist at $netlist"
+    }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set block [lindex [split $path .] 0]
+    set flat [string map {. _} $path]
+    if {[regexp -nocase -line "^$block\\s" $text]} {
+        return $instance.$path
+    }
+    if {[regexp -nocase "\\s$flat\\s" $text]} {
+        return $instance.$flat
+    }
+    error "$netlist has neither the block $block nor the net $flat"
+}

@@ -522,3 +522,18 @@ case placement_drawn_units_known {
 case placement_drawn_units_missing_fails {
     raises {trim_placement::drawn_units [file join [post_folder placement_no_netlist] none.spice]}
 }
+
+# inner nets of a drawn cell
+case inner_net_schematic {
+    expr {[measure::inner_net [file join $root build netlist core.spice] xdut xcomparator.outa] eq "xdut.xcomparator.outa"}
+}
+case inner_net_extracted {
+    set folder [post_folder inner_net]
+    write_file [file join $folder core.spice] ".subckt core vdda vss\nX0 xcomparator_outa xcomparator_outb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n.ends\n"
+    expr {[measure::inner_net [file join $folder core.spice] xdut xcomparator.outb] eq "xdut.xcomparator_outb"}
+}
+case inner_net_absent_fails {
+    set folder [post_folder inner_net_absent]
+    write_file [file join $folder core.spice] ".subckt core vdda vss\nX0 a b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n.ends\n"
+    raises {measure::inner_net [file join $folder core.spice] xdut xcomparator.outa}
+}
