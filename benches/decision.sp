@@ -39,8 +39,10 @@ rcol col_drive col 22k
 vcmp cmp_drive 0 pwl(0 0 900n 0 902n {vdd} 1100n {vdd} 1102n 0 2500n 0 2502n {vdd} 3000n {vdd})
 rcmp cmp_drive cmp 1k
 
-* the default trapezoidal method is kept: gear damps the latch's regeneration at steps of a few ns
-.option reltol=1e-5
+* The default trapezoidal method is kept, since gear damps the latch's regeneration at steps of a few ns.
+* At reltol 1e-5 a threshold at ff_hot sat 0.12 mV from the one at 1e-6, which agreed within 10 uV with
+* 1e-7, and a firing 0.1 mV above it went the wrong way.
+.option reltol=1e-6
 
 .control
 set num_threads=1
