@@ -10,6 +10,11 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 set dir $env(SIGNOFF_DIR)
 file mkdir $dir
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+
+# the latch outputs, as the core's netlist names them on the schematic or extracted
+set outa [measure::inner_net $env(SIGNOFF_NETLIST) xdut xcomparator.outa]
+set outb [measure::inner_net $env(SIGNOFF_NETLIST) xdut xcomparator.outb]
 
 set vthr 0.65
 set col_reset 1.266
@@ -20,16 +25,17 @@ set col_vthr [expr {$col_reset - ($vthr - 0.40)}]
 # one decision: fire cmp and read the latch 100 ns into the pulse, with exactly one latch output high.
 # The stage output is read over the 18 ns before the strobe.
 proc decide {} {
-    return {
+    global outa outb
+    return [string map [list OUTA $outa OUTB $outb] {
   alterparam level = $&probe
   reset
-  save v(gain) v(vdda) v(cin) v(xdut.xcomparator.outa) v(xdut.xcomparator.outb)
+  save v(gain) v(vdda) v(cin) v(OUTA) v(OUTB)
   tran 0.5n 1400n 0 10n
   let const.supply = v(vdda)[0]
   let const.seen = mean(v(cin) * (time gt 1280n) * (time lt 1298n)) / mean((time gt 1280n) * (time lt 1298n))
   let last = length(time) - 1
   let const.decision = v(gain)[last] / supply
-  let const.sides = (v(xdut.xcomparator.outa)[last] + v(xdut.xcomparator.outb)[last]) / supply
+  let const.sides = (v(OUTA)[last] + v(OUTB)[last]) / supply
   if abs(sides - 1) > 0.2
     let const.undecided = undecided + 1
   end
@@ -43,7 +49,7 @@ proc decide {} {
   end
   let const.trials = trials + 1
   destroy all
-}
+}]
 }
 
 proc set_code {code} {

@@ -11,8 +11,6 @@ xbuffer vdda vss mux out out ib_buf buffer
 
 * wire loads
 ccolumn col vss 1p
-cphotodiode pd vss 2f
-coverflow ofd vss 2f
 cstage cin vss 20f
 cmux mux vss 20f
 cbias_ota ib_ota vss 50f
