@@ -12,10 +12,11 @@ file mkdir $dir
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 set vthr 0.65
+set vrefs 0.40
 set col_reset 1.266
 
-# column level that puts the stage output near vthr, and the spans searched around it
-set col_vthr [expr {$col_reset - ($vthr - 0.40)}]
+# column level that puts the stage output near vthr
+set col_vthr [expr {$col_reset - ($vthr - $vrefs)}]
 
 # one decision: fire cmp and read the latch 100 ns into the pulse, with exactly one latch output high.
 # The stage output is read over the 18 ns before the strobe.

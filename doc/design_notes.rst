@@ -60,6 +60,24 @@ No decision at the end codes
 Offset and step
    A 4/0.5 um pair gave about 17 mV (1 sigma). An 8/1 um pair gives about 9 mV with a step of 2.2 to 2.4 mV at tt. A 16/1.5 um pair gave 6 mV but a step near 3 mV.
 
+Latch held balanced in the row cycle
+   At ff_hot, with the stage output 11 mV below V_THR at the strobe, both latch outputs sat at 0.74 V for the whole strobe in a copy of ``row_cycle``'s deck with a 0.49 nA row. That state is an operating point of the latch with the strobe high, but an unstable one. A transient started from it with the default trapezoidal method left it within 9 ns, and the same row decided within 10 ns with that method or with a 0.1 ns maximum step. Gear integration at the deck's 5 ns maximum step damps the latch's regeneration, whose time constant is about 1 ns. The comparator's benches keep the trapezoidal method. ``row_cycle`` still runs gear at 5 ns, and with the changes below it decided the row a tenth above the switch-over low at ss_cold with the stage output 19.6 mV above V_THR (``signoff sim signoff/column.toml row_cycle --corner ss_cold``). The same deck decided it high at a 0.5 ns maximum step.
+
+Kickback moved the threshold in the column
+   The strobe lifts the pair's common node by about 0.5 V within 2 ns, and the pair's gate charge kicks both inputs. V_THR recovers through its 1 kOhm in under a nanosecond, while the stage output, held by C_HH, was still 5.3 mV high 5 ns after the edge at tt. With the 8/1 um pair the threshold at the mid code was -9.2 mV at tt, -13.7 mV at ff_hot and -4.5 mV at ss_cold in the column, against +1.3, +1.6 and +1.1 mV with 1 kOhm sources, which is what ``trim`` measured. The calibration sees V_THR on both inputs and cannot remove the difference. Each gate now sits behind 50 kOhm of res_high_po with 400 fF of MIM to ground (20 ns), so the kick stays on both gates alike while the latch decides. In the column the threshold now lies within 0.20 mV of the one with 1 kOhm sources at every corner, from scratch decks of the comparator on the neighbours of ``benches/decision.neighbours.sp``. ``trim`` now measures on those neighbours.
+
+Trim step above 2.5 mV
+   With 1 kOhm sources the 8/1 um pair gave a step of 2.28 mV at tt and 2.78 mV at ff_hot. Widening it at L = 1 um barely helped (2.40 mV for 24/1 um at ff_hot), halving L did (1.70 mV for 16/0.5 um). A 32/0.5 um pair gave 1.60 mV with less offset, but it pushes twice the charge into the stage once the latch has decided, and 1.6 mV of it was still on the stage output when HH opens at ss_cold, against 0.24 mV with the 8/1 um pair and 0.70 mV with 16/0.5 um. The pair is 16/0.5 um, and the latch's cross-coupled PMOS are 2/0.35 um, which took the largest of ten offsets at tt from 15.0 to 13.0 mV. Over 20 samples in the column the step is 1.37 to 1.70 mV at tt, 1.11 to 1.39 mV at ss_cold and 1.37 to 1.97 mV at ff_hot, the search ends between codes 5 and 24, and the trimmed threshold stays within -1.08 to +0.56 mV (``signoff sim signoff/column.toml trim --corner ff_hot``, and the same at tt and ss_cold). The bias currents and the trim units are unchanged.
+
+Latch output clamped at ff_hot
+   The spare unit's switch to ``lower`` had its well on the unit's own node, which the dump switch holds near 0.95 V while ``spare`` is low. Once ``lower`` rose a diode drop above it, that switch's drain junction conducted into the well. At ff_hot the winning output stopped at 1.72 V (87% of vdda), ``decision`` failed at that corner, and the tail drew 12.5 uA for the rest of every strobe, so the comparator averaged 1.17 uA against its 1 uA budget. That switch now has its well on vdda. The winning output reaches 1.97 V, 0.6 uA of leakage through the losing LVT cross device remains, and the comparator averages 0.33 uA at tt and 0.57 uA at ff_hot, from a scratch deck with the comparator and the trim array on their own supplies over two rows.
+
+Stage settling in the decision bench
+   At ss_cold the stage output still differed by 0.83 mV 0.6 us after a 150 mV ramp, depending on the level it came from (time constant about 0.1 us), and the firing 0.1 mV below the threshold went the wrong way after a strobe 150 mV above it (``signoff sim signoff/column.toml decision --corner ss_cold``). ``decision`` waits 1.2 us after its last ramp and sets ``gain`` with a strobe only 40 mV away. At reltol 1e-5 one threshold at ff_hot sat 0.12 mV from the one at 1e-6 and a firing 0.1 mV above it went the wrong way, so ``decision`` runs at 1e-6, which agreed within 10 uV with 1e-7. ``trim`` stays at 1e-5, which agreed within 0.03 mV with 1e-6 in the column.
+
+Save list lost at reset
+   ngspice forgets the ``save`` list at ``reset`` and saves every node again, and a control vector named ``high`` then read the node of that name, so the first bisection of ``decision`` ran to its bound. Both benches repeat their ``save`` after each ``reset`` and give no control vector the name of a node.
+
 Benches
 -------
 
