@@ -1,5 +1,6 @@
-* the comparator's neighbours in the column, for benches that place the core at their top level:
-* the stage drives cin with C_HH closed on it, vthr carries the plate of C_O, and the pixel idles
+* the comparator's neighbours in the column: the stage drives cin with C_HH on it, vthr carries the
+* plate of C_O, and the pixel idles. The core stays at the bench's top level, so its nodes keep their
+* names once it is extracted.
 
 .subckt comparator_neighbours vddpix vdda vss col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd
 xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim bias

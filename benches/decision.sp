@@ -3,9 +3,8 @@ decision: threshold of the comparator in the column, then decisions from 0.1 to 
 .include ../spice/stage.sp
 .include decision.neighbours.sp
 
-* column levels: the dark level while az is closed, a first level 40 mV of stage output beyond the
-* level under test, for the strobe that sets gain to the opposite of the answer expected, and the level
-* under test
+* column levels: dark while az is closed, then 40 mV of stage output beyond the level under test for a
+* strobe that leaves gain opposite to the answer expected, then the level under test
 .param col_reset = 1.266
 .param level_first = 1.266
 .param level_second = 1.266
@@ -48,6 +47,8 @@ rcmp cmp_drive cmp 1k
 set num_threads=1
 set wr_singlescale
 setplot const
+
+* bracket of 150 mV of stage output either side of vthr, about col_reset less 0.25 V
 let reset_level = 1.266
 let span = 0.15
 let lowest = reset_level - 0.25 - span

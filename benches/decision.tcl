@@ -12,6 +12,7 @@ set handle [open $log]
 set text [read $handle]
 close $handle
 set firings {}
+set result {}
 foreach line [split $text \n] {
     if {[regexp {^result firing (\S+) (\S+) (\S+) (\S+)\s*$} $line -> index delta difference tries]} {
         lappend firings [list $index $delta $difference]
@@ -77,7 +78,7 @@ set measured 1
 foreach firing $firings {
     lassign $firing index delta difference
     foreach value [list $index $delta $difference] {
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
             error "firing line '$firing' holds '$value', not a number"
         }
     }

@@ -87,3 +87,6 @@ case decision_difference_off_fails {
 case decision_gain_not_preset_fails {
     raises {run_decision [decision_case not_preset {8 {gain_before 1.8}}]}
 }
+case decision_nan_difference_fails {
+    raises {run_decision [decision_case nan {4 {difference nan}}]}
+}
