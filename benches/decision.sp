@@ -29,13 +29,14 @@ rcal drive_low cal 1k
 rhh drive_high hh 1k
 
 * az opens at 0.2 us. The column side of C_S is driven through the follower's output resistance at dark
-* (22 kOhm at tt), with 0.1 us ramps to each level. Strobes at 0.9 us for 0.2 us and at 2.5 us for 0.5 us,
-* 1.2 us after the last ramp, since the stage settles with a time constant of about 0.1 us at ss_cold.
+* (22 kOhm at tt), with 0.1 us ramps to each level. Strobes at 1.3 us for 0.2 us and at 2.9 us for 0.5 us,
+* 0.9 us and 1.2 us after the ramps, since the stage settles with a time constant of about 0.1 us at ss_cold
+* and more slowly after its first ramp.
 vaz az_drive 0 pwl(0 {vdd} 200n {vdd} 202n 0)
 raz az_drive az 1k
-vcol col_drive 0 pwl(0 {col_reset} 300n {col_reset} 400n {level_first} 1200n {level_first} 1300n {level_second})
+vcol col_drive 0 pwl(0 {col_reset} 300n {col_reset} 400n {level_first} 1600n {level_first} 1700n {level_second})
 rcol col_drive col 22k
-vcmp cmp_drive 0 pwl(0 0 900n 0 902n {vdd} 1100n {vdd} 1102n 0 2500n 0 2502n {vdd} 3000n {vdd})
+vcmp cmp_drive 0 pwl(0 0 1300n 0 1302n {vdd} 1500n {vdd} 1502n 0 2900n 0 2902n {vdd} 3400n {vdd})
 rcmp cmp_drive cmp 1k
 
 * The default trapezoidal method is kept, since gear damps the latch's regeneration at steps of a few ns.
@@ -83,9 +84,9 @@ while trial lt 16
   alterparam level_second = $&level
   reset
   save v(cin) v(cmp) v(gain) v(vdda) v(xcore.xcomparator.outa) v(xcore.xcomparator.outb)
-  tran 0.5n 3000n 0 10n
+  tran 0.5n 3400n 0 10n
   let const.supply = v(vdda)[0]
-  let const.seen = mean(v(cin) * (time gt 2480n) * (time lt 2498n)) / mean((time gt 2480n) * (time lt 2498n))
+  let const.seen = mean(v(cin) * (time gt 2880n) * (time lt 2898n)) / mean((time gt 2880n) * (time lt 2898n))
   let last = length(time) - 1
   let const.answer = v(gain)[last] gt supply / 2
   let const.clean = abs(v(xcore.xcomparator.outa)[last] - v(xcore.xcomparator.outb)[last]) gt 0.8 * supply
@@ -139,8 +140,8 @@ while firing lt 12
     alterparam level_second = $&level
     reset
     save v(cin) v(cmp) v(gain) v(vdda) v(xcore.xcomparator.outa) v(xcore.xcomparator.outb)
-    tran 0.5n 3000n 0 10n
-    let const.seen = mean(v(cin) * (time gt 2480n) * (time lt 2498n)) / mean((time gt 2480n) * (time lt 2498n))
+    tran 0.5n 3400n 0 10n
+    let const.seen = mean(v(cin) * (time gt 2880n) * (time lt 2898n)) / mean((time gt 2880n) * (time lt 2898n))
     let const.difference = seen - threshold
     let const.miss = abs(difference - delta)
     let const.level = level + (delta - difference) / slope

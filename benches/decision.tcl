@@ -86,7 +86,7 @@ foreach firing $firings {
         error "firing $index saw cin [expr {$difference * 1e3}] mV from the threshold instead of [expr {$delta * 1e3}] mV"
     }
 
-    # the second strobe rises at 2.5 us
+    # the second strobe rises at 2.9 us
     set times {}
     set strobe {}
     set outa {}
@@ -94,7 +94,7 @@ foreach firing $firings {
     set gain {}
     foreach row [measure::table [file join $dir firing$index.txt] 5] {
         lassign $row time cmp a b g
-        if {$time >= 2.4e-6} {
+        if {$time >= 2.8e-6} {
             lappend times $time
             lappend strobe $cmp
             lappend outa $a

@@ -72,7 +72,8 @@ ipd pd 0 pwl(0 0 10u 0 10.002u {i_probe} 20u {i_probe} 20.002u {i_dim} 30u {i_di
 xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain column
 cload out 0 2p
 
-.option method=gear
+* trapezoidal, since gear at the 5 ns step damps the latch's regeneration and held it balanced
+.option method=trap
 
 .control
 set num_threads=1
