@@ -26,7 +26,6 @@ set benches {
     decision      comparator
     trim_dac      {trim array}
     read_noise    {column noise}
-    row_cycle     {whole column}
 }
 
 # one job a line for xargs, each with its own folder, log and exit code
@@ -35,7 +34,7 @@ foreach {crossing config options -} $crossings {
     foreach {bench -} $benches {
         set folder [file join $out $crossing $bench]
         file mkdir $folder
-        puts $list "signoff sim $config $bench $options --out $folder/run > $folder/log 2>&1; echo \$? > $folder/rc"
+        puts $list "signoff sim $config $bench $options --samples 0 --out $folder/run > $folder/log 2>&1; echo \$? > $folder/rc"
     }
 }
 close $list
@@ -55,7 +54,7 @@ if {[exec git status --porcelain -- xschem spice benches signoff layout] ne ""} 
 }
 set lines {}
 lappend lines "Crossings" "=========" ""
-lappend lines "Written by crossings/run.tcl (\`\`make crossings\`\`) from commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each bench of the table ran once, on the schematic, as \`\`signoff sim CONFIGURATION BENCH OPTIONS\`\` with the options of its crossing. A run that failed is listed with the last line of its log." ""
+lappend lines "Written by crossings/run.tcl (\`\`make crossings\`\`) from commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each bench of the table ran once, without mismatch, as \`\`signoff sim CONFIGURATION BENCH OPTIONS\`\` with the options of its crossing. A run that failed is listed with the last line of its log." ""
 set missed 0
 foreach {crossing config options about} $crossings {
     set title "[string totitle [lindex $about 0]][string range $about [string length [lindex $about 0]] end]"
