@@ -54,6 +54,9 @@ Stage capacitors against auto-zero recovery
 OTA sink noise
    The fold sinks were the largest OTA sources, 153 uV each at the high-gain hold at tt. Sinks and their reference of 2/4 um lower their gm at the same current, but their larger V_DSAT left the output cascode 12 mV from triode at a 0.40 V output at ff_hot with R2 of 75 um. R2 of 70 um shares the headroom, with 55 mV on the sinks and 22 mV on the cascode at ff_hot, where the first cut had the cascode 7 mV into triode.
 
+Buffer phase margin at ff_hot
+   The buffer's loop kept 58.7 deg at ff_hot against 55 deg, within a tenth of the limit. A Miller capacitor of 28 x 28 um instead of 24 x 24 um gives 65.4 deg at ff_hot, 69.2 deg at tt and 73.1 deg at ss_cold, and the 0.1% settling of a 0.5 V step takes 497 ns at ss_cold and 312 ns at ff_hot, against 442 and 268 ns before (``signoff sim signoff/column.toml buffer_loop`` and ``buffer_step`` at each corner). The read noise at ff_hot fell from 522 to 515 uV.
+
 Gain flag lost at the comparator reset
    With R2 of 75 um ``signoff sim signoff/column.toml row_cycle --corner ff_hot`` read ``gain`` 0 for the saturating row, because ``outa`` of the comparator jumped from 0 to 1.19 V in one 0.24 ns step when ``cmp`` fell at clock 58 and cleared the latch. The same deck run to the saturating row with a step limit of 2, 4, 6 or 0.1 ns instead of 5 ns kept ``gain`` at 1 with ``outa`` below 0.22 V, and so did the 5 ns run with the column filter, the stage capacitors or the long sinks undone. The flip comes from the integrator at the comparator's reset, not from the stage. The final design reads ``gain`` 1, but the row can flip again on an unrelated change until the reset is made less sensitive.
 
@@ -79,7 +82,7 @@ Offset and step
    A 4/0.5 um pair gave about 17 mV (1 sigma). An 8/1 um pair gives about 9 mV with a step of 2.2 to 2.4 mV at tt. A 16/1.5 um pair gave 6 mV but a step near 3 mV.
 
 Latch held balanced in the row cycle
-   At ff_hot, with the stage output 11 mV below V_THR at the strobe, both latch outputs sat at 0.74 V for the whole strobe in a copy of ``row_cycle``'s deck with a 0.49 nA row. That state is an operating point of the latch with the strobe high, but an unstable one. A transient started from it with the default trapezoidal method left it within 9 ns, and the same row decided within 10 ns with that method or with a 0.1 ns maximum step. Gear integration at the deck's 5 ns maximum step damps the latch's regeneration, whose time constant is about 1 ns. The comparator's benches keep the trapezoidal method. ``row_cycle`` still runs gear at 5 ns, and with the changes below it decided the row a tenth above the switch-over low at ss_cold with the stage output 19.6 mV above V_THR (``signoff sim signoff/column.toml row_cycle --corner ss_cold``). The same deck decided it high at a 0.5 ns maximum step.
+   At ff_hot, with the stage output 11 mV below V_THR at the strobe, both latch outputs sat at 0.74 V for the whole strobe in a copy of ``row_cycle``'s deck with a 0.49 nA row. That state is an operating point of the latch with the strobe high, but an unstable one. A transient started from it with the default trapezoidal method left it within 9 ns, and the same row decided within 10 ns with that method or with a 0.1 ns maximum step. Gear integration at the deck's 5 ns maximum step damps the latch's regeneration, whose time constant is about 1 ns. The comparator's benches keep the trapezoidal method. With the changes below, ``row_cycle`` at gear and 5 ns decided the row a tenth above the switch-over low at ss_cold with the stage output 19.6 mV above V_THR (``signoff sim signoff/column.toml row_cycle --corner ss_cold``), and the same deck decided it high at a 0.5 ns maximum step. ``row_cycle`` now integrates with the trapezoidal method.
 
 Kickback moved the threshold in the column
    The strobe lifts the pair's common node by about 0.5 V within 2 ns, and the pair's gate charge kicks both inputs. V_THR recovers through its 1 kOhm in under a nanosecond, while the stage output, held by C_HH, was still 5.3 mV high 5 ns after the edge at tt. With the 8/1 um pair the threshold at the mid code was -9.2 mV at tt, -13.7 mV at ff_hot and -4.5 mV at ss_cold in the column, against +1.3, +1.6 and +1.1 mV with 1 kOhm sources, which is what ``trim`` measured. The calibration sees V_THR on both inputs and cannot remove the difference. Each gate now sits behind 50 kOhm of res_high_po with 400 fF of MIM to ground (20 ns), so the kick stays on both gates alike while the latch decides. In the column the threshold now lies within 0.20 mV of the one with 1 kOhm sources at every corner, from scratch decks of the comparator on the neighbours of ``benches/decision.neighbours.sp``. ``trim`` now measures on those neighbours.
@@ -96,6 +99,9 @@ Stage settling in the decision bench
 Save list lost at reset
    ngspice forgets the ``save`` list at ``reset`` and saves every node again, and a control vector named ``high`` then read the node of that name, so the first bisection of ``decision`` ran to its bound. Both benches repeat their ``save`` after each ``reset`` and give no control vector the name of a node.
 
+Decision time on the extracted core
+   The drawn core puts 83 fF of wiring on each of raise and lower, most of it along the trim array, on top of the 100 fF integrating capacitors. At ss_cold the longest decision in ``decision`` rose from 25 to 31 ns on the schematic to 38 to 53 ns over four samples of the extracted core, over the project's own 50 ns (``signoff sim signoff/column.toml decision --corner ss_cold --samples 4``). The last stretch of the winning output to 90% of vdda follows raise or lower, which the tail charges, so the time scales with their total capacitance. Integrating capacitors of 5 x 5 um brought it to 27 to 37 ns, but the untrimmed threshold at ff_hot moved to +12 to +20 mV over four samples against -8 to +11 mV with 7 x 7 um, with the extracted couplings of raise and lower unchanged, so the search would end near code 0 for the larger offsets. The cause is not traced, the capacitors stay 7 x 7 um, and ``decision_time`` stays pending with its figure.
+
 Benches
 -------
 
@@ -109,7 +115,7 @@ Threshold resolution of the trim bench
    With ``reltol`` at 1e-4 the integration error alone moved a measured threshold by up to 6 mV at ff_hot, so a search could end one code off and show 7.2 mV after trim. ``trim`` runs at ``reltol`` 1e-5, which agreed within 0.1 mV with a run at 1e-6 and a 0.25 ns step.
 
 Time step too small at ten times saturation
-   In one whole sign-off run the row cycle at tt stopped at 72.7 us with ngspice's "timestep too small" on the ``rst`` node, while the photodiode was being driven into forward bias by the row at ten times saturation. ``row_cycle`` integrates with ``method=gear``, which ran that row at every corner since.
+   In one whole sign-off run the row cycle at tt stopped at 72.7 us with ngspice's "timestep too small" on the ``rst`` node, while the photodiode was being driven into forward bias by the row at ten times saturation. ``row_cycle`` then integrated with ``method=gear``. Gear damps the latch's regeneration (see the comparator's notes), and with the repaired comparator on the extracted core it decided the row a tenth above the switch-over low at ss_cold. ``row_cycle`` now integrates with the trapezoidal method, which ran every row at tt, ss_cold and ff_hot on the extracted core, the row at ten times saturation among them, with ``switch_select`` met at ss_cold (``signoff sim signoff/column.toml row_cycle --corner ss_cold``).
 
 Column settling after reset
    The column is still 12 mV from its final level 100 ns after RST falls, so the slope of the column against the photodiode is taken from clock 10.

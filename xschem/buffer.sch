@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 20 190 0 0 {name=l25 lab=out}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l28 lab=vss}
-T {1.2 pf, 5 mhz unity gain} 300 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 220 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+T {1.6 pf, 65 deg at ff_hot} 300 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 220 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l29 lab=first}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l30 lab=zero}
 T {nulling, moves zero left} 560 160 0 0 0.2 0.2 {}
