@@ -75,8 +75,8 @@ The plan was reviewed twice before design work, by readers who had only the spec
    * - 13
      - At ff_hot in the column, with the stage output 11 mV below V_THR at the strobe, both StrongARM outputs stayed near 0.75 V for the whole strobe and ``gain`` kept the previous row's value.
      - A saturation decision that is not made reads the wrong gain near the switch-over
-     - To be found at the circuit and mended in the comparator.
-     - ``decision`` fires the comparator on its real neighbours at 0.1 to 30 mV either side of its threshold at every corner, with mismatch samples
+     - The balanced latch was held by gear integration at a 5 ns step, which damps its regeneration, and ``row_cycle`` now integrates with the trapezoidal method. The same case showed two faults of the circuit: the strobe's kick on C_HH moved the threshold in the column by up to 14 mV, which 50 kOhm and 400 fF in front of each gate now keep common mode, and the spare unit's switch clamped the winning output at ff_hot, which a well on vdda mends.
+     - ``decision`` fires the comparator on its real neighbours at 0.1 to 30 mV either side of its threshold at every corner, with mismatch samples (rows ``decision``, ``decision_time`` and ``decision_time_small``)
    * - 14
      - The trim bench fed the comparator through 1 kOhm with no load, while in the column the input sits on the OTA output with C_HH and the reference on its own network, and up to 1 mV of difference from kickback was seen.
      - The locked trimmed-threshold rows judged a threshold that the column does not have
@@ -90,7 +90,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
    * - 16
      - The read noise was 620 uV at ff_hot and 673 uV at ff with both supplies low, against 700 uV.
      - 4% of margin at a crossing
-     - The largest contributions are lowered outside the core.
+     - The bench first read the noise low (the OTA railed at its operating point, the auto-zero phase was read at the wrong node, and the resistors and bias outputs were not counted). On the corrected bench, a filter on the column source's bias, stage capacitors a quarter larger, a 1.5 pF C_HH and longer OTA sinks bring it to 528 uV or less at every corner and crossing.
      - ``read_noise`` at every corner in CI, and at the crossings in ``make crossings``
    * - 17
      - The supply current is 36 uA at ss_cold, 49 uA at tt and 70 uA at ff_hot, because the beta multiplier's current follows the resistor and the mobility.
