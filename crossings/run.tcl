@@ -16,25 +16,27 @@ set crossings {
     slow_passives   crossings/passives.toml {--corner ss_passives_low}                         {ss, -20 C, both supplies low, res and cap low}
     fast_passives   crossings/passives.toml {--corner ff_passives_high}                        {ff, 85 C, both supplies high, res and cap high}
 }
+# bench, block, and the mismatch samples: two where the bench's rows have samples, since a sampled
+# row prints only over samples
 set benches {
-    full_well     pixel
-    bias_startup  {bias and column source}
-    ota_loop      {stage OTA}
-    sampler       sampler
-    buffer_step   buffer
-    buffer_loop   buffer
-    decision      comparator
-    trim_dac      {trim array}
-    read_noise    {column noise}
+    full_well     pixel                     0
+    bias_startup  {bias and column source}  0
+    ota_loop      {stage OTA}               0
+    sampler       sampler                   0
+    buffer_step   buffer                    0
+    buffer_loop   buffer                    0
+    decision      comparator                2
+    trim_dac      {trim array}              2
+    read_noise    {column noise}            0
 }
 
 # one job a line for xargs, each with its own folder, log and exit code
 set list [open [file join $out jobs.txt] w]
 foreach {crossing config options -} $crossings {
-    foreach {bench -} $benches {
+    foreach {bench - samples} $benches {
         set folder [file join $out $crossing $bench]
         file mkdir $folder
-        puts $list "signoff sim $config $bench $options --samples 0 --out $folder/run > $folder/log 2>&1; echo \$? > $folder/rc"
+        puts $list "signoff sim $config $bench $options --samples $samples --out $folder/run > $folder/log 2>&1; echo \$? > $folder/rc"
     }
 }
 close $list
@@ -54,26 +56,28 @@ if {[exec git status --porcelain -- xschem spice benches signoff layout] ne ""} 
 }
 set lines {}
 lappend lines "Crossings" "=========" ""
-lappend lines "Written by crossings/run.tcl (\`\`make crossings\`\`) from commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each bench of the table ran once, without mismatch, as \`\`signoff sim CONFIGURATION BENCH OPTIONS\`\` with the options of its crossing. A run that failed is listed with the last line of its log." ""
+lappend lines "Written by crossings/run.tcl (\`\`make crossings\`\`) from commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each bench of the table ran once, without mismatch or with two mismatch samples where its rows have samples, as \`\`signoff sim CONFIGURATION BENCH OPTIONS\`\` with the options of its crossing. A run that failed is listed with the last line of its log." ""
 set missed 0
 foreach {crossing config options about} $crossings {
     set title "[string totitle [lindex $about 0]][string range $about [string length [lindex $about 0]] end]"
     lappend lines $title [string repeat - [string length $title]] "" "Options: \`\`$options\`\` on \`\`$config\`\`." ""
     lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 16 16 68" "" "   * - Bench" "     - Block" "     - Result"
-    foreach {bench block} $benches {
+    foreach {bench block -} $benches {
         set folder [file join $out $crossing $bench]
         set log [read_text [file join $folder log]]
         set code [string trim [read_text [file join $folder rc]]]
         set results {}
+        set misses 0
         foreach line [split $log \n] {
             if {[regexp {^row (.*)$} $line -> row]} {
                 lappend results $row
                 if {![string match "*, met *" $row]} {
-                    incr missed
+                    incr misses
                 }
             }
         }
-        if {$code ne "0" || ![llength $results]} {
+        incr missed $misses
+        if {![llength $results] || ($code ne "0" && !$misses)} {
             incr missed
             set last [lindex [lsearch -all -inline -not -exact [split $log \n] ""] end]
             lappend results "failed (exit $code): $last"

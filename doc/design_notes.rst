@@ -54,6 +54,9 @@ Stage capacitors against auto-zero recovery
 OTA sink noise
    The fold sinks were the largest OTA sources, 153 uV each at the high-gain hold at tt. Sinks and their reference of 2/4 um lower their gm at the same current, but their larger V_DSAT left the output cascode 12 mV from triode at a 0.40 V output at ff_hot with R2 of 75 um. R2 of 70 um shares the headroom, with 55 mV on the sinks and 22 mV on the cascode at ff_hot, where the first cut had the cascode 7 mV into triode.
 
+Low-gain hold at ff with both supplies low
+   ``make crossings`` read 1.013 mV of hold error on C_HL at 0.90 V at ff, 85 C, 1.62 V and 3.0 V, against the project's own 1 mV, while C_HH, 1.47 pF since the noise work, read 0.648 mV. A C_HL of 1.47 pF brought the crossing to 0.675 mV, but C_HL then kept part of a saturated row's low-gain level through the 0.4 us of HL, and the dark low-gain reading after a saturating row moved by 9.7 mV at ss_cold against 5 mV (``signoff sim signoff/column.toml row_cycle --corner ss_cold``). C_HL stays 1 pF and the crossing is listed in ``signoff/pending``.
+
 Buffer phase margin at ff_hot
    The buffer's loop kept 58.7 deg at ff_hot against 55 deg, within a tenth of the limit. A Miller capacitor of 28 x 28 um instead of 24 x 24 um gives 65.4 deg at ff_hot, 69.2 deg at tt and 73.1 deg at ss_cold, and the 0.1% settling of a 0.5 V step takes 497 ns at ss_cold and 312 ns at ff_hot, against 442 and 268 ns before (``signoff sim signoff/column.toml buffer_loop`` and ``buffer_step`` at each corner). The read noise at ff_hot fell from 522 to 515 uV.
 

@@ -1,0 +1,245 @@
+Crossings
+=========
+
+Written by crossings/run.tcl (``make crossings``) from commit cc08e46 on 2026-12-25. Each bench of the table ran once, without mismatch, as ``signoff sim CONFIGURATION BENCH OPTIONS`` with the options of its crossing. A run that failed is listed with the last line of its log.
+
+Ss, -20 C, both supplies high
+-----------------------------
+
+Options: ``--corner ss_cold --at vdd=1.98 --at vddpix=3.6`` on ``signoff/column.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Bench
+     - Block
+     - Result
+   * - ``full_well``
+     - pixel
+     - full_well_ratio, met on the schematic: 15.32817 (at least 10) at ss_cold vdd=1.98 vddpix=3.6; gain_ratio, met on the schematic: 39.55288 (at least 16) at ss_cold vdd=1.98 vddpix=3.6
+   * - ``bias_startup``
+     - bias and column source
+     - bias_startup, met on the schematic: 3.04137 uA (at least 1) at ss_cold vdd=1.98 vddpix=3.6
+   * - ``ota_loop``
+     - stage OTA
+     - ota_stability, met on the schematic: 87.35386 deg (at least 55) at ss_cold vdd=1.98 vddpix=3.6
+   * - ``sampler``
+     - sampler
+     - hold_at_full_scale, met on the schematic: 0.938346 mV (at most 1) at ss_cold vdd=1.98 vddpix=3.6
+   * - ``buffer_step``
+     - buffer
+     - buffer_settling, met on the schematic: 466.5929 ns (at most 1000) at ss_cold vdd=1.98 vddpix=3.6
+   * - ``buffer_loop``
+     - buffer
+     - buffer_stability, met on the schematic: 72.77726 deg (at least 55) at ss_cold vdd=1.98 vddpix=3.6
+   * - ``decision``
+     - comparator
+     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/slow_cold_high/decision/run/spec
+   * - ``trim_dac``
+     - trim array
+     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/slow_cold_high/trim_dac/run/spec
+   * - ``read_noise``
+     - column noise
+     - read_noise, met on the schematic: 410.3331 uV (at most 700) at ss_cold vdd=1.98 vddpix=3.6
+
+Ss, 85 C, both supplies low
+---------------------------
+
+Options: ``--corner ss_cold --at temp=85`` on ``signoff/column.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Bench
+     - Block
+     - Result
+   * - ``full_well``
+     - pixel
+     - full_well_ratio, met on the schematic: 21.33317 (at least 10) at ss_cold temp=85.0; gain_ratio, met on the schematic: 38.70075 (at least 16) at ss_cold temp=85.0
+   * - ``bias_startup``
+     - bias and column source
+     - bias_startup, met on the schematic: 4.18085 uA (at least 1) at ss_cold temp=85.0
+   * - ``ota_loop``
+     - stage OTA
+     - ota_stability, met on the schematic: 94.61377 deg (at least 55) at ss_cold temp=85.0
+   * - ``sampler``
+     - sampler
+     - hold_at_full_scale, met on the schematic: 0.204659 mV (at most 1) at ss_cold temp=85.0
+   * - ``buffer_step``
+     - buffer
+     - buffer_settling, met on the schematic: 407.3394 ns (at most 1000) at ss_cold temp=85.0
+   * - ``buffer_loop``
+     - buffer
+     - buffer_stability, met on the schematic: 74.04422 deg (at least 55) at ss_cold temp=85.0
+   * - ``decision``
+     - comparator
+     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/slow_hot/decision/run/spec
+   * - ``trim_dac``
+     - trim array
+     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/slow_hot/trim_dac/run/spec
+   * - ``read_noise``
+     - column noise
+     - read_noise, met on the schematic: 483.9338 uV (at most 700) at ss_cold temp=85.0
+
+Ff, 85 C, both supplies low
+---------------------------
+
+Options: ``--corner ff_hot --at vdd=1.62 --at vddpix=3.0`` on ``signoff/column.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Bench
+     - Block
+     - Result
+   * - ``full_well``
+     - pixel
+     - full_well_ratio, met on the schematic: 30.25618 (at least 10) at ff_hot vdd=1.62 vddpix=3.0; gain_ratio, met on the schematic: 34.79246 (at least 16) at ff_hot vdd=1.62 vddpix=3.0
+   * - ``bias_startup``
+     - bias and column source
+     - bias_startup, met on the schematic: 5.42864 uA (at least 1) at ff_hot vdd=1.62 vddpix=3.0
+   * - ``ota_loop``
+     - stage OTA
+     - ota_stability, met on the schematic: 85.77635 deg (at least 55) at ff_hot vdd=1.62 vddpix=3.0
+   * - ``sampler``
+     - sampler
+     - hold_at_full_scale, missed on the schematic: 1.01272 mV (at most 1) at ff_hot vdd=1.62 vddpix=3.0; failed (exit 1): Not a sign-off. Schematic of bias, sampler, buffer; runs in build/crossings/fast_hot_low/sampler/run/spec
+   * - ``buffer_step``
+     - buffer
+     - buffer_settling, met on the schematic: 324.7365 ns (at most 1000) at ff_hot vdd=1.62 vddpix=3.0
+   * - ``buffer_loop``
+     - buffer
+     - buffer_stability, met on the schematic: 65.89568 deg (at least 55) at ff_hot vdd=1.62 vddpix=3.0
+   * - ``decision``
+     - comparator
+     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/fast_hot_low/decision/run/spec
+   * - ``trim_dac``
+     - trim array
+     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/fast_hot_low/trim_dac/run/spec
+   * - ``read_noise``
+     - column noise
+     - read_noise, met on the schematic: 521.2568 uV (at most 700) at ff_hot vdd=1.62 vddpix=3.0
+
+Ff, -20 C, both supplies high
+-----------------------------
+
+Options: ``--corner ff_hot --at temp=-20`` on ``signoff/column.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Bench
+     - Block
+     - Result
+   * - ``full_well``
+     - pixel
+     - full_well_ratio, met on the schematic: 19.78581 (at least 10) at ff_hot temp=-20.0; gain_ratio, met on the schematic: 35.9671 (at least 16) at ff_hot temp=-20.0
+   * - ``bias_startup``
+     - bias and column source
+     - bias_startup, met on the schematic: 3.91285 uA (at least 1) at ff_hot temp=-20.0
+   * - ``ota_loop``
+     - stage OTA
+     - ota_stability, met on the schematic: 83.97472 deg (at least 55) at ff_hot temp=-20.0
+   * - ``sampler``
+     - sampler
+     - hold_at_full_scale, met on the schematic: 0.650203 mV (at most 1) at ff_hot temp=-20.0
+   * - ``buffer_step``
+     - buffer
+     - buffer_settling, met on the schematic: 363.1629 ns (at most 1000) at ff_hot temp=-20.0
+   * - ``buffer_loop``
+     - buffer
+     - buffer_stability, met on the schematic: 63.91424 deg (at least 55) at ff_hot temp=-20.0
+   * - ``decision``
+     - comparator
+     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/fast_cold/decision/run/spec
+   * - ``trim_dac``
+     - trim array
+     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/fast_cold/trim_dac/run/spec
+   * - ``read_noise``
+     - column noise
+     - read_noise, met on the schematic: 438.4393 uV (at most 700) at ff_hot temp=-20.0
+
+Ss, -20 C, both supplies low, res and cap low
+---------------------------------------------
+
+Options: ``--corner ss_passives_low`` on ``crossings/passives.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Bench
+     - Block
+     - Result
+   * - ``full_well``
+     - pixel
+     - full_well_ratio, met on the schematic: 12.48085 (at least 10) at ss_passives_low; gain_ratio, met on the schematic: 29.70193 (at least 16) at ss_passives_low
+   * - ``bias_startup``
+     - bias and column source
+     - bias_startup, met on the schematic: 4.18695 uA (at least 1) at ss_passives_low
+   * - ``ota_loop``
+     - stage OTA
+     - ota_stability, met on the schematic: 93.33749 deg (at least 55) at ss_passives_low
+   * - ``sampler``
+     - sampler
+     - hold_at_full_scale, met on the schematic: 0.355025 mV (at most 1) at ss_passives_low
+   * - ``buffer_step``
+     - buffer
+     - buffer_settling, met on the schematic: 351.2253 ns (at most 1000) at ss_passives_low
+   * - ``buffer_loop``
+     - buffer
+     - buffer_stability, met on the schematic: 66.52765 deg (at least 55) at ss_passives_low
+   * - ``decision``
+     - comparator
+     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/slow_passives/decision/run/spec
+   * - ``trim_dac``
+     - trim array
+     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/slow_passives/trim_dac/run/spec
+   * - ``read_noise``
+     - column noise
+     - read_noise, met on the schematic: 437.0184 uV (at most 700) at ss_passives_low
+
+Ff, 85 C, both supplies high, res and cap high
+----------------------------------------------
+
+Options: ``--corner ff_passives_high`` on ``crossings/passives.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Bench
+     - Block
+     - Result
+   * - ``full_well``
+     - pixel
+     - full_well_ratio, met on the schematic: 36.92418 (at least 10) at ff_passives_high; gain_ratio, met on the schematic: 46.11399 (at least 16) at ff_passives_high
+   * - ``bias_startup``
+     - bias and column source
+     - bias_startup, met on the schematic: 3.91511 uA (at least 1) at ff_passives_high
+   * - ``ota_loop``
+     - stage OTA
+     - ota_stability, met on the schematic: 85.29321 deg (at least 55) at ff_passives_high
+   * - ``sampler``
+     - sampler
+     - hold_at_full_scale, met on the schematic: 0.0386434 mV (at most 1) at ff_passives_high
+   * - ``buffer_step``
+     - buffer
+     - buffer_settling, met on the schematic: 416.1959 ns (at most 1000) at ff_passives_high
+   * - ``buffer_loop``
+     - buffer
+     - buffer_stability, met on the schematic: 73.12257 deg (at least 55) at ff_passives_high
+   * - ``decision``
+     - comparator
+     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/fast_passives/decision/run/spec
+   * - ``trim_dac``
+     - trim array
+     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/fast_passives/trim_dac/run/spec
+   * - ``read_noise``
+     - column noise
+     - read_noise, met on the schematic: 489.323 uV (at most 700) at ff_passives_high
+
