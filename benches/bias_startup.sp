@@ -46,8 +46,6 @@ xcore vddpix vdda_core vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 tr
 xstage vdda_ota vss col vrefs vthr az hh hl lgo gain ib_ota mux cin stage
 xbuffer vdda_buf vss mux out out ib_buf buffer
 ccolumn col vss 1p
-cphotodiode pd vss 2f
-coverflow ofd vss 2f
 cload out vss 2p
 .ends case
 

@@ -10,8 +10,6 @@ cload out vss 2p
 
 * wire loads as in the column
 ccolumn col vss 1p
-cphotodiode pd vss 2f
-coverflow ofd vss 2f
 cstage cin vss 20f
 cmux mux vss 20f
 cbias_ota ib_ota vss 50f

@@ -3,18 +3,27 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set jobs [expr {[llength $argv] ? [lindex $argv 0] : 6}]
+# crossings/run.tcl JOBS runs and records; crossings/run.tcl record writes the record of the last runs again
+set jobs 6
+set run 1
+if {[lindex $argv 0] eq "record"} {
+    set run 0
+} elseif {[llength $argv]} {
+    set jobs [lindex $argv 0]
+}
 set out [file join build crossings]
-file delete -force $out
+if {$run} {
+    file delete -force $out
+}
 file mkdir $out
 
 set crossings {
-    slow_cold_high  signoff/column.toml     {--corner ss_cold --at vdd=1.98 --at vddpix=3.6}  {ss, -20 C, both supplies high}
-    slow_hot        signoff/column.toml     {--corner ss_cold --at temp=85}                    {ss, 85 C, both supplies low}
-    fast_hot_low    signoff/column.toml     {--corner ff_hot --at vdd=1.62 --at vddpix=3.0}    {ff, 85 C, both supplies low}
-    fast_cold       signoff/column.toml     {--corner ff_hot --at temp=-20}                    {ff, -20 C, both supplies high}
-    slow_passives   crossings/passives.toml {--corner ss_passives_low}                         {ss, -20 C, both supplies low, res and cap low}
-    fast_passives   crossings/passives.toml {--corner ff_passives_high}                        {ff, 85 C, both supplies high, res and cap high}
+    slow_cold_high  signoff/column.toml     {--corner ss_cold --at vdd=1.98 --at vddpix=3.6}  {SS, -20 C, both supplies high}
+    slow_hot        signoff/column.toml     {--corner ss_cold --at temp=85}                    {SS, 85 C, both supplies low}
+    fast_hot_low    signoff/column.toml     {--corner ff_hot --at vdd=1.62 --at vddpix=3.0}    {FF, 85 C, both supplies low}
+    fast_cold       signoff/column.toml     {--corner ff_hot --at temp=-20}                    {FF, -20 C, both supplies high}
+    slow_passives   crossings/passives.toml {--corner ss_passives_low}                         {SS, -20 C, both supplies low, res and cap low}
+    fast_passives   crossings/passives.toml {--corner ff_passives_high}                        {FF, 85 C, both supplies high, res and cap high}
 }
 # bench, block, and the mismatch samples: two where the bench's rows have samples, since a sampled
 # row prints only over samples
@@ -31,7 +40,7 @@ set benches {
 }
 
 # one job a line for xargs, each with its own folder, log and exit code
-set list [open [file join $out jobs.txt] w]
+set list [open [file join $out jobs.[expr {$run ? "txt" : "again"}]] w]
 foreach {crossing config options -} $crossings {
     foreach {bench - samples} $benches {
         set folder [file join $out $crossing $bench]
@@ -40,7 +49,9 @@ foreach {crossing config options -} $crossings {
     }
 }
 close $list
-exec xargs -P $jobs -d \n -n 1 sh -c < [file join $out jobs.txt] >@stdout 2>@stderr
+if {$run} {
+    exec xargs -P $jobs -d \n -n 1 sh -c < [file join $out jobs.txt] >@stdout 2>@stderr
+}
 
 proc read_text {path} {
     set handle [open $path]
@@ -56,10 +67,10 @@ if {[exec git status --porcelain -- xschem spice benches signoff layout] ne ""} 
 }
 set lines {}
 lappend lines "Crossings" "=========" ""
-lappend lines "Written by crossings/run.tcl (\`\`make crossings\`\`) from commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each bench of the table ran once, without mismatch or with two mismatch samples where its rows have samples, as \`\`signoff sim CONFIGURATION BENCH OPTIONS\`\` with the options of its crossing. A run that failed is listed with the last line of its log." ""
+lappend lines "Written by crossings/run.tcl (\`\`make crossings\`\`) from commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each bench of the table ran once, without mismatch or with two mismatch samples where its rows have samples, as \`\`signoff sim CONFIGURATION BENCH OPTIONS\`\` with the options of its crossing. The core was simulated from its extraction, the layout key of \`\`signoff/column.toml\`\`, although \`\`signoff sim\`\` words every row as on the schematic. A run that failed is listed with the last line of its log." ""
 set missed 0
 foreach {crossing config options about} $crossings {
-    set title "[string totitle [lindex $about 0]][string range $about [string length [lindex $about 0]] end]"
+    set title $about
     lappend lines $title [string repeat - [string length $title]] "" "Options: \`\`$options\`\` on \`\`$config\`\`." ""
     lappend lines ".. list-table::" "   :header-rows: 1" "   :widths: 16 16 68" "" "   * - Bench" "     - Block" "     - Result"
     foreach {bench block -} $benches {

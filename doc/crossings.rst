@@ -1,9 +1,9 @@
 Crossings
 =========
 
-Written by crossings/run.tcl (``make crossings``) from commit cc08e46 on 2026-12-25. Each bench of the table ran once, without mismatch, as ``signoff sim CONFIGURATION BENCH OPTIONS`` with the options of its crossing. A run that failed is listed with the last line of its log.
+Written by crossings/run.tcl (``make crossings``) from commit 2426a8e on 2026-12-25. Each bench of the table ran once, without mismatch or with two mismatch samples where its rows have samples, as ``signoff sim CONFIGURATION BENCH OPTIONS`` with the options of its crossing. The core was simulated from its extraction, the layout key of ``signoff/column.toml``, although ``signoff sim`` words every row as on the schematic. A run that failed is listed with the last line of its log.
 
-Ss, -20 C, both supplies high
+SS, -20 C, both supplies high
 -----------------------------
 
 Options: ``--corner ss_cold --at vdd=1.98 --at vddpix=3.6`` on ``signoff/column.toml``.
@@ -35,15 +35,15 @@ Options: ``--corner ss_cold --at vdd=1.98 --at vddpix=3.6`` on ``signoff/column.
      - buffer_stability, met on the schematic: 72.77726 deg (at least 55) at ss_cold vdd=1.98 vddpix=3.6
    * - ``decision``
      - comparator
-     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/slow_cold_high/decision/run/spec
+     - decision, met on the schematic: 1 (at least 1) at ss_cold vdd=1.98 vddpix=3.6 sample 1; 2 values from 1 to 1; decision_time, met on the schematic: 42.58 ns (at most 50) at ss_cold vdd=1.98 vddpix=3.6 sample 2; 2 values from 42.1 to 42.58; decision_time_small, met on the schematic: 42.58 ns (at most 50) at ss_cold vdd=1.98 vddpix=3.6 sample 2; 2 values from 42.1 to 42.58
    * - ``trim_dac``
      - trim array
-     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/slow_cold_high/trim_dac/run/spec
+     - trim_matching, met on the schematic: 0.2384186 LSB (at most 0.5) at ss_cold vdd=1.98 vddpix=3.6 sample 2; 2 values from 0.058739 to 0.23842
    * - ``read_noise``
      - column noise
      - read_noise, met on the schematic: 410.3331 uV (at most 700) at ss_cold vdd=1.98 vddpix=3.6
 
-Ss, 85 C, both supplies low
+SS, 85 C, both supplies low
 ---------------------------
 
 Options: ``--corner ss_cold --at temp=85`` on ``signoff/column.toml``.
@@ -75,15 +75,15 @@ Options: ``--corner ss_cold --at temp=85`` on ``signoff/column.toml``.
      - buffer_stability, met on the schematic: 74.04422 deg (at least 55) at ss_cold temp=85.0
    * - ``decision``
      - comparator
-     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/slow_hot/decision/run/spec
+     - decision, met on the schematic: 1 (at least 1) at ss_cold temp=85.0 sample 1; 2 values from 1 to 1; decision_time, met on the schematic: 30.49 ns (at most 50) at ss_cold temp=85.0 sample 2; 2 values from 30.21 to 30.49; decision_time_small, met on the schematic: 30.49 ns (at most 50) at ss_cold temp=85.0 sample 2; 2 values from 30.21 to 30.49
    * - ``trim_dac``
      - trim array
-     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/slow_hot/trim_dac/run/spec
+     - trim_matching, met on the schematic: 0.1906292 LSB (at most 0.5) at ss_cold temp=85.0 sample 2; 2 values from 0.047814 to 0.19063
    * - ``read_noise``
      - column noise
      - read_noise, met on the schematic: 483.9338 uV (at most 700) at ss_cold temp=85.0
 
-Ff, 85 C, both supplies low
+FF, 85 C, both supplies low
 ---------------------------
 
 Options: ``--corner ff_hot --at vdd=1.62 --at vddpix=3.0`` on ``signoff/column.toml``.
@@ -106,7 +106,7 @@ Options: ``--corner ff_hot --at vdd=1.62 --at vddpix=3.0`` on ``signoff/column.t
      - ota_stability, met on the schematic: 85.77635 deg (at least 55) at ff_hot vdd=1.62 vddpix=3.0
    * - ``sampler``
      - sampler
-     - hold_at_full_scale, missed on the schematic: 1.01272 mV (at most 1) at ff_hot vdd=1.62 vddpix=3.0; failed (exit 1): Not a sign-off. Schematic of bias, sampler, buffer; runs in build/crossings/fast_hot_low/sampler/run/spec
+     - hold_at_full_scale, missed on the schematic: 1.01272 mV (at most 1) at ff_hot vdd=1.62 vddpix=3.0
    * - ``buffer_step``
      - buffer
      - buffer_settling, met on the schematic: 324.7365 ns (at most 1000) at ff_hot vdd=1.62 vddpix=3.0
@@ -115,15 +115,15 @@ Options: ``--corner ff_hot --at vdd=1.62 --at vddpix=3.0`` on ``signoff/column.t
      - buffer_stability, met on the schematic: 65.89568 deg (at least 55) at ff_hot vdd=1.62 vddpix=3.0
    * - ``decision``
      - comparator
-     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/fast_hot_low/decision/run/spec
+     - decision, met on the schematic: 1 (at least 1) at ff_hot vdd=1.62 vddpix=3.0 sample 1; 2 values from 1 to 1; decision_time, met on the schematic: 24.35 ns (at most 50) at ff_hot vdd=1.62 vddpix=3.0 sample 2; 2 values from 24.13 to 24.35; decision_time_small, met on the schematic: 24.35 ns (at most 50) at ff_hot vdd=1.62 vddpix=3.0 sample 2; 2 values from 24.13 to 24.35
    * - ``trim_dac``
      - trim array
-     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/fast_hot_low/trim_dac/run/spec
+     - trim_matching, met on the schematic: 0.2110692 LSB (at most 0.5) at ff_hot vdd=1.62 vddpix=3.0 sample 2; 2 values from 0.044903 to 0.21107
    * - ``read_noise``
      - column noise
      - read_noise, met on the schematic: 521.2568 uV (at most 700) at ff_hot vdd=1.62 vddpix=3.0
 
-Ff, -20 C, both supplies high
+FF, -20 C, both supplies high
 -----------------------------
 
 Options: ``--corner ff_hot --at temp=-20`` on ``signoff/column.toml``.
@@ -155,15 +155,15 @@ Options: ``--corner ff_hot --at temp=-20`` on ``signoff/column.toml``.
      - buffer_stability, met on the schematic: 63.91424 deg (at least 55) at ff_hot temp=-20.0
    * - ``decision``
      - comparator
-     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/fast_cold/decision/run/spec
+     - decision, met on the schematic: 1 (at least 1) at ff_hot temp=-20.0 sample 1; 2 values from 1 to 1; decision_time, met on the schematic: 35.93 ns (at most 50) at ff_hot temp=-20.0 sample 2; 2 values from 35.51 to 35.93; decision_time_small, met on the schematic: 35.93 ns (at most 50) at ff_hot temp=-20.0 sample 2; 2 values from 35.51 to 35.93
    * - ``trim_dac``
      - trim array
-     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/fast_cold/trim_dac/run/spec
+     - trim_matching, met on the schematic: 0.2978882 LSB (at most 0.5) at ff_hot temp=-20.0 sample 2; 2 values from 0.073677 to 0.29789
    * - ``read_noise``
      - column noise
      - read_noise, met on the schematic: 438.4393 uV (at most 700) at ff_hot temp=-20.0
 
-Ss, -20 C, both supplies low, res and cap low
+SS, -20 C, both supplies low, res and cap low
 ---------------------------------------------
 
 Options: ``--corner ss_passives_low`` on ``crossings/passives.toml``.
@@ -195,15 +195,15 @@ Options: ``--corner ss_passives_low`` on ``crossings/passives.toml``.
      - buffer_stability, met on the schematic: 66.52765 deg (at least 55) at ss_passives_low
    * - ``decision``
      - comparator
-     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/slow_passives/decision/run/spec
+     - decision, met on the schematic: 1 (at least 1) at ss_passives_low sample 1; 2 values from 1 to 1; decision_time, met on the schematic: 27.62 ns (at most 50) at ss_passives_low sample 2; 2 values from 27.32 to 27.62; decision_time_small, met on the schematic: 27.62 ns (at most 50) at ss_passives_low sample 2; 2 values from 27.32 to 27.62
    * - ``trim_dac``
      - trim array
-     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/slow_passives/trim_dac/run/spec
+     - trim_matching, met on the schematic: 0.2140954 LSB (at most 0.5) at ss_passives_low sample 2; 2 values from 0.048631 to 0.2141
    * - ``read_noise``
      - column noise
      - read_noise, met on the schematic: 437.0184 uV (at most 700) at ss_passives_low
 
-Ff, 85 C, both supplies high, res and cap high
+FF, 85 C, both supplies high, res and cap high
 ----------------------------------------------
 
 Options: ``--corner ff_passives_high`` on ``crossings/passives.toml``.
@@ -235,10 +235,10 @@ Options: ``--corner ff_passives_high`` on ``crossings/passives.toml``.
      - buffer_stability, met on the schematic: 73.12257 deg (at least 55) at ff_passives_high
    * - ``decision``
      - comparator
-     - failed (exit 0): Not a sign-off. Schematic of bias, buffer, ota, sampler; runs in build/crossings/fast_passives/decision/run/spec
+     - decision, met on the schematic: 1 (at least 1) at ff_passives_high sample 1; 2 values from 1 to 1; decision_time, met on the schematic: 41.49 ns (at most 50) at ff_passives_high sample 2; 2 values from 40.96 to 41.49; decision_time_small, met on the schematic: 41.49 ns (at most 50) at ff_passives_high sample 2; 2 values from 40.96 to 41.49
    * - ``trim_dac``
      - trim array
-     - failed (exit 0): Not a sign-off. Schematic of bias; runs in build/crossings/fast_passives/trim_dac/run/spec
+     - trim_matching, met on the schematic: 0.2337732 LSB (at most 0.5) at ff_passives_high sample 2; 2 values from 0.0572 to 0.23377
    * - ``read_noise``
      - column noise
      - read_noise, met on the schematic: 489.323 uV (at most 700) at ff_passives_high
