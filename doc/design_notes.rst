@@ -103,7 +103,7 @@ Save list lost at reset
    ngspice forgets the ``save`` list at ``reset`` and saves every node again, and a control vector named ``high`` then read the node of that name, so the first bisection of ``decision`` ran to its bound. Both benches repeat their ``save`` after each ``reset`` and give no control vector the name of a node.
 
 Decision time on the extracted core
-   The drawn core puts 83 fF of wiring on each of raise and lower, most of it along the trim array, on top of the 100 fF integrating capacitors. At ss_cold the longest decision in ``decision`` rose from 25 to 31 ns on the schematic to 38 to 53 ns over four samples of the extracted core, over the project's own 50 ns (``signoff sim signoff/column.toml decision --corner ss_cold --samples 4``). The last stretch of the winning output to 90% of vdda follows raise or lower, which the tail charges, so the time scales with their total capacitance. Integrating capacitors of 5 x 5 um brought it to 27 to 37 ns, but the untrimmed threshold at ff_hot moved to +12 to +20 mV over four samples against -8 to +11 mV with 7 x 7 um, with the extracted couplings of raise and lower unchanged, so the search would end near code 0 for the larger offsets. The cause is not traced, the capacitors stay 7 x 7 um, and ``decision_time`` stays pending with its figure.
+   The drawn core puts 83 fF of wiring on each of raise and lower, most of it along the trim array, on top of the 100 fF integrating capacitors. At ss_cold the longest decision in ``decision`` rose from 25 to 31 ns on the schematic to 38 to 53 ns over four samples of the extracted core, over the project's own 50 ns (``signoff sim signoff/column.toml decision --corner ss_cold --samples 4``). The last stretch of the winning output to 90% of vdda follows raise or lower, which the tail charges, so the time scales with their total capacitance. Two attempts were made on the integrating capacitors. With 5 x 5 um the time was 27 to 37 ns, but the untrimmed threshold at ff_hot moved to +12 to +20 mV over four samples against -8 to +11 mV with 7 x 7 um, with the extracted couplings of raise and lower unchanged, so the search would end near code 0 for the larger offsets (``signoff sim signoff/column.toml trim --corner ff_hot --samples 4``). With 6 x 6 um the time was 32 to 45 ns over four samples at ss_cold, and the first two samples at ff_hot gave -3.9 and +15.8 mV untrimmed against -7.6 and -1.3 mV with 7 x 7 um. The whole sign-off run on 7 x 7 um already ended one search at code 2 (tt sample 7, +23.4 mV untrimmed), so neither size was taken without a trim run of 20 samples at every corner. The cause of the shift is not traced, the capacitors stay 7 x 7 um, and ``decision_time`` stays pending with its figure.
 
 Benches
 -------

@@ -12,36 +12,50 @@ The photodiode and C_OF are hard-reset to `vrst` through RST and a fully open OV
 
 ## Results
 
-All figures are from one run, S1: `signoff run signoff/column.toml` through `.ci/run` on a clean clone of commit 038c54f, 2026-12-25, which took 748 s on 8 cores. Every block was simulated from its schematic netlist, since nothing is drawn yet. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over 20 fixed-seed mismatch samples at each corner where the row has samples. The limits are the specification's, except the rows marked as the project's own.
+All figures are from one run, S2: `.ci/run` on a clean clone of commit 44678fc, 2026-12-25, which ran the measurement tests, `signoff run signoff/column.toml` and `signoff run signoff/core.toml` in 1329 s on 8 cores. The core (pixel, comparator and trim array) was simulated from its extracted layout in every bench of the column except `read_noise`, which the specification defines on the schematic. Every other block is simulated from its schematic. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over the fixed-seed mismatch samples where the row has them (20 for the trim rows, 5 for the decision rows). The limits are the specification's, except the rows marked as the project's own.
 
-| Row | Limit | Worst | Where | Run |
+| Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| row_cycle_typical, smallest rise dim to mid to saturating at tt | at least 10 mV | 230.6 mV | tt | S1, schematic |
-| row_cycle, the same at every corner | at least 10 mV | 200.8 mV | ss_cold | S1, schematic |
-| gain_select, high gain for dim, low gain for mid and saturating | 1 | 1 | every corner | S1, schematic |
-| supply_current, both supplies at tt | at most 60 uA | 49.3 uA | tt | S1, schematic |
-| full_well_ratio, low-gain over high-gain full well | at least 10 | 15.2 | ss_cold | S1, schematic |
-| gain_ratio (stretch) | at least 16 | 37.0 | ff_hot | S1, schematic |
-| threshold_error_trimmed | within 5 mV | -2.54 mV | ff_hot | S1, schematic |
-| threshold_error_untrimmed (stretch, printed) | within 5 mV | 24.3 mV (-12.6 to 24.3) | ff_hot | S1, schematic |
-| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.197 LSB | ss_cold | S1, schematic |
-| buffer_settling, 0.1% of a 0.5 V step into 2 pF | at most 1000 ns | 442 ns | ss_cold | S1, schematic |
-| buffer_stability, phase margin | at least 55 deg | 58.7 deg | ff_hot | S1, schematic |
-| ota_stability, phase margin | at least 55 deg | 81.8 deg | ff_hot | S1, schematic |
-| bias_startup, column current after start-up | at least 1 uA | 2.96 uA | ss_cold | S1, schematic |
-| read_noise at high gain, estimate from .noise | at most 700 uV | 620 uV | ff_hot | S1, schematic |
+| row_cycle_typical, smallest rise dim to mid to saturating at tt | at least 10 mV | 227.7 mV | tt | extracted core |
+| row_cycle, the same at every corner | at least 10 mV | 216.2 mV | ss_cold | extracted core |
+| gain_select, high gain for dim, low gain for mid and saturating | 1 | 1 | every corner | extracted core |
+| supply_current, both supplies at tt | at most 60 uA | 49.2 uA | tt | extracted core |
+| full_well_ratio, low-gain over high-gain full well | at least 10 | 15.1 | ss_cold | extracted core |
+| gain_ratio (stretch) | at least 16 | 34.6 | ff_hot | extracted core |
+| threshold_error_trimmed | within 5 mV | -1.94 mV (-1.94 to 1.43) | tt | extracted core |
+| threshold_error_untrimmed (stretch, printed) | within 5 mV | 23.4 mV (-21.2 to 23.4), missed | tt | extracted core |
+| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.247 LSB | ss_cold | extracted core |
+| buffer_settling, 0.1% of a 0.5 V step into 2 pF | at most 1000 ns | 498 ns | ss_cold | schematic |
+| buffer_stability, phase margin | at least 55 deg | 65.4 deg | ff_hot | schematic |
+| ota_stability, phase margin | at least 55 deg | 83.5 deg | ff_hot | schematic |
+| bias_startup, column current after start-up | at least 1 uA | 2.96 uA | ss_cold | schematic |
+| read_noise at high gain, estimate from .noise | at most 700 uV | 515 uV | ff_hot | schematic |
 | model_agreement, dynamic_range, calibration rows | | not built | | |
-| switch_rise (own), rise across the switch-over | at least 0 mV | 35.9 mV | ss_cold | S1, schematic |
-| switch_select (own) | 1 | 1 | every corner | S1, schematic |
-| saturation_select (own), ten times saturation | 1 | 1 | every corner | S1, schematic |
-| saturation_full_scale (own), output over 0.90 V there | at least 0 mV | 259 mV | ss_cold | S1, schematic |
-| dim_after_saturation (own) | within 5 mV | -0.99 mV | tt | S1, schematic |
-| high_dark_after_saturation (own) | within 5 mV | -0.17 mV | ss_cold | S1, schematic |
-| low_dark_after_saturation (own) | within 5 mV | 1.11 mV | ss_cold | S1, schematic |
-| hold_at_full_scale (own), 0.90 V held from below and above | at most 1 mV | 0.28 mV | ss_cold | S1, schematic |
-| trim_step (own), threshold step of one code | at most 2.5 mV | 3.22 mV, missed | ff_hot | S1, schematic |
+| switch_rise (own), rise across the switch-over | at least 0 mV | 33.6 mV | tt | extracted core |
+| switch_select (own) | 1 | 1 | every corner | extracted core |
+| saturation_select (own), ten times saturation | 1 | 1 | every corner | extracted core |
+| saturation_full_scale (own), output over 0.90 V there | at least 0 mV | 258 mV | ss_cold | extracted core |
+| dim_after_saturation (own) | within 5 mV | -2.76 mV | ff_hot | extracted core |
+| high_dark_after_saturation (own) | within 5 mV | 0.13 mV | tt | extracted core |
+| low_dark_after_saturation (own) | within 5 mV | 3.87 mV | ss_cold | extracted core |
+| hold_at_full_scale (own), 0.90 V held from below and above | at most 1 mV | 0.28 mV | ss_cold | schematic |
+| trim_step (own), threshold step of one code | at most 2.5 mV | 2.27 mV | ff_hot | extracted core |
+| decision (own), every firing from 0.1 to 30 mV either side resolved the right way | 1 | 1 | every corner | extracted core |
+| decision_time (own), longest strobe to resolved latch | at most 50 ns | 52.8 ns, missed | ss_cold | extracted core |
+| decision_time_small (own), the same at 0.1 mV | at most 50 ns | 52.8 ns, missed | ss_cold | extracted core |
+| core: DRC (KLayout on one thread, Magic) and LVS | 0 errors, match | 0 errors, match | | layout |
+| core: trim_matching_core (own) | at most 0.5 LSB | 0.247 LSB | ss_cold | extracted core |
+| core: trim_centroid (own), binary group centroids from the array's centre | at most 0.1 um | 0 um | | layout |
+| core: trim_gradient (own), DNL of a 1%/um gradient | at most 0.01 LSB | 0 LSB | | layout |
+| core: planted faults (a trim unit off the centroid, one trim bit's gates swapped) | caught | 2 of 2 caught | | layout |
 
-The row cycle at tt in S1 read 0.451 V at dark, 0.473 V dim, 0.785 V mid and 1.015 V saturating, with `gain` low for dim and high for mid and saturating. Both full wells at tt were 5.9 fC and 114 fC at `out`, 8.5 fC and 129 fC at ss_cold, and 3.6 fC and 100 fC at ff_hot. The read noise at tt was 547 uV, of which the column gives 313 uV, the opening of AZ 364 uV, the high-gain hold 242 uV and the buffer 102 uV. The trimmed threshold stayed within -2.54 to +2.02 mV over every corner and sample, with steps from 1.78 mV (ss_cold) to 3.22 mV (ff_hot).
+The wells that `row_cycle` measured at its own corner in S2, and from which it set its dim, mid and saturating currents, were 6.0 fC and 119 fC at tt, 8.7 fC and 132 fC at ss_cold, and 3.5 fC and 105 fC at ff_hot. The row cycle at tt read 0.497 V at dark, 0.518 V dim, 0.786 V mid and 1.013 V saturating, with `gain` low for dim and high for mid and saturating. The supply current was 36.1 uA at ss_cold and 69.2 uA at ff_hot. The read noise at tt was 462 uV, of which the column gives 177 uV, the opening of AZ 211 uV, the high-gain hold 162 uV and the buffer 334 uV. The trim searches ended between codes 2 and 26, with steps from 1.31 to 2.27 mV.
+
+Findings of S2 that stand open:
+- The decision time misses the project's own 50 ns at ss_cold on the extracted core, whose wiring adds 83 fF to each integrating node. Two attempts on the integrating capacitors are in doc/design_notes.rst.
+- The dark reading on the extracted core is 0.497 V at tt, 46 mV above the schematic's 0.451 V (scratch runs of `row_cycle` on both), which leaves the high-gain reading 153 mV below V_THR. The extra feedthrough onto the photodiode is not traced yet.
+- trim_step at ff_hot is within a tenth of its limit, and one search in 60 ended at code 2, so the trim range has little margin for the untrimmed offset of the extracted core.
+- `make crossings` (doc/crossings.rst) found the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low, against the project's own 1 mV, and 0.94 mV at ss, -20 C and both supplies high.
 
 The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
 
@@ -69,7 +83,7 @@ The core is drawn by `layout/core.tcl`, one Magic script that places the kit's o
 
 ![Layout of the core](doc/layout_core.png)
 
-The picture is drawn from the GDS by `$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png`. The photodiode is covered by the generator's contact array and metal, which the electrical model of the pixel does not see. An optical pixel needs a diode contacted at its edge only.
+The picture was drawn from the GDS that `make layout` wrote at commit 8e0050d, the last change of `layout/core.tcl`, by `$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png`. The photodiode is covered by the generator's contact array and metal, which the electrical model of the pixel does not see. An optical pixel needs a diode contacted at its edge only.
 
 ## Ports of the column
 
