@@ -117,6 +117,12 @@ Switch-over rows missed the switch-over
 Threshold resolution of the trim bench
    With ``reltol`` at 1e-4 the integration error alone moved a measured threshold by up to 6 mV at ff_hot, so a search could end one code off and show 7.2 mV after trim. ``trim`` runs at ``reltol`` 1e-5, which agreed within 0.1 mV with a run at 1e-6 and a 0.25 ns step.
 
+First strobe of the decision bench too early
+   In a whole sign-off run on the extracted core, ``decision`` failed two of five samples at ss_cold because its first strobe, 40 mV of stage output beyond the level under test, left ``gain`` the wrong way 0.5 us after the first ramp, with the stage's larger capacitors still settling. The first strobe now comes 0.9 us after that ramp and the second 1.2 us after its own, and every sample of ``signoff sim signoff/column.toml decision --corner ss_cold --samples 4`` set ``gain`` as expected.
+
+Latch probes on the extracted core
+   The extracted core is flat, so the latch output that ``trim`` probed as ``xdut.xcomparator.outa`` is named ``xdut.xcomparator_outa`` there, and the bench stopped with an invalid vector. ``measure::inner_net`` takes the name from the netlist that the run includes, hierarchical on the schematic and flat on the extraction.
+
 Time step too small at ten times saturation
    In one whole sign-off run the row cycle at tt stopped at 72.7 us with ngspice's "timestep too small" on the ``rst`` node, while the photodiode was being driven into forward bias by the row at ten times saturation. ``row_cycle`` then integrated with ``method=gear``. Gear damps the latch's regeneration (see the comparator's notes), and with the repaired comparator on the extracted core it decided the row a tenth above the switch-over low at ss_cold. ``row_cycle`` now integrates with the trapezoidal method, which ran every row at tt, ss_cold and ff_hot on the extracted core, the row at ten times saturation among them, with ``switch_select`` met at ss_cold (``signoff sim signoff/column.toml row_cycle --corner ss_cold``).
 

@@ -237,6 +237,19 @@ set placement {
     {16 X 16}
 }
 
+# the two steering gates of a unit, up and down to their buses on metal2
+proc gate_drops {column y gate_a xa gate_b xb} {
+    foreach {gate x sign} [list $gate_a $xa 1 $gate_b $xb -1] {
+        set bus [bus_x $column $gate]
+        set pad [expr {$y + $sign * 0.53}]
+        set track [expr {$y + $sign * 1.0}]
+        via1 $x $pad
+        rect m2 [expr {$x - 0.13}] [expr {min($pad, $track) - 0.1}] [expr {$x + 0.13}] [expr {max($pad, $track) + 0.1}]
+        rect m2 [expr {$x - 0.13}] [expr {$track - 0.1}] $bus [expr {$track + 0.1}]
+        via2 $bus $track
+    }
+}
+
 proc bus_x {column name} {
     global island buses bus_pitch
     expr {$island($column) + 3.4 + $bus_pitch * [lsearch -exact $buses($column) $name]}
@@ -281,15 +294,7 @@ proc spare_row {column xc xi y gate_a gate_b} {
     rect m4 $x [expr {$y - 0.15}] $bus [expr {$y + 0.15}]
     via3 $bus $y
 
-    foreach {gate x sign} [list $gate_a $xa 1 $gate_b $xb -1] {
-        set bus [bus_x $column $gate]
-        set pad [expr {$y + $sign * 0.53}]
-        set track [expr {$y + $sign * 1.0}]
-        via1 $x $pad
-        rect m2 [expr {$x - 0.13}] [expr {min($pad, $track) - 0.1}] [expr {$x + 0.13}] [expr {max($pad, $track) + 0.1}]
-        rect m2 [expr {$x - 0.13}] [expr {$track - 0.1}] $bus [expr {$track + 0.1}]
-        via2 $bus $track
-    }
+    gate_drops $column $y $gate_a $xa $gate_b $xb
 }
 
 proc draw_trim_dac {} {
@@ -465,15 +470,7 @@ proc draw_trim_dac {} {
             via1 $bus $y
             via2 $bus $y
 
-            foreach {gate x sign} [list $gate_a [expr {$xi + 0.545}] 1 $gate_b [expr {$xi + 2.225}] -1] {
-                set bus [bus_x $column $gate]
-                set pad [expr {$y + $sign * 0.53}]
-                set track [expr {$y + $sign * 1.0}]
-                via1 $x $pad
-                rect m2 [expr {$x - 0.13}] [expr {min($pad, $track) - 0.1}] [expr {$x + 0.13}] [expr {max($pad, $track) + 0.1}]
-                rect m2 [expr {$x - 0.13}] [expr {$track - 0.1}] $bus [expr {$track + 0.1}]
-                via2 $bus $track
-            }
+            gate_drops $column $y $gate_a [expr {$xi + 0.545}] $gate_b [expr {$xi + 2.225}]
         }
     }
 
