@@ -72,8 +72,10 @@ ipd pd 0 pwl(0 0 10u 0 10.002u {i_probe} 20u {i_probe} 20.002u {i_dim} 30u {i_di
 xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain column
 cload out 0 2p
 
-* trapezoidal, since gear at the 5 ns step damps the latch's regeneration and held it balanced
-.option method=trap
+* trapezoidal, since gear at the 5 ns step damps the latch's regeneration and held it balanced.
+* At the default reltol a 3 ns step across the regeneration landed on the other state of the latch
+* with 70 mV of input; 1e-4 gives the switch-over current of 1e-5 and of a 1 ns step.
+.option method=trap reltol=1e-4
 
 .control
 set num_threads=1

@@ -103,7 +103,17 @@ Save list lost at reset
    ngspice forgets the ``save`` list at ``reset`` and saves every node again, and a control vector named ``high`` then read the node of that name, so the first bisection of ``decision`` ran to its bound. Both benches repeat their ``save`` after each ``reset`` and give no control vector the name of a node.
 
 Decision time on the extracted core
-   The drawn core puts 83 fF of wiring on each of raise and lower, most of it along the trim array, on top of the 100 fF integrating capacitors. At ss_cold the longest decision in ``decision`` rose from 25 to 31 ns on the schematic to 38 to 53 ns over four samples of the extracted core, over the project's own 50 ns (``signoff sim signoff/column.toml decision --corner ss_cold --samples 4``). The last stretch of the winning output to 90% of vdda follows raise or lower, which the tail charges, so the time scales with their total capacitance. Two attempts were made on the integrating capacitors. With 5 x 5 um the time was 27 to 37 ns, but the untrimmed threshold at ff_hot moved to +12 to +20 mV over four samples against -8 to +11 mV with 7 x 7 um, with the extracted couplings of raise and lower unchanged, so the search would end near code 0 for the larger offsets (``signoff sim signoff/column.toml trim --corner ff_hot --samples 4``). With 6 x 6 um the time was 32 to 45 ns over four samples at ss_cold, and the first two samples at ff_hot gave -3.9 and +15.8 mV untrimmed against -7.6 and -1.3 mV with 7 x 7 um. The whole sign-off run on 7 x 7 um already ended one search at code 2 (tt sample 7, +23.4 mV untrimmed), so neither size was taken without a trim run of 20 samples at every corner. The cause of the shift is not traced, the capacitors stay 7 x 7 um, and ``decision_time`` stays pending with its figure.
+   The drawn core puts 83 fF of wiring on each of raise and lower, most of it along the trim array, on top of the 100 fF integrating capacitors. At ss_cold the longest decision in ``decision`` rose from 25 to 31 ns on the schematic to 38 to 53 ns over four samples of the extracted core, over the project's own 50 ns (``signoff sim signoff/column.toml decision --corner ss_cold --samples 4``). The time did not depend on the input. The latch resolved 27 to 35 ns after the strobe, and the winning output then took another 11 to 17 ns from 1.1 V to 90% of vdda, because it follows raise or lower through its latch PMOS, and the tail charges both nodes with about 10 uA.
+
+   Two attempts were made on the integrating capacitors. With 5 x 5 um the time was 27 to 37 ns, but the untrimmed thresholds at ff_hot were +12 to +20 mV over four samples against -8 to +11 mV with 7 x 7 um (``signoff sim signoff/column.toml trim --corner ff_hot --samples 4``). With 6 x 6 um the time was 32 to 45 ns over four samples at ss_cold, and the first two samples at ff_hot gave -3.9 and +15.8 mV untrimmed. Neither size was taken.
+
+   The third attempt leaves the capacitors and adds a PMOS pull-up (W 0.42, L 0.15 um) from vdda to each latch output, gated by that output's own inverter. It turns on only once the inverter has flipped, so it completes the winner's rise and charges its integrating node with it, and the reset NMOS of the output overrides it at the end of the strobe. With the pull-ups appended to the extracted netlist of ss_cold sample 3, the threshold moved by 0.08 mV and the longest decision fell from 53.8 to 35.2 ns (scratch copies of that sample's deck). After drawing the pull-ups, ``signoff sim signoff/column.toml decision --samples 5`` gave 28.8 to 38.3 ns at ss_cold and 15.2 to 18.7 ns at ff_hot, and ``trim`` over 20 samples ended its searches between codes 4 and 24 at every corner with trimmed errors within -1.83 and +1.09 mV.
+
+Mismatch samples across layouts
+   A fixed-seed sample draws each device's mismatch in the order of the netlist, and the extraction numbers its devices by position. A change that adds or moves devices therefore gives every sample new draws: ss_cold sample 1 of ``decision`` read -3.7 mV before the pull-ups were drawn and +13.7 mV after, while the same pull-ups appended at the end of the old extraction moved sample 3 by 0.08 mV. Two layouts are compared over the spread of their samples, never sample by sample. The shifts seen with the smaller integrating capacitors were judged sample by sample, so they may be of this kind.
+
+Row lines over the photodiode node
+   The dark reading on the extracted core was 0.497 V at tt against 0.451 V on the schematic. The reset level is held while RST is still high, so the falling edge of RST, 3.3 V, couples onto pd after the sample and is not cancelled. The drawn pd strip ran under the metal2 drops of rst and ovf from their upper gate contacts, which added 0.22 fF from rst to pd (about 55 mV at pd on 13 fF). RST and OVF now have their gate contacts below the row only, and their lines leave downward and pass under the vddpix drop on metal3. The extracted coupling from rst to pd fell to 0.074 fF and from ovf to pd from 0.18 to 0.068 fF (``signoff extract signoff/core.toml core``).
 
 Benches
 -------
@@ -116,6 +126,9 @@ Switch-over rows missed the switch-over
 
 Threshold resolution of the trim bench
    With ``reltol`` at 1e-4 the integration error alone moved a measured threshold by up to 6 mV at ff_hot, so a search could end one code off and show 7.2 mV after trim. ``trim`` runs at ``reltol`` 1e-5, which agreed within 0.1 mV with a run at 1e-6 and a 0.25 ns step.
+
+Latch decided by the time step
+   With the output pull-ups drawn, ``row_cycle`` at tt missed ``switch_rise`` with -55 mV: the row below the switch-over, after a saturating row, held a high-gain reading of 0.737 V with ``gain`` low. At its strobe the stage output was 70 mV above V_THR and outb led outa by 0.46 V, then one 3.2 ns step of the simulator put the latch in the opposite state. With a 1 ns step or ``reltol`` at 1e-4 or 1e-5 the same strobe resolved the right way, and the bisection gave a switch-over current of 0.576 nA against 0.901 nA at the default ``reltol`` (scratch copies of the tt deck). ``row_cycle`` now runs at ``reltol`` 1e-4.
 
 First strobe of the decision bench too early
    In a whole sign-off run on the extracted core, ``decision`` failed two of five samples at ss_cold because its first strobe, 40 mV of stage output beyond the level under test, left ``gain`` the wrong way 0.5 us after the first ramp, with the stage's larger capacitors still settling. The first strobe now comes 0.9 us after that ramp and the second 1.2 us after its own, and every sample of ``signoff sim signoff/column.toml decision --corner ss_cold --samples 4`` set ``gain`` as expected.

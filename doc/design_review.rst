@@ -117,3 +117,18 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - Overstates a headline figure
      - The noise floor adds reset kTC in power to the read noise.
      - Not built yet, listed under ``model``
+   * - 22
+     - On the extracted core the longest decision was 52.8 ns at ss_cold, over the project's own 50 ns, because the winning latch output reaches 90% of vdda only as the tail charges its integrating node, which the wiring along the trim array makes 83 fF larger.
+     - A missed row of the comparator on the drawn core
+     - A weak PMOS pull-up on each latch output, gated by that output's own inverter, completes the winner once the latch has resolved. The threshold moved by 0.08 mV on the same sample.
+     - ``decision`` at every corner with 5 mismatch samples on the extracted core
+   * - 23
+     - The dark reading was 46 mV higher on the extracted core than on the schematic, because rst and ovf left their gates over the pd strip and coupled 0.22 fF and 0.18 fF onto the photodiode. The falling edge of RST comes after the reset level is held and is not cancelled.
+     - 30% of the high-gain range below V_THR lost at tt
+     - RST and OVF are contacted below the row only, and their lines leave downward on metal3.
+     - ``row_cycle`` prints the dark reading on the extracted core at every corner
+   * - 24
+     - At the default ``reltol`` one time step of ``row_cycle`` crossed the latch's regeneration and landed on the wrong state with 70 mV of input, and the switch-over bisection ran on such decisions.
+     - A bench figure made by the simulator rather than the circuit
+     - ``row_cycle`` runs at ``reltol`` 1e-4, which gave the switch-over current of 1e-5 and of a 1 ns step.
+     - ``row_cycle`` at every corner in CI

@@ -122,8 +122,8 @@ proc draw_pixel {} {
 
     # photodiode, then the switches and the follower in one row beside it, the overflow capacitor above
     device diode_pw2nd_05v5 D1 3.0 $row w 3 l 3
-    device nfet_g5v0d10v5 M2 7.6 $row w 0.5 l 0.5 nf 1 m 1 guard 0
-    device nfet_g5v0d10v5 M1 9.2 $row w 0.5 l 0.5 nf 1 m 1 guard 0
+    device nfet_g5v0d10v5 M2 7.6 $row w 0.5 l 0.5 nf 1 m 1 guard 0 topc 0
+    device nfet_g5v0d10v5 M1 9.2 $row w 0.5 l 0.5 nf 1 m 1 guard 0 topc 0
     device nfet_03v3_nvt M3 11.4 $row w 0.6 l 0.6 nf 1 m 1 guard 0
     device nfet_g5v0d10v5 M4 13.2 $row w 1 l 0.5 nf 1 m 1 guard 0
     device cap_mim_m3_1 C1 $mim_x $mim_y w 14 l 14
@@ -140,12 +140,23 @@ proc draw_pixel {} {
     # follow
     rect m1 [expr {11.4 + [side 0.6]}] [expr {$row - 0.25}] [expr {13.2 - [side 0.5]}] [expr {$row + 0.25}]
 
-    # row lines to the right edge on metal2
-    foreach {name x y w} {ovf 7.6 5.7 0.5 rst 9.2 5.1 0.5 sel 13.2 4.5 1} {
-        set top [expr {$row + [gate $w]}]
-        via1 $x $top
-        rect m2 [expr {$x - 0.15}] [expr {$top - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] $pixel_width [expr {$y + 0.15}]
+    # row lines to the right edge. rst and ovf leave their gates from below and pass under the
+    # vddpix drop on metal3, because their edges would otherwise couple onto pd.
+    set x 13.2
+    set y 4.5
+    set top [expr {$row + [gate 1]}]
+    via1 $x $top
+    rect m2 [expr {$x - 0.15}] [expr {$top - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] $pixel_width [expr {$y + 0.15}]
+    pin sel m2 [expr {$pixel_width - 0.2}] $y
+    foreach {name x y turn} {ovf 7.6 1.2 15.9 rst 9.2 2.1 15.1} {
+        set bottom [expr {$row - [gate 0.5]}]
+        via1 $x $bottom
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$bottom + 0.15}]
+        via2 $x $y
+        rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$turn + 0.15}] [expr {$y + 0.15}]
+        via2 $turn $y
+        rect m2 [expr {$turn - 0.15}] [expr {$y - 0.15}] $pixel_width [expr {$y + 0.15}]
         pin $name m2 [expr {$pixel_width - 0.2}] $y
     }
 
@@ -590,6 +601,8 @@ set comparator_devices {
     M33 {pfet_01v8_lvt 0.84 0.35}
     M34 {nfet_01v8_lvt 0.42 0.15}
     M35 {pfet_01v8_lvt 0.84 0.35}
+    M36 {pfet_01v8 0.42 0.15}
+    M37 {pfet_01v8 0.42 0.15}
 }
 set tail_units 36
 set tail_rows 3
@@ -840,9 +853,9 @@ proc draw_comparator {} {
     set bus_raise [expr {$bus_lower + 0.6}]
 
     # latch halves, mirrored about the axis
-    foreach {sign n p out_reset reset inv_n inv_p output other node flag flag_level} {
-        -1 M8 M6 M12 M10 M17 M16 outa outb raise clearb 6
-        1 M9 M7 M13 M11 M19 M18 outb outa lower setb 5
+    foreach {sign n p out_reset reset inv_n inv_p pull output other node flag flag_level track_out} {
+        -1 M8 M6 M12 M10 M17 M16 M36 outa outb raise clearb 6 2
+        1 M9 M7 M13 M11 M19 M18 M37 outb outa lower setb 5 3
     } {
         set x [expr {$sign * $latch_x(pair)}]
         mos $n $x $latch_n_y
@@ -904,6 +917,24 @@ proc draw_comparator {} {
         stack $line_flag $latch_p_y
         vwire m3 $line_flag $level($flag_level) $latch_p_y 0.3
         via2 $line_flag $level($flag_level)
+
+        # pull-up outside the inverter: its source on the inverter's vdda line, its gate from the
+        # flag under the row, its drain up to the output's track
+        set inverter_x $x
+        set x [expr {$sign * ($latch_x(inverter) + 1.8)}]
+        mos $pull $x $latch_p_y
+        strip_bar $pull $x $latch_p_y [expr {-$sign}]
+        strip_bar $pull $x $latch_p_y $sign
+        set drain [beside $x $sign]
+        vwire m1 $drain $latch_p_y $latch($track_out) 0.3
+        via1 $drain $latch($track_out)
+        hwire m2 $inverter_x $drain $latch($track_out)
+        set pull_gate [expr {$latch_p_y - [pad_of $pull]}]
+        via1 $x $pull_gate
+        vwire m2 $line_flag $latch_p_y $pull_gate 0.26
+        hwire m2 $line_flag $x $pull_gate 0.26
+        rect nwell [expr {min($inverter_x, $drain + $sign * 0.3)}] [expr {$rail_vdda + 0.3}] \
+            [expr {max($inverter_x, $drain + $sign * 0.3)}] [expr {$latch_p_y + 0.92}]
     }
 
     # cross-coupling and the reset gates
@@ -1235,7 +1266,7 @@ proc draw_core {} {
     }
 
     # row lines out over the rings and down
-    foreach {name y x} {sel 4.5 28.0 rst 5.1 28.8 ovf 5.7 29.6} {
+    foreach {name y x} {ovf 1.2 28.0 rst 2.1 28.8 sel 4.5 29.6} {
         set y [expr {$pixel_y + $y}]
         rect m2 [expr {$pixel_x + 16.4}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$y + 0.15}]

@@ -268,3 +268,16 @@ C {devices/lab_pin.sym} 2800 210 0 0 {name=l152 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 180 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 150 0 0 {name=l153 lab=gate_ref}
 C {devices/lab_pin.sym} 3000 210 0 0 {name=l154 lab=vss}
+T {weak pull-up once the inverter flips, loses to the reset} 1960 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M36 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l301 lab=outa}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l302 lab=clearb}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l303 lab=vdda}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l304 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l305 lab=outb}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l306 lab=setb}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l307 lab=vdda}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l308 lab=vdda}
