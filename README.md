@@ -12,50 +12,48 @@ The photodiode and C_OF are hard-reset to `vrst` through RST and a fully open OV
 
 ## Results
 
-All figures are from one run, S2: `.ci/run` on a clean clone of commit 44678fc, 2026-12-25, which ran the measurement tests, `signoff run signoff/column.toml` and `signoff run signoff/core.toml` in 1329 s on 8 cores. The core (pixel, comparator and trim array) was simulated from its extracted layout in every bench of the column except `read_noise`, which the specification defines on the schematic. Every other block is simulated from its schematic. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over the fixed-seed mismatch samples where the row has them (20 for the trim rows, 5 for the decision rows). The limits are the specification's, except the rows marked as the project's own.
+All figures are from one run, S3: `.ci/run` on a clean clone of commit ec67e7a, 2026-12-25, which ran the measurement tests, `signoff run signoff/column.toml` and `signoff run signoff/core.toml` in 1084 s on 8 cores. The core (pixel, comparator and trim array) was simulated from its extracted layout in every bench of the column except `read_noise`, which the specification defines on the schematic. Every other block is simulated from its schematic. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over the fixed-seed mismatch samples where the row has them (20 for the trim rows, 5 for the decision rows). The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| row_cycle_typical, smallest rise dim to mid to saturating at tt | at least 10 mV | 227.7 mV | tt | extracted core |
-| row_cycle, the same at every corner | at least 10 mV | 216.2 mV | ss_cold | extracted core |
+| row_cycle_typical, smallest rise dim to mid to saturating at tt | at least 10 mV | 228.3 mV | tt | extracted core |
+| row_cycle, the same at every corner | at least 10 mV | 216.8 mV | ss_cold | extracted core |
 | gain_select, high gain for dim, low gain for mid and saturating | 1 | 1 | every corner | extracted core |
 | supply_current, both supplies at tt | at most 60 uA | 49.2 uA | tt | extracted core |
-| full_well_ratio, low-gain over high-gain full well | at least 10 | 15.1 | ss_cold | extracted core |
-| gain_ratio (stretch) | at least 16 | 34.6 | ff_hot | extracted core |
-| threshold_error_trimmed | within 5 mV | -1.94 mV (-1.94 to 1.43) | tt | extracted core |
-| threshold_error_untrimmed (stretch, printed) | within 5 mV | 23.4 mV (-21.2 to 23.4), missed | tt | extracted core |
-| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.247 LSB | ss_cold | extracted core |
+| full_well_ratio, low-gain over high-gain full well | at least 10 | 14.7 | ss_cold | extracted core |
+| gain_ratio (stretch) | at least 16 | 35.7 | ff_hot | extracted core |
+| threshold_error_trimmed | within 5 mV | -1.93 mV (-1.93 to 0.91) | tt | extracted core |
+| threshold_error_untrimmed (stretch, printed) | within 5 mV | 19.8 mV (-16.2 to 19.8), missed | ff_hot | extracted core |
+| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.148 LSB | ss_cold | extracted core |
 | buffer_settling, 0.1% of a 0.5 V step into 2 pF | at most 1000 ns | 498 ns | ss_cold | schematic |
 | buffer_stability, phase margin | at least 55 deg | 65.4 deg | ff_hot | schematic |
 | ota_stability, phase margin | at least 55 deg | 83.5 deg | ff_hot | schematic |
 | bias_startup, column current after start-up | at least 1 uA | 2.96 uA | ss_cold | schematic |
 | read_noise at high gain, estimate from .noise | at most 700 uV | 515 uV | ff_hot | schematic |
 | model_agreement, dynamic_range, calibration rows | | not built | | |
-| switch_rise (own), rise across the switch-over | at least 0 mV | 33.6 mV | tt | extracted core |
+| switch_rise (own), rise across the switch-over | at least 0 mV | 33.0 mV | ff_hot | extracted core |
 | switch_select (own) | 1 | 1 | every corner | extracted core |
 | saturation_select (own), ten times saturation | 1 | 1 | every corner | extracted core |
 | saturation_full_scale (own), output over 0.90 V there | at least 0 mV | 258 mV | ss_cold | extracted core |
-| dim_after_saturation (own) | within 5 mV | -2.76 mV | ff_hot | extracted core |
-| high_dark_after_saturation (own) | within 5 mV | 0.13 mV | tt | extracted core |
-| low_dark_after_saturation (own) | within 5 mV | 3.87 mV | ss_cold | extracted core |
+| dim_after_saturation (own) | within 5 mV | -2.86 mV | ff_hot | extracted core |
+| high_dark_after_saturation (own) | within 5 mV | -0.44 mV | tt | extracted core |
+| low_dark_after_saturation (own) | within 5 mV | 3.85 mV | ss_cold | extracted core |
 | hold_at_full_scale (own), 0.90 V held from below and above | at most 1 mV | 0.28 mV | ss_cold | schematic |
-| trim_step (own), threshold step of one code | at most 2.5 mV | 2.27 mV | ff_hot | extracted core |
+| trim_step (own), threshold step of one code | at most 2.5 mV | 2.01 mV | ff_hot | extracted core |
 | decision (own), every firing from 0.1 to 30 mV either side resolved the right way | 1 | 1 | every corner | extracted core |
-| decision_time (own), longest strobe to resolved latch | at most 50 ns | 52.8 ns, missed | ss_cold | extracted core |
-| decision_time_small (own), the same at 0.1 mV | at most 50 ns | 52.8 ns, missed | ss_cold | extracted core |
+| decision_time (own), longest strobe to resolved latch | at most 50 ns | 38.4 ns | ss_cold | extracted core |
+| decision_time_small (own), the same at 0.1 mV | at most 50 ns | 38.4 ns | ss_cold | extracted core |
 | core: DRC (KLayout on one thread, Magic) and LVS | 0 errors, match | 0 errors, match | | layout |
-| core: trim_matching_core (own) | at most 0.5 LSB | 0.247 LSB | ss_cold | extracted core |
+| core: trim_matching_core (own) | at most 0.5 LSB | 0.135 LSB | ss_cold | extracted core |
 | core: trim_centroid (own), binary group centroids from the array's centre | at most 0.1 um | 0 um | | layout |
 | core: trim_gradient (own), DNL of a 1%/um gradient | at most 0.01 LSB | 0 LSB | | layout |
 | core: planted faults (a trim unit off the centroid, one trim bit's gates swapped) | caught | 2 of 2 caught | | layout |
 
-The wells that `row_cycle` measured at its own corner in S2, and from which it set its dim, mid and saturating currents, were 6.0 fC and 119 fC at tt, 8.7 fC and 132 fC at ss_cold, and 3.5 fC and 105 fC at ff_hot. The row cycle at tt read 0.497 V at dark, 0.518 V dim, 0.786 V mid and 1.013 V saturating, with `gain` low for dim and high for mid and saturating. The supply current was 36.1 uA at ss_cold and 69.2 uA at ff_hot. The read noise at tt was 462 uV, of which the column gives 177 uV, the opening of AZ 211 uV, the high-gain hold 162 uV and the buffer 334 uV. The trim searches ended between codes 2 and 26, with steps from 1.31 to 2.27 mV.
+The wells that `row_cycle` measured at its own corner in S3, and from which it set its dim, mid and saturating currents, were 6.3 fC and 119 fC at tt, 9.0 fC and 132 fC at ss_cold, and 3.8 fC and 106 fC at ff_hot. The row cycle at tt read 0.466 V at dark, 0.487 V dim, 0.785 V mid and 1.014 V saturating, with `gain` low for dim and high for mid and saturating. The supply current was 36.1 uA at ss_cold and 69.2 uA at ff_hot. The read noise at tt was 462 uV, of which the column gives 177 uV, the opening of AZ 211 uV, the high-gain hold 162 uV and the buffer 334 uV. The trim searches ended between codes 4 and 25, with steps from 1.30 to 2.01 mV.
 
-Findings of S2 that stand open:
-- The decision time misses the project's own 50 ns at ss_cold on the extracted core, whose wiring adds 83 fF to each integrating node. Two attempts on the integrating capacitors are in doc/design_notes.rst.
-- The dark reading on the extracted core is 0.497 V at tt, 46 mV above the schematic's 0.451 V (scratch runs of `row_cycle` on both), which leaves the high-gain reading 153 mV below V_THR. The extra feedthrough onto the photodiode is not traced yet.
-- trim_step at ff_hot is within a tenth of its limit, and one search in 60 ended at code 2, so the trim range has little margin for the untrimmed offset of the extracted core.
-- `make crossings` (doc/crossings.rst) found the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low, against the project's own 1 mV, and 0.94 mV at ss, -20 C and both supplies high.
+Findings of S3 that stand open:
+- The dark reading on the extracted core is 0.466 V at tt against 0.451 V on the schematic (an earlier scratch run of `row_cycle` on the schematic), which leaves the high-gain reading 184 mV below V_THR. The rest of the difference is the 3 fF of wiring on pd and 0.07 fF from rst, after the row lines were moved off the pd strip (doc/design_notes.rst).
+- `make crossings` at commit c966652 (doc/crossings.rst) found the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low, against the project's own 1 mV, and 0.94 mV at ss, -20 C and both supplies high.
 
 The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
 
