@@ -1,0 +1,210 @@
+wardlightcolumn datasheet
+=========================
+
+wardlightcolumn is one column of a wide-dynamic-range image sensor on the SkyWater SKY130 kit (sky130A). A 3T pixel stores the charge beyond its photodiode's swing in a lateral overflow capacitor C_OF of 14 x 14 um, and the column reads each row at two gains. The high-gain reading comes from the photodiode alone, the low-gain reading from the photodiode after it has shared its charge with C_OF. A StrongARM comparator with a 5-bit current trim selects one of them per row, and a two-stage Miller buffer drives the selected reading into 2 pF.
+
+Every figure below names its run and its netlist. Run S3 is `.ci/run` on a clean clone of commit ec67e7a (2026-12-25). In S3 the core (pixel, comparator, trim array) was simulated from its extracted layout, and every other block from its schematic. A figure marked *schematic* comes from a block that is not drawn, or from the read noise, which is defined on the schematic. No figure comes from the real-number model yet, because the model is not built.
+
+Operation
+---------
+
+One row takes 100 clocks of 10 MHz. The photodiode and C_OF are reset to 1.5 V, the reset level is held on the stage's sampling capacitor, and the photodiode integrates for 5.0 us with OVF at the barrier level of 1.65 V. Charge beyond the barrier spills into C_OF. The comparator decides on the high-gain reading against V_THR = 0.65 V at clock 53, the high-gain reading is held at clock 56, OVF then opens fully and the low-gain reading is held at clock 61, lifted by the offset capacitor to start just above V_THR. The output is valid from clock 72 to clock 44 of the next row. The README lists the clock of each phase and the column's ports.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 18 12 10 60
+
+   * - Port
+     - Domain
+     - Direction
+     - Use
+   * - vddpix, vdda, vss
+     - supply
+     -
+     - 3.0 to 3.6 V, 1.62 to 1.98 V, ground
+   * - rst, sel, ovf
+     - VDDPIX
+     - in
+     - row lines, 0 or VDDPIX (ovf 1.65 V during integration)
+   * - vrst
+     - VDDPIX
+     - in
+     - reset level, 1.5 V
+   * - az, hh, hl, lgo, cmp
+     - VDDA
+     - in
+     - column phases and the comparator's strobe
+   * - cal, trim[4:0], spare
+     - VDDA
+     - in
+     - calibration input switch, trim code (offset binary), half-step unit
+   * - vrefs, vthr
+     - VDDA
+     - in
+     - dark level 0.40 V, threshold 0.65 V
+   * - out
+     - VDDA
+     - out
+     - selected reading, 0.40 V dark to 0.90 V full scale
+   * - gain
+     - VDDA
+     - out
+     - 1 when the low-gain reading is selected
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_hot (ff, 85 C, 1.98 V and 3.6 V), and over the fixed-seed mismatch samples where a row has them (20 a corner for the trim rows, 5 for the decision rows). Typical is tt, or the median of its samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source (S3)
+   * - High-gain full well
+     - 3.8
+     - 6.3
+     - 9.0
+     - fC
+     - extracted
+   * - Low-gain full well
+     - 106
+     - 119
+     - 132
+     - fC
+     - extracted
+   * - Full-well ratio (specification: at least 10)
+     - 14.7
+     - 18.9
+     - 27.7
+     -
+     - extracted
+   * - Conversion gain ratio (stretch: at least 16)
+     - 35.7
+     - 37.2
+     - 39.8
+     -
+     - extracted
+   * - Dark reading at out
+     - 0.457
+     - 0.466
+     - 0.475
+     - V
+     - extracted
+   * - Smallest rise dim to mid to saturating (at least 10 mV)
+     - 216.8
+     - 228.3
+     - 229.9
+     - mV
+     - extracted
+   * - Output at ten times saturation above 0.90 V
+     - 258
+     - 543
+     - 777
+     - mV
+     - extracted
+   * - Rise across the switch-over (project: at least 0)
+     - 33.0
+     - 37.4
+     - 37.4
+     - mV
+     - extracted
+   * - Read noise at high gain, reset kTC excluded, estimate from .noise (at most 700 uV)
+     - 413
+     - 462
+     - 515
+     - uV
+     - schematic
+   * - Supply current, both supplies (at most 60 uA at tt)
+     - 36.1
+     - 49.2
+     - 69.2
+     - uA
+     - extracted
+   * - Comparator threshold error after trim (within 5 mV)
+     - -1.93
+     - -0.19
+     - 0.91
+     - mV
+     - extracted
+   * - Comparator threshold error before trim (stretch, within 5 mV)
+     - -16.2
+     - 3.2
+     - 19.8
+     - mV
+     - extracted
+   * - Trim step (project: at most 2.5 mV)
+     - 1.30
+     - 1.85
+     - 2.01
+     - mV
+     - extracted
+   * - Trim DNL (at most 0.5 LSB)
+     - 0.03
+     - 0.10
+     - 0.15
+     - LSB
+     - extracted
+   * - Decision time, strobe to resolved latch (project: at most 50 ns)
+     - 15.3
+     - 21.9
+     - 38.4
+     - ns
+     - extracted
+   * - Hold error at 0.90 V (project: at most 1 mV)
+     - 0.05
+     - 0.22
+     - 0.28
+     - mV
+     - schematic
+   * - Buffer settling to 0.1%, 0.5 V into 2 pF (at most 1000 ns)
+     - 312
+     - 356
+     - 498
+     - ns
+     - schematic
+   * - Buffer phase margin (at least 55 deg)
+     - 65.4
+     - 69.2
+     - 73.1
+     - deg
+     - schematic
+   * - Stage OTA phase margin (at least 55 deg)
+     - 83.5
+     - 87.1
+     - 93.2
+     - deg
+     - schematic
+   * - Column current after start-up (at least 1 uA)
+     - 2.96
+     - 3.99
+     - 5.55
+     - uA
+     - schematic
+
+The supply current follows the bias block's beta multiplier, so it is 36.1 uA at ss_cold and 69.2 uA at ff_hot. The specification bounds it at tt only.
+
+Curves
+------
+
+.. figure:: transfer_transistors.png
+
+   Reading at out against the charge collected in one integration, from ``full_well`` in S3. The lines are the high-gain trace of a column whose comparator is held at high gain, and the points are the low-gain ladder. The high-gain trace flattens at the barrier, at 6.3 fC at tt.
+
+.. figure:: trim_transfer.png
+
+   Steered trim current against code for the 20 mismatch samples at tt, in LSB of each sample's own end points, from ``trim_dac`` in S3.
+
+.. figure:: layout_core.png
+
+   The drawn core: pixel in its rings on the left, comparator in the middle, trim array on the right, 232 x 63 um.
+
+Not met or not built
+--------------------
+
+The low-gain hold error reads 1.013 mV at ff, 85 C and both supplies low against the project's own 1 mV (``make crossings`` at commit c966652). The real-number model, its agreement with the transistors and the dynamic range, the calibration logic with its bench, reset test and flow, and the supply-good output ``bias_ok`` are not built. ``signoff/pending`` lists each of them.

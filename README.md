@@ -136,6 +136,7 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Tcl 8.6, GNU make,
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with minimum, typical and maximum over the corners and the source of each figure. Its curves are drawn by `tools/datasheet_plots.sh SPEC_DIR RUN` (gnuplot) from a sign-off run's bench folders.
 - doc/design_review.rst: the failing cases found in the plan and in the first cut, and the test or run that covers each.
 - doc/design_notes.rst: the design failures met while building, with their causes and fixes.
 - doc/crossings.rst: the record of the last `make crossings`.
