@@ -48,3 +48,12 @@ build/layout/core.gds: layout/core.tcl
 # the shortest bench of each block at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: netlists
 	tclsh crossings/run.tcl $(JOBS)
+
+# calibration logic: the self-checking bench and the reset test in Icarus, then the stock flow into build/flow
+.PHONY: logic flow
+logic:
+	tclsh tests/logic/icarus.tcl cal_logic_tb failures clocks
+	tclsh tests/logic/icarus.tcl cal_reset_tb unknown_outputs
+
+flow:
+	tclsh flow/cal_flow.tcl

@@ -42,7 +42,8 @@ proc case {name script} {
     }
 }
 
-foreach file [lsort [glob -directory [file join $root tests] *.test.tcl]] {
+foreach file [concat [lsort [glob -directory [file join $root tests] *.test.tcl]] \
+                  [lsort [glob -directory [file join $root tests logic] *.test.tcl]]] {
     source $file
 }
 puts "$passed passed, $failed failed"
