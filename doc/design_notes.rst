@@ -236,3 +236,20 @@ Gate feed on the wrong line
 
 Outer pair units without drains
    With four units to each input device (a trial edit of ``pair_units``), LVS counted 9 pfet_01v8_lvt against 7, because the drain lines stopped at the integrating nodes' columns (5.1 um from the axis) and missed the outer units' drains at 6.0 um. The drain lines now reach the outermost drains. Pairs from 8 to 24 um wide, with L of 0.5 or 1 um and 1 to 4 units, and latch PMOS of 1 to 3 um, each pass Magic's rules and ``signoff extract`` of the comparator against a netlist edited to the same sizes.
+
+Logic
+-----
+
+The calibration logic was checked with ``tclsh tests/logic/icarus.tcl cal_logic_tb failures clocks`` and the stock flow with ``tclsh flow/cal_flow.tcl``, or with the flow's ``make`` run by hand into a scratch folder before the script existed.
+
+Model decided nothing
+   The first run of the bench ended every case with the trim at X (failures = 142), because the model gave ``gain`` X at every strobe. Icarus 13 returns 1 from ``$isunknown`` of a concatenation such as ``{trim, spare}`` even when every bit is known. The model tests each signal on its own.
+
+Signal gate still moving at the first strobe
+   ``cal`` switches the comparator's signal input from the stage output to V_THR, and the gate follows through 50 kOhm and 400 fF (20 ns). The model takes its input as the strobe rises, and the bench holds the signal input at the dark level of 0.40 V during the search. With the first strobe one clock after ``cal`` rose, the gate was still 0.86 of a step below V_THR, and the case with an offset of 0.3 step ended at code 15 with -0.7 step left instead of code 16. The first strobe comes three clocks after ``cal``, which passes every case, and the case ``near_first_level`` (0.45 step) fails with one clock.
+
+Row strobes before the signal settled
+   The bench's first check of the trimmed threshold moved the signal input 0.6 step to either side of V_THR one clock before a ``cmp_in`` strobe, and 39 cases read ``gain`` 0 on the side above, because the gate had not settled from 0.40 V. The bench waits three clocks after it moves the signal input.
+
+Hold buffers from the clock uncertainty
+   The first run of the flow placed 76 repair buffers, 62 of them for hold at 58 endpoints, in a design of 27 flip-flops. The worst hold slack before repair was -0.356 ns, at the reset pin of a settle counter flip-flop, with data and reset pins of the synchronisers and the state among the rest. The SDC's single ``set_clock_uncertainty`` of 0.5 ns applied to hold as well, which no clock-to-output of a flip-flop at the fast corner covers with the flow's margin of 0.2 ns. The SDC gives 0.5 ns for setup and 0.05 ns for hold, and the flow places 19 repair buffers, 5 of them for hold, with a worst hold slack of 0.243 ns against the margin of 0.2 ns.

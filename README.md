@@ -123,6 +123,52 @@ One row is 100 clocks of 10 MHz. Integration runs from clock 6 to the high-gain 
 
 HH closes six clocks earlier, the strobe comes two clocks earlier and AZ closes at the end of the previous row rather than at clock 0, unlike the first plan. The reasons are in doc/design_notes.rst.
 
+## Calibration logic
+
+`rtl/cal_logic.sv` trims the comparator once after start-up, on the 10 MHz clock and from VDDA. After reset it holds the mid code 16 with `cal` and `spare` low and waits for `bias_ok`. Once `bias_ok` has come through its two flip-flops, the logic counts 10 clocks for the bias currents to settle, raises `cal` and `spare`, and runs the successive-approximation search of `benches/trim.tcl` from trim[4] down. Each bit is set, the comparator is strobed, and the bit is kept when `gain` comes back 1, which means that the threshold still lies below V_THR. `spare` and `cal` then fall together and the code is held until the next reset. The search with the half step in and the held code without it round the threshold to the nearest code.
+
+| Port | Direction | Sense |
+|---|---|---|
+| clk | in | 10 MHz, rising edge |
+| rst_n | in | reset, low active. It clears the logic at once and is released on the second clock edge |
+| bias_ok | in | high once both supplies and the bias are up. Asynchronous, taken through two flip-flops |
+| gain | in | the comparator's latched flag, 1 when its input was above the threshold. Asynchronous, taken through two flip-flops |
+| cmp_in | in | strobe from the timing generator, high active |
+| cmp | out | strobe to the comparator: `cmp_in` while `cal` is low, the logic's own strobe while `cal` is high |
+| cal | out | high during the search, which connects the comparator's signal input to V_THR |
+| trim[4:0] | out | trim code, offset binary, 16 from reset until the search ends. A higher code raises the threshold by one step |
+| spare | out | high during the search, which moves the threshold down by half a step. Low with the held code |
+| trim_limit | out | high when the held code is 0 or 31, where the offset may lie beyond the range of the trim |
+
+Each bit takes four clocks, and the logic's strobe is one clock wide:
+
+| Clock | Event |
+|---|---|
+| 0 | the previous bit is decided and the next bit is set |
+| 1 | strobe rises, one clock after the trim changed |
+| 2 | strobe falls, and the first flip-flop takes `gain`, 100 ns after the strobe's edge against the comparator's 50 ns |
+| 3 | `gain` reaches the second flip-flop, and the next clock starts the next bit |
+
+The first strobe comes three clocks after `cal` rises, because the comparator's signal gate follows `cal` through 50 kOhm and 400 fF (20 ns). The code is held 35 clocks after `bias_ok` rises and 37 clocks after a reset is released with `bias_ok` already high, against 40. The settle count is the parameter `SETTLE_CLOCKS`, and up to 13 clocks fit the budget.
+
+A search that loses `bias_ok` returns to code 16 with `cal` low and starts again, settle count included, once `bias_ok` is back. A loss of `bias_ok` after the search leaves the held code. The multiplexer passes `cmp_in` at whatever level it has when `cal` changes, so the timing generator must keep `cmp_in` low until `cal` has fallen.
+
+`tests/logic/cal_logic_tb.sv` runs the RTL in Icarus against `tests/logic/comparator_model.sv`, a real-number comparator whose threshold is offset + step x (code - 16) - step/2 x spare with a step of 2^-9 V. The model samples its input as the strobe rises and resolves 40 ns later, and it counts as a violation a strobe within one clock of a change of the trim or of `cal`, a strobe that was low for less than one clock, and a change of the trim while the strobe is high. The bench runs 50 cases: offsets of both signs and unequal sizes across the range, 24 of them drawn with a fixed seed, offsets beyond either end, offsets exactly on a decision level, a late `bias_ok`, `bias_ok` lost during and after the search, a reset during the search, and a `cmp_in` pulse during the search. Each case checks the held code against the largest code whose threshold with the half step lies below V_THR, the flag, the five strobes of the search, the held code over 40 clocks, and two `cmp_in` strobes after the search on either side of the trimmed threshold. `tests/logic/cal_reset_tb.sv` checks every output for X or Z and for its reset value at 25 points, with `bias_ok` and `gain` unknown: in reset before the clock starts, after the release, and after a reset during the search.
+
+The logic goes through the stock OpenROAD-flow-scripts on sky130hd (`flow/cal_flow.tcl`, with `flow/config.mk` and `flow/cal_logic.sdc`) on an 80 x 80 um die, with the ss 100 C 1.60 V and ff -40 C 1.95 V libraries as its slow and fast corners and 5% derates early and late. `rst_n`, `bias_ok` and `gain` are bounded by 10 ns to their first flip-flop and have no hold check. The script copies the sources beside the flow's outputs, under `build/flow`, or under the run's own folder in signoff, and reads the worst slacks from the flow's final metrics, the violations from the router's DRC report, and the unrouted nets from a count on the final database.
+
+| Bench | Figure | Value |
+|---|---|---|
+| cal_logic | failures | 0 |
+| cal_logic | clocks, most from `bias_ok` or the release of reset to the held code | 37 |
+| cal_reset | unknown_outputs | 0 |
+| cal_flow | setup_slack_ns, on the 10 ns bound of the asynchronous inputs | 9.315 |
+| cal_flow | hold_slack_ns | 0.243 |
+| cal_flow | violations, routing DRC and unrouted nets | 0 |
+| cal_flow | cells, without the tap cells | 153 |
+
+`make logic` runs both Icarus benches and `make flow` the flow, which takes about 80 s on two threads. They need Icarus Verilog, Yosys with read_slang, and OpenROAD-flow-scripts under `$FLOW_HOME`.
+
 ## Building and sign-off
 
 The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Tcl 8.6, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
