@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# figures of a finished run of the stock flow: worst slacks from its metrics, routing violations
-# from the router's report and unrouted nets from the count on the final database
+# figures of a finished run of the stock flow
 
 namespace eval flow_report {}
 

@@ -1,4 +1,4 @@
-# signal nets of a routed database that have no wire, one per line, then the count
+# signal nets of a routed database without a wire
 # openroad passes no arguments to a script, so the paths come in the environment
 foreach name {UNROUTED_ODB UNROUTED_REPORT} {
     if {![info exists env($name)]} {
