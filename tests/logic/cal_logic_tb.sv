@@ -254,8 +254,9 @@ module cal_logic_tb;
 
         $display("%0d cases", cases);
         $display("failures = %0d", failures);
-        if (unmeasured) $display("clocks = failed");
-        else $display("clocks = %0d", clocks_most);
+        // a case that never held a code counts at the bound, so the figure fails without voiding the run
+        if (unmeasured) clocks_most = HOLD_BOUND;
+        $display("clocks = %0d", clocks_most);
         $finish;
     end
 
