@@ -1,0 +1,143 @@
+# comparator on its real neighbours, shared by the trim search and its replay on the logic
+# the latch outputs, as the core's netlist names them on the schematic or extracted
+set outa [measure::inner_net $env(SIGNOFF_NETLIST) xdut xcomparator.outa]
+set outb [measure::inner_net $env(SIGNOFF_NETLIST) xdut xcomparator.outb]
+
+set vthr 0.65
+set vrefs 0.40
+set col_reset 1.266
+
+# column level that puts the stage output near vthr
+set col_vthr [expr {$col_reset - ($vthr - $vrefs)}]
+
+# one decision: fire cmp and read the latch 100 ns into the pulse, with exactly one latch output high.
+# The stage output is read over the 18 ns before the strobe.
+proc decide {} {
+    global outa outb
+    return [string map [list OUTA $outa OUTB $outb] {
+  alterparam level = $&probe
+  reset
+  save v(gain) v(vdda) v(cin) v(OUTA) v(OUTB)
+  tran 0.5n 1400n 0 10n
+  let const.supply = v(vdda)[0]
+  let const.seen = mean(v(cin) * (time gt 1280n) * (time lt 1298n)) / mean((time gt 1280n) * (time lt 1298n))
+  let last = length(time) - 1
+  let const.decision = v(gain)[last] / supply
+  let const.sides = (v(OUTA)[last] + v(OUTB)[last]) / supply
+  if abs(sides - 1) > 0.2
+    let const.undecided = undecided + 1
+  end
+  if decision > 0.8
+    let const.high = 1
+  else
+    let const.high = 0
+    if decision > 0.2
+      let const.undecided = undecided + 1
+    end
+  end
+  let const.trials = trials + 1
+  destroy all
+}]
+}
+
+proc set_code {code} {
+    set text ""
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append text "alterparam bit$bit = [expr {($code >> $bit) & 1}]\n"
+    }
+    return $text
+}
+
+# bisection on the column level for the stage output at which gain turns 1. The first two trials of
+# the first bisection give the stage's slope, and the threshold is the stage output at the last level.
+proc threshold {name span steps} {
+    global col_vthr
+    set low [expr {$col_vthr - $span}]
+    set up [expr {$col_vthr + $span}]
+    set text "let const.low = $low\nlet const.up = $up\nlet const.step = 0\nwhile step < $steps\n"
+    append text "  let const.probe = (low + up) / 2\n"
+    append text [decide]
+    append text "  if slope_known < 0.5\n    if step > 0.5\n"
+    append text "      let const.slope = (seen - first_seen) / (probe - first_probe)\n      let const.slope_known = 1\n"
+    append text "    else\n      let const.first_seen = seen\n      let const.first_probe = probe\n    end\n  end\n"
+    append text "  if high > 0.5\n    let const.low = probe\n  else\n    let const.up = probe\n  end\n"
+    append text "  let const.step = step + 1\nend\n"
+    append text "let const.$name = seen + slope * ((low + up) / 2 - probe)\n"
+    append text "if low < [expr {$low + 1e-4}]\n  let const.outside = outside + 1\nend\n"
+    append text "if up > [expr {$up - 1e-4}]\n  let const.outside = outside + 1\nend\n"
+    return $text
+}
+
+# netlist of the comparator on its neighbours with bench sources on cmp, cal, spare and the trim
+# bits, and the control block's variables, up to the first command
+proc threshold_deck_head {title} {
+    global env root col_vthr col_reset
+    set text ""
+    append text "$title
+
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include [file join $root spice stage.sp]
+.include [file join $root benches decision.neighbours.sp]
+
+.param level = $col_vthr
+.param bit0 = 0 bit1 = 0 bit2 = 0 bit3 = 0 bit4 = 0 spare_on = 0 cal_on = 0
+
+xdut vddpix vdda vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain core
+xneighbours vddpix vdda vss col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd comparator_neighbours
+
+* supplies
+vdda vdda 0 {vdd}
+vddpix vddpix 0 {vddpix}
+vss vss 0 0
+
+* az opens at 0.2 us and the column ramps to its level through the follower's output resistance at
+* dark; the strobe comes 0.9 us later, once the stage has settled, with hh closed throughout
+vaz az_drive 0 pwl(0 {vdd} 200n {vdd} 202n 0)
+raz az_drive az 1k
+vhh hh_drive 0 {vdd}
+rhh hh_drive hh 1k
+vcol col_drive 0 pwl(0 $col_reset 300n $col_reset 400n {level})
+rcol col_drive col 22k
+vcmp cmp_drive 0 pwl(0 0 1300n 0 1302n {vdd})
+rcmp cmp_drive cmp 1k
+vcal cal_drive 0 {vdd * cal_on}
+rcal cal_drive cal 1k
+vspare spare_drive 0 {vdd * spare_on}
+rspare spare_drive spare 1k
+
+* with reltol at 1e-4 the integration error alone moved the threshold by up to 6 mV at ff_hot
+.option reltol=1e-5
+"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append text "vtrim$bit trim${bit}_drive 0 {vdd * bit$bit}\nrtrim$bit trim${bit}_drive trim$bit 1k\n"
+    }
+
+    append text "
+.control
+set num_threads=1
+setplot const
+let supply = 0
+let trials = 0
+let undecided = 0
+let outside = 0
+let decision = 0
+let sides = 0
+let high = 0
+let seen = 0
+let low = 0
+let up = 0
+let step = 0
+let probe = $col_vthr
+let slope = 0
+let slope_known = 0
+let first_seen = 0
+let first_probe = 0
+let middle = 0
+let bottom = 0
+let top = 0
+let trimmed = 0
+let code = 0
+"
+    return $text
+}

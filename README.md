@@ -155,6 +155,8 @@ A search that loses `bias_ok` returns to code 16 with `cal` low and starts again
 
 `tests/logic/cal_logic_tb.sv` runs the RTL in Icarus against `tests/logic/comparator_model.sv`, a real-number comparator whose threshold is offset + step x (code - 16) - step/2 x spare with a step of 2^-9 V. The model samples its input as the strobe rises and resolves 40 ns later, and it counts as a violation a strobe within one clock of a change of the trim or of `cal`, a strobe that was low for less than one clock, and a change of the trim while the strobe is high. The bench runs 50 cases: offsets of both signs and unequal sizes across the range, 24 of them drawn with a fixed seed, offsets beyond either end, offsets exactly on a decision level, a late `bias_ok`, `bias_ok` lost during and after the search, a reset during the search, and a `cmp_in` pulse during the search. Each case checks the held code against the largest code whose threshold with the half step lies below V_THR, the flag, the five strobes of the search, the held code over 40 clocks, and two `cmp_in` strobes after the search on either side of the trimmed threshold. `tests/logic/cal_reset_tb.sv` checks every output for X or Z and for its reset value at 25 points, with `bias_ok` and `gain` unknown: in reset before the clock starts, after the release, and after a reset during the search.
 
+`benches/cal_replay.tcl` runs the same RTL on the transistors. It compiles `rtl/cal_logic.sv` for Icarus and runs it inside ngspice through d_cosim, on the comparator of the extracted core with its real neighbours, so that every decision of the search comes from the transistor latch. The run starts from reset with `bias_ok` at 0.3 us and lasts until the code is held. The threshold at the code the logic left is then measured with the bisection of `trim`. The project's own rows replay_error (within 5 mV) and replay_clocks (at most 40) hold it at tt, ss_cold and ff_hot over five mismatch samples each.
+
 The logic goes through the stock OpenROAD-flow-scripts on sky130hd (`flow/cal_flow.tcl`, with `flow/config.mk` and `flow/cal_logic.sdc`) on an 80 x 80 um die, with the ss 100 C 1.60 V and ff -40 C 1.95 V libraries as its slow and fast corners and 5% derates early and late. `rst_n`, `bias_ok` and `gain` are bounded by 10 ns to their first flip-flop and have no hold check. The script copies the sources beside the flow's outputs, under `build/flow`, or under the run's own folder in signoff, and reads the worst slacks from the flow's final metrics, the violations from the router's DRC report, and the unrouted nets from a count on the final database.
 
 | Bench | Figure | Value |
