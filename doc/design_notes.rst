@@ -246,7 +246,7 @@ Logic
 The calibration logic was checked with ``tclsh tests/logic/icarus.tcl cal_logic_tb failures clocks`` and the stock flow with ``tclsh flow/cal_flow.tcl``, or with the flow's ``make`` run by hand into a scratch folder before the script existed.
 
 Bridges into the logic
-   In a first run of the logic through d_cosim, ``cal`` fell 11 clocks after it rose instead of 22. The adc_bridge had 0.6 V and 1.2 V as its thresholds, so each clock edge passed through the unknown state, and Icarus took 0 to X and X to 1 as two rising edges. The bridges into the logic now switch at half the supply with no band between. ngspice also hung on a second ``tran`` after ``reset`` with d_cosim in the deck, so ``cal_replay`` runs the search as one transient and measures the threshold in a second deck without the logic, whose kit devices are instantiated in the same order and so draw the same mismatch.
+   In a first run of the logic through d_cosim, ``cal`` fell 11 clocks after it rose instead of 22. The adc_bridge had 0.6 V and 1.2 V as its thresholds, so each clock edge passed through the unknown state, and Icarus took 0 to X and X to 1 as two rising edges. The bridges into the logic now switch at half the supply with no band between. ngspice also hung on a second ``tran`` after ``reset`` with d_cosim in the deck, so ``cal_replay`` runs the search as one transient and measures the threshold in a second deck without the logic, whose kit devices are instantiated in the same order and so draw the same mismatch. Over the five samples at ss_cold and at ff_hot, the logic's code equalled the code of ``trim``'s own search in six and differed by one in four (``signoff sim signoff/column.toml cal_replay --samples 5`` against S3), which the two searches' different strobe timing can explain; every replayed threshold lay within -1.45 and +1.08 mV.
 
 Model decided nothing
    The first run of the bench ended every case with the trim at X (failures = 142), because the model gave ``gain`` X at every strobe. Icarus 13 returns 1 from ``$isunknown`` of a concatenation such as ``{trim, spare}`` even when every bit is known. The model tests each signal on its own.
