@@ -46,7 +46,7 @@ rhl hl_drive hl 1k
 vlgo lgo_drive 0 pulse(0 {vdd} 5700n 2n 2n 4298n 10u)
 rlgo lgo_drive lgo 1k
 
-* calibration port idle at the mid code
+* calibration port at the mid code; benches/row_cycle.tcl puts the calibration logic here
 vcal cal_drive 0 0
 rcal cal_drive cal 1k
 vtrim4 trim4_drive 0 {vdd}
@@ -64,10 +64,13 @@ rspare spare_drive spare 1k
 
 * rows: settle, dark, dim, mid, saturating, below and above the switch-over,
 * ten times saturation, dim after it, saturating, dark after it
-ipd pd 0 pwl(0 0 10u 0 10.002u {i_probe} 20u {i_probe} 20.002u {i_dim} 30u {i_dim} 30.002u {i_mid}
-+ 40u {i_mid} 40.002u {i_sat} 50u {i_sat} 50.002u {i_below} 60u {i_below}
-+ 60.002u {i_above} 70u {i_above} 70.002u {10 * i_sat} 80u {10 * i_sat}
-+ 80.002u {i_dim} 90u {i_dim} 90.002u {i_sat} 100u {i_sat} 100.002u 0 110u 0)
+vphoto photo 0 pwl(0 0 10u 0 10.002u {i_probe * 1e9} 20u {i_probe * 1e9} 20.002u {i_dim * 1e9} 30u {i_dim * 1e9} 30.002u {i_mid * 1e9}
++ 40u {i_mid * 1e9} 40.002u {i_sat * 1e9} 50u {i_sat * 1e9} 50.002u {i_below * 1e9} 60u {i_below * 1e9}
++ 60.002u {i_above * 1e9} 70u {i_above * 1e9} 70.002u {10 * i_sat * 1e9} 80u {10 * i_sat * 1e9}
++ 80.002u {i_dim * 1e9} 90u {i_dim * 1e9} 90.002u {i_sat * 1e9} 100u {i_sat * 1e9} 100.002u 0 110u 0)
+* photocurrent in nA on photo, drawn from pd until pd nears ground. The kit's photodiode model stops the
+* time step near 0.1 V of forward bias, which the rows at ten times saturation reach.
+bpd pd 0 i = v(photo) * 1e-9 * 0.5 * (1 + tanh((v(pd) - 0.1) / 0.025))
 
 xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain column
 cload out 0 2p
@@ -104,6 +107,7 @@ alterparam i_probe = 0
 * a tenth either side, wider than the few millivolts by which the previous row moves the decision
 let below = 0.9 * low
 let above = 1.1 * high
+print below above
 alterparam i_below = $&below
 alterparam i_above = $&above
 reset

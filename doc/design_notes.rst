@@ -130,6 +130,9 @@ Threshold resolution of the trim bench
 Benches under a capacitor off by ten
    With C_OF drawn at 4.4 x 4.4 um, the low-gain column of ``full_well`` drove the photodiode below ground after its low-gain sample, and ngspice stopped with a collapsed time step on ``low_pd`` near -0.1 V. A scratch deck with the kit's pw2nd_05v5 diode alone and an ideal 12 nA source held the node at exactly -0.1 V, and with the diode replaced by a capacitor the node went to -0.43 V without trouble, so the step collapses in the kit's diode model. Its sidewall built-in potential (php) is 0.2 V, so with the default coefficient of 0.5 the forward form of its depletion charge starts at 0.1 V, which may be the cause (not traced further). With C_O at a tenth, ``row_cycle``'s well step stopped because the low-gain ladder never reached 0.90 V. Neither fault is planted until the benches give a figure in those cases.
 
+Photodiode driven past ground
+   With the logic in the loop, ``row_cycle`` at tt stopped at 80 us with a collapsed time step on ``pd``, at the end of the row at ten times saturation, whose photocurrent takes the photodiode below ground within its integration. The same row had passed without the logic, where the time steps fell elsewhere. The kit's photodiode model stops the step near 0.1 V of forward bias (see the note above), so the bench's photocurrent now fades out as ``pd`` nears ground, through a tanh of 25 mV width centred at 0.1 V, and is unchanged above 0.2 V, where every other row stays. At tt the row at ten times saturation still read 542 mV above full scale with ``gain`` high (``signoff sim signoff/column.toml row_cycle --corner tt``).
+
 Latch decided by the time step
    With the output pull-ups drawn, ``row_cycle`` at tt missed ``switch_rise`` with -55 mV: the row below the switch-over, after a saturating row, held a high-gain reading of 0.737 V with ``gain`` low. At its strobe the stage output was 70 mV above V_THR and outb led outa by 0.46 V, then one 3.2 ns step of the simulator put the latch in the opposite state. With a 1 ns step or ``reltol`` at 1e-4 or 1e-5 the same strobe resolved the right way, and the bisection gave a switch-over current of 0.576 nA against 0.901 nA at the default ``reltol`` (scratch copies of the tt deck). ``row_cycle`` now runs at ``reltol`` 1e-4.
 

@@ -61,12 +61,12 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - The calibration logic had no path to fire the comparator, since ``cmp`` belongs to the timing generator, which pulses it once a row. The search would read one stale decision and end near code 0 or 31.
      - Leaves the threshold up to about 30 mV off
      - The timing generator's ``cmp`` passes through the calibration logic, which substitutes its own strobe while ``cal`` is high. Both signals are in the port table of the calibration logic.
-     - Not built yet, listed under ``calibration-logic``
+     - ``cal_logic`` (a ``cmp_in`` pulse during the search and after it), the planted fault ``strobe_not_substituted``, and ``row_cycle``, whose strobes reach the comparator through the logic
    * - 11
      - The sense of the trim code, the spare unit and the decision were undefined, and no bench joined the logic's search to the transistor comparator, so opposite senses in the logic and the DAC would pass every row.
      - Leaves the threshold about 38 mV off on silicon
      - The senses are defined in the port table: a higher code raises the threshold, ``spare`` high lowers it by half a step, ``gain`` is 1 when the input is above the threshold, and the search ends with ``spare`` low. The replay of the logic's decisions against the transistor comparator comes with the logic.
-     - ``trim`` runs its search in the defined sense. The replay is not built yet, listed under ``calibration-logic``
+     - ``cal_replay`` runs the logic's search on the transistor comparator through d_cosim at every corner with five mismatch samples (rows ``replay_error`` and ``replay_clocks``)
    * - 12
      - ``bias_ok`` would come from the VDDPIX bias into 1.8 V standard cells, which puts about twice the rated voltage on their gate oxide and drives an unpowered cell when VDDPIX rises first.
      - Damages the calibration logic
@@ -110,8 +110,8 @@ The plan was reviewed twice before design work, by readers who had only the spec
    * - 20
      - The calibration logic passes ``cmp`` through and holds the trim code, yet ``row_cycle`` drives both from bench sources, so a pass-through that moved the strobe a clock later would go unseen.
      - The whole circuit with its logic is never run
-     - ``row_cycle`` will run with the logic's RTL in the loop.
-     - Not built yet, listed under ``calibration-logic``
+     - ``row_cycle`` runs with the logic's RTL in the loop through d_cosim. Its search runs on the transistor comparator in the settling row, and the timing generator's strobe reaches the comparator through the logic for every later row.
+     - ``row_cycle`` at every corner in CI, which prints the code the logic left
    * - 21
      - A dynamic range taken over the read noise alone leaves out the photodiode's reset kTC, which this row cycle does not cancel, and would read about 3 dB high.
      - Overstates a headline figure
