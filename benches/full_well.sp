@@ -47,17 +47,20 @@ rknee_vrefs vrefs_drive knee_vrefs 1k
 rknee_vthr vthr_drive knee_vthr 1k
 
 * low-gain column: normal row timing, ovf at vovb through integration, a ladder of photocurrents
-* from a tenth to twice the design well, dense near it, so a capacitor far off its size still gives a well
+* from a sixteenth to twice the design well, dense near it, so a capacitor far off its size still gives a well
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)
 vhl hl_drive 0 pulse(0 {vdd} 5700n 2n 2n 398n 10u)
 vlgo lgo_drive 0 pulse(0 {vdd} 5700n 2n 2n 4298n 10u)
 vlow_meter low_pd low_source 0
-ilow low_source 0 pwl(0 0 10u 0 10.002u {0.1 * i_low} 20u {0.1 * i_low} 20.002u {0.16 * i_low}
-+ 30u {0.16 * i_low} 30.002u {0.25 * i_low} 40u {0.25 * i_low} 40.002u {0.4 * i_low} 50u {0.4 * i_low}
-+ 50.002u {0.6 * i_low} 60u {0.6 * i_low} 60.002u {0.8 * i_low} 70u {0.8 * i_low} 70.002u {0.95 * i_low}
-+ 80u {0.95 * i_low} 80.002u {1.1 * i_low} 90u {1.1 * i_low} 90.002u {1.3 * i_low} 100u {1.3 * i_low}
-+ 100.002u {1.6 * i_low} 110u {1.6 * i_low} 110.002u {2.0 * i_low} 120u {2.0 * i_low})
+vlow_photo low_photo 0 pwl(0 0 10u 0 10.002u {0.06 * i_low * 1e9} 20u {0.06 * i_low * 1e9} 20.002u {0.1 * i_low * 1e9}
++ 30u {0.1 * i_low * 1e9} 30.002u {0.16 * i_low * 1e9} 40u {0.16 * i_low * 1e9} 40.002u {0.25 * i_low * 1e9} 50u {0.25 * i_low * 1e9}
++ 50.002u {0.4 * i_low * 1e9} 60u {0.4 * i_low * 1e9} 60.002u {0.6 * i_low * 1e9} 70u {0.6 * i_low * 1e9} 70.002u {0.8 * i_low * 1e9}
++ 80u {0.8 * i_low * 1e9} 80.002u {1.0 * i_low * 1e9} 90u {1.0 * i_low * 1e9} 90.002u {1.3 * i_low * 1e9} 100u {1.3 * i_low * 1e9}
++ 100.002u {1.6 * i_low * 1e9} 110u {1.6 * i_low * 1e9} 110.002u {2.0 * i_low * 1e9} 120u {2.0 * i_low * 1e9})
+* photocurrent in nA on low_photo, drawn from the photodiode until it nears ground, where the kit's
+* photodiode model stops the time step; a well far below its design value takes it there
+blow low_source 0 i = v(low_photo) * 1e-9 * 0.5 * (1 + tanh((v(low_source) - 0.1) / 0.025))
 xlow vddpix vdda 0 low_rst low_sel low_ovf low_vrst low_pd low_az low_hh low_hl low_lgo low_cmp low_cal
 + low_trim4 low_trim3 low_trim2 low_trim1 low_trim0 low_spare low_vrefs low_vthr low_out low_gain column
 clow low_out 0 2p
