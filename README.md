@@ -173,14 +173,14 @@ The logic goes through the stock OpenROAD-flow-scripts on sky130hd (`flow/cal_fl
 
 ## Building and sign-off
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout, Tcl 8.6, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, xschem, Magic, Netgen, KLayout, Tcl 8.6, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The datasheet's curves need gnuplot. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make sim        # netlists, then one row cycle at tt with its readings and gain flags
     make layout     # the core's GDS under build/layout, with Magic's full-rule count of each cell
     make test       # netlists, layout, the measurement tests, signoff run on each configuration in signoff/, the pending list
     make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.rst
 
-`make test` is what CI runs, through `.ci/run`. `signoff/column.toml` simulates the whole column with the extracted core at tt, ss_cold and ff_hot. `signoff/core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS, the trim matching on the extracted core, and the trim array's placement. Its planted faults are a trim unit drawn off the common centroid and the gates of one trim bit's steering switches swapped. `crossings/passives.toml` adds the corners with the passives against the transistors for `make crossings`, and CI does not run it.
+`make test` is what CI runs, through `.ci/run`. `signoff/column.toml` simulates the whole column with the extracted core at tt, ss_cold and ff_hot. Its `row_cycle` runs the calibration logic's RTL inside ngspice through d_cosim: the logic trims the comparator in the settling row, and every later strobe of the timing generator reaches the comparator through it. `signoff/core.toml` checks the drawn core alone: DRC in KLayout and Magic, LVS, the trim matching on the extracted core, and the trim array's placement. Its planted faults are a trim unit drawn off the common centroid and the gates of one trim bit's steering switches swapped. The column's planted faults are C_OF drawn at a tenth of its area, which `full_well_ratio` catches, and a logic that no longer substitutes its own strobe during the search, which the logic's bench catches. `crossings/passives.toml` adds the corners with the passives against the transistors for `make crossings`, and CI does not run it.
 
 ## Documents
 
