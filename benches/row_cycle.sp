@@ -113,8 +113,9 @@ alterparam i_above = $&above
 reset
 
 * whole run
-save v(out) v(gain) v(xcolumn.col) v(pd) v(xcolumn.xstage.xsampler.held_high) v(xcolumn.xstage.xsampler.held_low) i(vvdda) i(vvddpix)
+save v(out) v(gain) v(cmp) v(xcolumn.col) v(pd) v(xcolumn.xstage.xsampler.held_high) v(xcolumn.xstage.xsampler.held_low) i(vvdda) i(vvddpix)
 tran 1n 110u 0 5n
+wrdata row_cycle.txt v(out) v(gain) v(cmp)
 
 * readings at clock 95 of each row
 meas tran out_dark find v(out) at=19.5u

@@ -70,4 +70,26 @@ set grid
 unset key
 plot for [k=0:$((count - 1))] "$work/trim_".k w lp pt 7 ps 0.5 lc rgb "#1f77b4", x w l dt 2 lc rgb "#777777"
 PLOT
-echo "wrote $out/transfer_transistors.png and $out/trim_transfer.png from run $run"
+# one whole row cycle at tt: out, gain and the strobe, rows labelled by their light
+trace=$spec/row_cycle/tt/row/row_cycle.txt
+[ -s "$trace" ] || { echo "missing $trace" >&2; exit 1; }
+awk 'NF >= 6 {print $1 * 1e6, $2, $4, $6}' "$trace" > "$work/row"
+[ -s "$work/row" ] || { echo "no samples in $trace" >&2; exit 1; }
+
+gnuplot <<PLOT
+set terminal pngcairo size 900,440 font "sans,10"
+set output "$out/row_cycle.png"
+set title "Row cycle at tt with the calibration logic in the loop, extracted core (row\\_cycle, run $run)"
+set xlabel "time (us)"
+set ylabel "V"
+set xrange [0:110]
+set yrange [-0.1:2.0]
+set key outside right top
+set grid
+set label 1 "search" at 1,1.93 font ",8"
+set for [k=1:10] label k+1 word("dark dim mid sat below above 10xsat dim sat dark", k) at 10*k+1,1.93 font ",8"
+plot "$work/row" u 1:4 w l lc rgb "#bbbbbb" t "cmp", \
+     "$work/row" u 1:3 w l lc rgb "#d62728" t "gain", \
+     "$work/row" u 1:2 w l lw 2 lc rgb "#1f77b4" t "out"
+PLOT
+echo "wrote $out/transfer_transistors.png, $out/trim_transfer.png and $out/row_cycle.png from run $run"
