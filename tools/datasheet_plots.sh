@@ -79,7 +79,7 @@ awk 'NF >= 6 {print $1 * 1e6, $2, $4, $6}' "$trace" > "$work/row"
 gnuplot <<PLOT
 set terminal pngcairo size 900,440 font "sans,10"
 set output "$out/row_cycle.png"
-set title "Row cycle at tt with the calibration logic in the loop, extracted core (row\\_cycle, run $run)"
+set title "Row cycle at tt with the calibration logic in the loop, extracted core (row\\\\_cycle, run $run)"
 set xlabel "time (us)"
 set ylabel "V"
 set xrange [0:110]
