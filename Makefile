@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := pixel column_source bias ota sampler buffer comparator trim_dac
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/core.spice
 
-.PHONY: all netlists sim test clean crossings
+.PHONY: all netlists sim model test clean crossings
 all: netlists
 netlists: $(NETLISTS)
 
@@ -24,6 +24,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 sim: netlists
 	signoff sim signoff/column.toml row_cycle --corner tt
+
+# the real-number model with its parameters from the blocks, against the column's sweep at tt
+model: netlists
+	signoff sim signoff/column.toml model --corner tt
 
 # measurement tests, then sign-off of every configuration
 test: netlists layout

@@ -1,8 +1,7 @@
 `timescale 1ns / 1ps
 
-// One dark settling row, then one row cycle for each photocurrent of +currents=FILE, printing
-// "point INDEX CURRENT OUT GAIN" at clock 95 of each row and "points COUNT" at the end. The model's
-// parameters come from model_parameters.svh, which benches/model.tcl writes for each run.
+// benches/model.tcl writes model_parameters.svh for each run and reads the lines "point INDEX CURRENT
+// OUT GAIN" and "points COUNT"
 module model_tb;
     `include "model_parameters.svh"
 
@@ -81,6 +80,7 @@ module model_tb;
         end
     end
 
+    // a dark settling row, then one row for each photocurrent, read at clock 95
     always @(negedge clk) begin
         if (clock == 95 && row > 0)
             $display("point %0d %.6e %.9e %0d", row, currents[row - 1], out, gain);

@@ -142,6 +142,66 @@ Time step too small at ten times saturation
 Column settling after reset
    The column is still 12 mV from its final level 100 ns after RST falls, so the slope of the column against the photodiode is taken from clock 10.
 
+Model
+-----
+
+The real-number model (``model/column_model.sv``) follows one column through the row cycle on its 10 MHz clock. The pixel closes each clock period at the rising edge, the stage follows at the falling edge from the same period's phases, and the comparator judges a strobe at the next rising edge, so no block reads a value that is being written. The photodiode integrates alone down to the barrier, the excess spills into C_OF, both nodes share as OVF opens, and the follower moves the column by A_SF times the photodiode. The stage output approaches its target with a first-order time constant. That target is V_REFS plus the column's fall, and once ``lgo`` is high also the C_O lift. ``benches/model.tcl`` takes every parameter at the corner being run, from runs of the blocks rather than from the column run it is compared with:
+
+- the high-gain and low-gain wells from ``full_well.sp``,
+- the pixel with its column source from ``model_blocks.sp``: C_PD and the follower gain from a row at 0.45 of the high-gain well, C_PD + C_OF from the shared level of a row at half the low-gain well, and the dark levels from a dark row,
+- the stage and buffer from the same deck, on a column line driven through 22 kOhm with the core's comparator strobed on the stage output as in the row cycle,
+- the threshold from ``model_threshold.sp``, a bisection at the mid code on the comparator's neighbours in the column,
+- the read noise from ``read_noise.sp`` and ``read_noise.tcl`` on the schematic.
+
+The barrier level is the photodiode's start level less Q_WELL_HIGH / C_PD. The values below are from ``signoff sim signoff/column.toml model --corner CORNER``.
+
+=========================  ======  =======  ======  ==========================================
+Parameter                  tt      ss_cold  ff_hot  Run
+=========================  ======  =======  ======  ==========================================
+Q_WELL_HIGH (fC)           6.30    9.01     3.81    full_well
+low-gain well (fC)         119.4   132.1    105.7   full_well
+C_PD (fF)                  12.10   13.24    11.41   model_blocks, pixel
+C_OF (fF)                  420.3   471.4    371.1   model_blocks, pixel
+A_SF                       0.843   0.842    0.838   model_blocks, pixel
+V_RST_STEP (mV)            74.3    63.7     83.4    model_blocks, pixel
+V_OVF_STEP (mV)            2.98    1.92     4.47    model_blocks, pixel
+I_DARK (pA)                4.36    4.40     11.2    model_blocks, pixel
+V_COL_RESET (V)            1.267   1.207    1.319   model_blocks, pixel
+G_HIGH                     0.998   0.997    0.997   model_blocks, stage
+G_LOW                      1.003   0.993    1.005   model_blocks, stage
+V_OFFSET_HIGH (mV)         1.02    0.66     1.93    model_blocks, stage
+V_HOLD_STEP_HIGH (mV)      0.12    0.96     -1.20   model_blocks, stage
+V_OFFSET_LOW (mV)          -3.19   -6.46    -1.63   model_blocks, stage
+TAU_HIGH (ns)              99.0    140.2    71.5    model_blocks, stage
+TAU_LOW (ns)               77.2    118.0    55.3    model_blocks, stage
+KICK_LOW                   2.22    1.27     4.85    model_blocks, stage
+V_KICK_LOW (V)             0.893   0.868    0.903   model_blocks, stage
+V_STAGE_TOP (V)            1.758   1.571    1.851   model_blocks, stage
+V_CMP_OFFSET (mV)          1.38    0.62     2.04    model_threshold
+V_BUFFER_OFFSET (mV)       0.34    0.09     0.71    model_blocks, buffer
+V_BUFFER_TOP (V)           1.443   1.159    1.676   model_blocks, buffer
+=========================  ======  =======  ======  ==========================================
+
+C_O_RATIO is the design ratio 1.08, and the rest of the lift is part of V_OFFSET_LOW. I_DARK is the photodiode's slope over the last 2.6 us of the dark integration, so it also holds the slow settling after RST falls.
+
+Stage lag at the samples
+   A first model whose stage output reached its target at once read the row at 1.5 times the low-gain well 5.6 mV above the column at tt. The photodiode still discharges through the low-gain sample, and the summing node sat 1.7 mV below its settled level when HL opened (a scratch copy of ``row_cycle.sp`` with the summing node saved), about 80 ns of lag on the column's ramp. The high-gain sample lags in the same way. The stage is first order, with TAU_HIGH from a ramp through the high-gain sample against a static row and TAU_LOW from a ramp through a low-gain sample held 3.3 us with ``az`` open, so that neither carries the settling from the previous level.
+
+Strobe's kick on the high-gain hold
+   With the comparator idle in the block run, the high-gain dark level was held 1.5 mV lower than with the strobe (0.3996 against 0.4011 V at tt, scratch runs of ``model_blocks.sp``), because the strobe at clock 53 kicks the stage output and the OTA has not fully recovered when HH opens. The core in ``model_blocks.sp`` has its comparator on the readout's stage output and strobes it as in the row cycle. V_OFFSET_HIGH is taken just before the strobe, where the threshold is measured, and V_HOLD_STEP_HIGH from there to the held level.
+
+Low-gain hold starts from the previous row
+   C_HL starts every sample from the previous row's level. A static low-gain row read 0.8 mV lower after a dark row than after a like row at tt, against 0.25 mV that the stage's time constant explains. Every low-gain reading of ``model_blocks.sp`` is taken after a row with the same low-gain level.
+
+Low-gain sample after a clipped high-gain reading
+   The first ``signoff sim signoff/column.toml model --corner ss_cold`` read every low-gain row 7.7 to 15.8 mV below the column, error_pct 3.15% against 2%. As ``ovf`` opens the column steps up from the clipped high-gain level, which kicks the summing node through C_S, and at ss_cold the OTA had not recovered when HL opened (the summing node 2.6 mV off for 3.6 nA, scratch copy of the column deck). A closing HL that shares the output's level with C_HL did not explain it, since in a block row the output was only 33 mV above C_HL's old level while the low-gain reading came 3.5 mV high at tt and 12.6 mV at ss_cold. The error was nearly the same (15.5, 15.8 and 15.3 mV) for 3.6, 8.4 and 14.4 nA, although the step shrinks as the light grows, so the kick saturates as the OTA slews, and a kick in proportion to the step, taken from one row, read 9.4 mV high at ss_cold. The model starts the low-gain sample V_KICK_LOW tanh(KICK_LOW step / V_KICK_LOW) above C_HL's old level, from two rows whose column falls 0.1 V and the high-gain swing at out below the low-gain level before ``ovf`` opens. The largest error at ss_cold fell to 5.4 mV.
+
+Time step too small in the model's sweep
+   The first ``model`` run at ff_hot stopped at 113.8 us with a time step too small on ``vrst``, in the row at ten times the low-gain well as the photodiode went below vss. A 2 ns step, chgtol = 1e-16 and abstol = 1e-13 each failed at the same point in the whole deck, and itl4 = 100 and xmu = 0.4 in a copy with that row alone. ``model_sweep.sp`` runs at trtol = 3, which ran every row at the three corners.
+
+Decks run outside signoff
+   Without the ``.spiceinit`` that signoff writes into its run folder, the same ``model_blocks.sp`` put the column at 1.333 V at reset against 1.267 V under signoff at tt. Scratch copies of a bench are run with that file in their folder. The scratch figures of the first three entries above were taken without it, at the higher column level, and the parameters and agreement above were all taken under signoff.
+
 Layout
 ------
 

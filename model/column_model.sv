@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-// Real-number model of one column. The pixel closes each clock period at the rising edge, the stage
-// follows at the falling edge from the same period's phases, and the comparator judges a strobe at
-// the next rising edge.
+// real-number model of one column
 module column_model #(
     // pixel
     parameter real C_PD,
@@ -62,6 +60,8 @@ module column_model #(
     logic lgo_period = 0;
     logic cmp_period = 0;
 
+    // The pixel closes each clock period at the rising edge, and the stage follows at the falling edge
+    // from copies of the same period's phases, so that neither reads a value being written.
     always @(posedge clk)
         {az_period, hh_period, hl_period, lgo_period, cmp_period} <= {az, hh, hl, lgo, cmp};
 
