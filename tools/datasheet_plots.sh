@@ -70,6 +70,31 @@ set grid
 unset key
 plot for [k=0:$((count - 1))] "$work/trim_".k w lp pt 7 ps 0.5 lc rgb "#1f77b4", x w l dt 2 lc rgb "#777777"
 PLOT
+# the model against the transistors over the model bench's sweep
+for corner in tt ss_cold ff_hot; do
+    sweep=$spec/model/$corner/sweep.txt
+    [ -s "$sweep" ] || { echo "missing $sweep" >&2; exit 1; }
+    awk '$1 !~ /^#/ && $1 > 0 {print $1, $2, $3}' "$sweep" > "$work/sweep_$corner"
+    [ -s "$work/sweep_$corner" ] || { echo "no points in $sweep" >&2; exit 1; }
+done
+
+gnuplot <<PLOT
+set terminal pngcairo size 720,440 font "sans,10"
+set output "$out/transfer_model.png"
+set title "Selected output against photocurrent, model and extracted core (model, run $run)"
+set xlabel "photocurrent (nA)"
+set ylabel "out (V)"
+set logscale x
+set key left top
+set grid
+plot "$work/sweep_tt" u 1:2 w p pt 7 lc rgb "#1f77b4" t "transistors, tt", \\
+     "$work/sweep_tt" u 1:3 w l lc rgb "#1f77b4" t "model, tt", \\
+     "$work/sweep_ss_cold" u 1:2 w p pt 7 lc rgb "#2ca02c" t "transistors, ss\\\\_cold", \\
+     "$work/sweep_ss_cold" u 1:3 w l lc rgb "#2ca02c" t "model, ss\\\\_cold", \\
+     "$work/sweep_ff_hot" u 1:2 w p pt 7 lc rgb "#d62728" t "transistors, ff\\\\_hot", \\
+     "$work/sweep_ff_hot" u 1:3 w l lc rgb "#d62728" t "model, ff\\\\_hot"
+PLOT
+
 # one whole row cycle at tt: out, gain and the strobe, rows labelled by their light
 trace=$spec/row_cycle/tt/row/row_cycle.txt
 [ -s "$trace" ] || { echo "missing $trace" >&2; exit 1; }
@@ -92,4 +117,4 @@ plot "$work/row" u 1:4 w l lc rgb "#bbbbbb" t "cmp", \
      "$work/row" u 1:3 w l lc rgb "#d62728" t "gain", \
      "$work/row" u 1:2 w l lw 2 lc rgb "#1f77b4" t "out"
 PLOT
-echo "wrote $out/transfer_transistors.png, $out/trim_transfer.png and $out/row_cycle.png from run $run"
+echo "wrote $out/transfer_transistors.png, $out/trim_transfer.png, $out/transfer_model.png and $out/row_cycle.png from run $run"
