@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - Every VDDA bias current comes from the VDDPIX bias. With VDDA first and VDDPIX 10 us late, a start-up search sees no trim current and leaves about 32 mV of error.
      - Defeats the trimmed threshold in an allowed supply order
      - The bias block gives ``bias_ok``, and the calibration waits for it and a settle count.
-     - Not built yet, listed in ``signoff/pending`` under ``calibration-logic``
+     - Not built yet, listed in ``signoff/pending`` under ``bias_ok`` and ``startup-calibration``. The logic waits for ``bias_ok`` and a settle count (``cal_logic``), but the bias block does not give it yet
    * - 7
      - The keep-or-clear search truncates, so its residual was 0 to +2.6 mV, and the step grows to 3.2 mV at ss_cold.
      - About 0.2 mV of margin on the trimmed threshold
@@ -116,7 +116,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - A dynamic range taken over the read noise alone leaves out the photodiode's reset kTC, which this row cycle does not cancel, and would read about 3 dB high.
      - Overstates a headline figure
      - The noise floor adds reset kTC in power to the read noise.
-     - Not built yet, listed under ``model``
+     - ``model`` adds the photodiode's reset kTC, from the C_PD of its block runs, to the read noise of ``read_noise.sp`` in power (figure ``dynamic_range_db``, a stretch row)
    * - 22
      - On the extracted core the longest decision was 52.8 ns at ss_cold, over the project's own 50 ns, because the winning latch output reaches 90% of vdda only as the tail charges its integrating node, which the wiring along the trim array makes 83 fF larger.
      - A missed row of the comparator on the drawn core
