@@ -23,7 +23,7 @@ proc fail {message} {
 }
 
 proc run_deck {path log} {
-    set status [catch {exec ngspice -b $path > $log 2>@1} message]
+    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh [file dirname $path] $path > $log 2>@1} message]
     set text [read [set channel [open $log]]]
     close $channel
     if {$status} {
@@ -47,7 +47,8 @@ if {[catch {exec iverilog -g2012 -o $logic [file join $root benches cal_replay_t
     fail "iverilog failed: $message"
 }
 
-# search: reset until 0.2 us, bias_ok at 0.3 us, the logic strobing the comparator with cal high. The
+# search: reset until 0.2 us, bias_ok at 0.3 us. The logic is named from the deck's own folder,
+# since ngspice lowers the case of the path in the model line., the logic strobing the comparator with cal high. The
 # bridges switch at half the supply, since a band between in_low and in_high gives the logic an
 # unknown state on each edge, which it takes for a second edge.
 set half [expr {$env(SIGNOFF_VDD) / 2.0}]
@@ -80,7 +81,7 @@ vtiming timing_drive 0 0
 asense \[clock_drive reset_drive bias_drive gain timing_drive\] \[clock reset_n bias_ok gain_digital timing\] sense
 .model sense adc_bridge in_low=$half in_high=$half
 alogic \[clock reset_n bias_ok gain_digital timing\] \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $logic]\"\]
 adrive \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] \[cmp_drive cal_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive spare_drive limit_drive\] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 rcmp cmp_drive cmp 1k

@@ -129,7 +129,8 @@ proc row_cycle::run {folder threshold} {
     if {[catch {exec iverilog -g2012 -o $logic [file join $benches cal_replay_top.sv] [file join $root rtl cal_logic.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
-    set with_logic [list $port [row_cycle::logic_block $logic $threshold] $strobe "vcmp timing_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)\n"]
+    # named from the decks' folders, since ngspice lowers the case of the path in the model line
+    set with_logic [list $port [row_cycle::logic_block ../logic/cal_logic $threshold] $strobe "vcmp timing_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)\n"]
 
     # the search alone, in the settling row
     set search "save v(cal) v(spare) v(vdda) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)\ntran 1n 4800n 0 5n\n[row_cycle::code_lines 4790n]"
