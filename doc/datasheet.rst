@@ -3,7 +3,7 @@ wardlightcolumn datasheet
 
 wardlightcolumn is one column of a wide-dynamic-range image sensor on the SkyWater SKY130 kit (sky130A). A 3T pixel stores the charge beyond its photodiode's swing in a lateral overflow capacitor C_OF of 14 x 14 um, and the column reads each row at two gains. The high-gain reading comes from the photodiode alone, the low-gain reading from the photodiode after it has shared its charge with C_OF. A StrongARM comparator with a 5-bit current trim selects one of them per row, and a two-stage Miller buffer drives the selected reading into 2 pF.
 
-Every figure below names its run and its netlist. Run S3 is `.ci/run` on a clean clone of commit ec67e7a (2026-12-25). In S3 the core (pixel, comparator, trim array) was simulated from its extracted layout, and every other block from its schematic. A figure marked *schematic* comes from a block that is not drawn, or from the read noise, which is defined on the schematic. No figure comes from the real-number model yet, because the model is not built.
+Every figure below names its run and its netlist. Run S4 is `.ci/run` on a clean clone of commit 58a8286 (2026-12-25). In S4 the core (pixel, comparator, trim array) was simulated from its extracted layout, and every other block from its schematic. The calibration logic ran from its RTL, inside ngspice through d_cosim in the row cycle. A figure marked *schematic* comes from a block that is not drawn, or from the read noise, which is defined on the schematic. A figure marked *model* comes from the real-number SystemVerilog model, whose parameters the ``model`` bench takes from block simulations at the same corner.
 
 Operation
 ---------
@@ -65,7 +65,7 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - Typ
      - Max
      - Unit
-     - Source (S3)
+     - Source (S4)
    * - High-gain full well
      - 3.8
      - 6.3
@@ -87,31 +87,31 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
    * - Conversion gain ratio (stretch: at least 16)
      - 35.7
      - 37.2
-     - 39.8
+     - 39.7
      -
      - extracted
    * - Dark reading at out
      - 0.457
-     - 0.466
-     - 0.475
+     - 0.467
+     - 0.478
      - V
      - extracted
    * - Smallest rise dim to mid to saturating (at least 10 mV)
-     - 216.8
-     - 228.3
+     - 217.1
+     - 228.4
      - 229.9
      - mV
      - extracted
    * - Output at ten times saturation above 0.90 V
      - 258
-     - 543
-     - 777
+     - 542
+     - 774
      - mV
      - extracted
    * - Rise across the switch-over (project: at least 0)
-     - 33.0
-     - 37.4
-     - 37.4
+     - 35.7
+     - 35.7
+     - 36.0
      - mV
      - extracted
    * - Read noise at high gain, reset kTC excluded, estimate from .noise (at most 700 uV)
@@ -121,9 +121,9 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - uV
      - schematic
    * - Supply current, both supplies (at most 60 uA at tt)
-     - 36.1
-     - 49.2
-     - 69.2
+     - 36.2
+     - 49.4
+     - 69.6
      - uA
      - extracted
    * - Comparator threshold error after trim (within 5 mV)
@@ -156,6 +156,36 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - 38.4
      - ns
      - extracted
+   * - Threshold error after the logic's search on the transistors (project: within 5 mV)
+     - -1.45
+     - -0.17
+     - 1.08
+     - mV
+     - extracted, RTL
+   * - Clocks from bias_ok to the held code (at most 40)
+     - 35
+     - 35
+     - 37
+     -
+     - RTL
+   * - Model against transistors over the sweep (at most 2% of full scale)
+     - 0.71
+     - 0.71
+     - 1.07
+     - %
+     - model
+   * - Dynamic range with reset kTC (stretch: at least 86 dB)
+     - 80.2
+     - 81.8
+     - 82.9
+     - dB
+     - model
+   * - Routed logic: setup and hold slack, slow and fast with 5% derate
+     - 0.243
+     -
+     - 9.315
+     - ns
+     - routed logic
    * - Hold error at 0.90 V (project: at most 1 mV)
      - 0.05
      - 0.22
@@ -187,18 +217,26 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - uA
      - schematic
 
-The supply current follows the bias block's beta multiplier, so it is 36.1 uA at ss_cold and 69.2 uA at ff_hot. The specification bounds it at tt only.
+The supply current follows the bias block's beta multiplier, so it is 36.2 uA at ss_cold and 69.6 uA at ff_hot. The specification bounds it at tt only. The 37 clocks of the logic are for a reset released with ``bias_ok`` already high; from ``bias_ok`` the code is held after 35.
 
 Curves
 ------
 
+.. figure:: transfer_model.png
+
+   Selected output against photocurrent at each corner, from the ``model`` bench in S4: points from the transistor column, lines from the real-number model with its parameters from the block runs at the same corner.
+
+.. figure:: row_cycle.png
+
+   The whole run of ``row_cycle`` at tt in S4. The calibration logic trims the comparator in the first row (its strobes on ``cmp``), then every row is strobed by the timing generator through the logic, and ``gain`` selects the low-gain reading for the mid, saturating and brighter rows.
+
 .. figure:: transfer_transistors.png
 
-   Reading at out against the charge collected in one integration, from ``full_well`` in S3. The lines are the high-gain trace of a column whose comparator is held at high gain, and the points are the low-gain ladder. The high-gain trace flattens at the barrier, at 6.3 fC at tt.
+   Reading at out against the charge collected in one integration, from ``full_well`` in S4. The lines are the high-gain trace of a column whose comparator is held at high gain, and the points are the low-gain ladder. The high-gain trace flattens at the barrier, at 6.3 fC at tt.
 
 .. figure:: trim_transfer.png
 
-   Steered trim current against code for the 20 mismatch samples at tt, in LSB of each sample's own end points, from ``trim_dac`` in S3.
+   Steered trim current against code for the 20 mismatch samples at tt, in LSB of each sample's own end points, from ``trim_dac`` in S4.
 
 .. figure:: layout_core.png
 
@@ -207,4 +245,4 @@ Curves
 Not met or not built
 --------------------
 
-The low-gain hold error reads 1.013 mV at ff, 85 C and both supplies low against the project's own 1 mV (``make crossings`` at commit c966652). The real-number model, its agreement with the transistors and the dynamic range, the calibration logic with its bench, reset test and flow, and the supply-good output ``bias_ok`` are not built. ``signoff/pending`` lists each of them.
+The dynamic range, a stretch row, is 80.2 to 82.9 dB against 86 dB: the noise floor of about 60 electrons is half read noise and half the photodiode's reset kTC, which this row cycle does not cancel. The low-gain hold error reads 1.013 mV at ff, 85 C and both supplies low against the project's own 1 mV (``make crossings`` at commit c966652). The supply-good output ``bias_ok`` is not built, so the benches give the calibration logic ``bias_ok`` from a bench source, and the start-up case with VDDPIX late is not run. ``signoff/pending`` lists each of them.
