@@ -113,7 +113,7 @@ alterparam i_above = $&above
 reset
 
 * whole run
-save v(out) v(gain) v(cmp) v(xcolumn.col) v(pd) v(xcolumn.xstage.xsampler.held_high) v(xcolumn.xstage.xsampler.held_low) i(vvdda) i(vvddpix)
+save v(out) v(gain) v(cmp) v(cal) v(spare) v(vdda) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xcolumn.col) v(pd) v(xcolumn.xstage.xsampler.held_high) v(xcolumn.xstage.xsampler.held_low) i(vvdda) i(vvddpix)
 tran 1n 110u 0 5n
 wrdata row_cycle.txt v(out) v(gain) v(cmp)
 

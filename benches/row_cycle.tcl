@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] full_well.tcl]
+source [file join [file dirname [info script]] logic_loop.tcl]
 
 namespace eval row_cycle {
     variable benches [file dirname [file normalize [info script]]]
@@ -59,32 +60,6 @@ proc row_cycle::code_block {code} {
     return $text
 }
 
-# the calibration logic on the 10 MHz clock in place of the bench's calibration port. Its search runs
-# in the settling row from reset and bias_ok, then it holds the code and passes the timing
-# generator's strobe to cmp. The bridges into it switch at half the supply with no band between,
-# since an unknown state on a clock edge counts in the logic as a second edge.
-proc row_cycle::logic_block {logic half} {
-    set text "* calibration logic in the loop
-vclock clock_drive 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
-vreset reset_drive 0 pwl(0 0 200n 0 202n {vdd})
-vbias bias_drive 0 pwl(0 0 300n 0 302n {vdd})
-asense \[clock_drive reset_drive bias_drive gain timing_drive\] \[clock reset_n bias_ok gain_digital timing\] sense
-.model sense adc_bridge in_low=$half in_high=$half
-alogic \[clock reset_n bias_ok gain_digital timing\] \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] logic
-.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
-adrive \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] \[cmp_logic cal_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive spare_drive limit_drive\] drive
-.model drive dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-rcmp cmp_logic cmp 1k
-rcal cal_drive cal 1k
-rspare spare_drive spare 1k
-rlimit limit_drive 0 100k
-"
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        append text "rtrim$bit trim${bit}_drive trim$bit 1k\n"
-    }
-    return $text
-}
-
 # the code on the trim pins at a time of the run, and 1 when cal and spare are low there
 proc row_cycle::code_lines {at} {
     set text "meas tran cal_at find v(cal) at=$at\nmeas tran spare_at find v(spare) at=$at\n"
@@ -102,7 +77,6 @@ proc row_cycle::code_lines {at} {
 # both wells at this corner first; then the logic's search alone for its code, the switch-over
 # current with that code held, and the whole run with the logic in the loop
 proc row_cycle::run {folder threshold} {
-    global env
     variable benches
     set wells_deck [measure::corner_deck [file join $benches full_well.sp] [file join $folder wells] spice/column.sp {}]
     measure::ngspice $wells_deck
@@ -121,16 +95,10 @@ proc row_cycle::run {folder threshold} {
     set strobe "vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)\nrcmp cmp_drive cmp 1k\n"
     set switch [row_cycle::block $text "* switch-over current: bisection" "* whole run"]
     set whole [row_cycle::block $text "* whole run" ".endc"]
-    set save "save v(out) v(gain)"
 
-    file mkdir [file join $folder logic]
-    set logic [file join $folder logic cal_logic]
-    set root [file dirname $benches]
-    if {[catch {exec iverilog -g2012 -o $logic [file join $benches cal_replay_top.sv] [file join $root rtl cal_logic.sv] 2>@1} message]} {
-        error "iverilog failed: $message"
-    }
-    # named from the decks' folders, since ngspice lowers the case of the path in the model line
-    set with_logic [list $port [row_cycle::logic_block ../logic/cal_logic $threshold] $strobe "vcmp timing_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)\n"]
+    # the logic in place of the calibration port, with the timing generator's strobe into it
+    logic_loop::compile [file join $folder logic]
+    set with_logic [list $port [logic_loop::netlist ../logic/cal_logic $threshold cmp_logic] $strobe "vcmp timing_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)\n"]
 
     # the search alone, in the settling row
     set search "save v(cal) v(spare) v(vdda) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)\ntran 1n 4800n 0 5n\n[row_cycle::code_lines 4790n]"
@@ -154,7 +122,6 @@ proc row_cycle::run {folder threshold} {
     set deck [measure::corner_deck $template [file join $folder row] spice/column.sp \
         [concat [list $wells_line $wells_new $currents [format ".param i_below = %.6g i_above = %.6g" $below $above] \
             $switch "let switch_na = $switch_na\nprint switch_na\n" \
-            $save "$save v(cal) v(spare) v(vdda) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)" \
             "print supply_ua\n" "print supply_ua\n[row_cycle::code_lines 109.5u]"] $with_logic]]
     set values [measure::log_values_text [measure::ngspice $deck]]
     lassign [measure::require $values logic_code logic_held] held_code held

@@ -68,12 +68,11 @@ proc threshold {name span steps} {
     return $text
 }
 
-# netlist of the comparator on its neighbours with bench sources on cmp, cal, spare and the trim
-# bits, and the control block's variables, up to the first command
-proc threshold_deck_head {title} {
+# the comparator on its neighbours: the core, the stage, the bias and the buffer, their supplies,
+# and az, hh and the column level
+proc neighbours_netlist {title} {
     global env root col_vthr col_reset
-    set text ""
-    append text "$title
+    return "$title
 
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
@@ -81,7 +80,6 @@ proc threshold_deck_head {title} {
 .include [file join $root benches decision.neighbours.sp]
 
 .param level = $col_vthr
-.param bit0 = 0 bit1 = 0 bit2 = 0 bit3 = 0 bit4 = 0 spare_on = 0 cal_on = 0
 
 xdut vddpix vdda vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain core
 xneighbours vddpix vdda vss col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd comparator_neighbours
@@ -92,13 +90,23 @@ vddpix vddpix 0 {vddpix}
 vss vss 0 0
 
 * az opens at 0.2 us and the column ramps to its level through the follower's output resistance at
-* dark; the strobe comes 0.9 us later, once the stage has settled, with hh closed throughout
+* dark, with hh closed throughout
 vaz az_drive 0 pwl(0 {vdd} 200n {vdd} 202n 0)
 raz az_drive az 1k
 vhh hh_drive 0 {vdd}
 rhh hh_drive hh 1k
 vcol col_drive 0 pwl(0 $col_reset 300n $col_reset 400n {level})
 rcol col_drive col 22k
+"
+}
+
+# netlist with bench sources on cmp, cal, spare and the trim bits, and the control block's
+# variables, up to the first command. The strobe comes 0.9 us after the column's ramp, once the
+# stage has settled.
+proc threshold_deck_head {title} {
+    global col_vthr
+    set text "[neighbours_netlist $title]
+.param bit0 = 0 bit1 = 0 bit2 = 0 bit3 = 0 bit4 = 0 spare_on = 0 cal_on = 0
 vcmp cmp_drive 0 pwl(0 0 1300n 0 1302n {vdd})
 rcmp cmp_drive cmp 1k
 vcal cal_drive 0 {vdd * cal_on}

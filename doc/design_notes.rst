@@ -133,6 +133,9 @@ Benches under a capacitor off by ten
 Photodiode driven past ground
    With the logic in the loop, ``row_cycle`` at tt stopped at 80 us with a collapsed time step on ``pd``, at the end of the row at ten times saturation, whose photocurrent takes the photodiode below ground within its integration. The same row had passed without the logic, where the time steps fell elsewhere. The kit's photodiode model stops the step near 0.1 V of forward bias (see the note above), so the bench's photocurrent now fades out as ``pd`` nears ground, through a tanh of 25 mV width centred at 0.1 V, and is unchanged above 0.2 V, where every other row stays. At tt the row at ten times saturation still read 542 mV above full scale with ``gain`` high (``signoff sim signoff/column.toml row_cycle --corner tt``).
 
+Logic bench voided by its fault
+   With the planted fault that drops the strobe substitution, ``cal_logic`` printed ``clocks = failed`` for the cases that never held a code, so the run gave no value and the fault was not caught with a figure. A case that never holds a code now counts at the bench's bound of 200 clocks, and the fault gives 192 failures and 200 clocks (``signoff sim signoff/column.toml cal_logic`` on a patched copy).
+
 Latch decided by the time step
    With the output pull-ups drawn, ``row_cycle`` at tt missed ``switch_rise`` with -55 mV: the row below the switch-over, after a saturating row, held a high-gain reading of 0.737 V with ``gain`` low. At its strobe the stage output was 70 mV above V_THR and outb led outa by 0.46 V, then one 3.2 ns step of the simulator put the latch in the opposite state. With a 1 ns step or ``reltol`` at 1e-4 or 1e-5 the same strobe resolved the right way, and the bisection gave a switch-over current of 0.576 nA against 0.901 nA at the default ``reltol`` (scratch copies of the tt deck). ``row_cycle`` now runs at ``reltol`` 1e-4.
 
@@ -309,7 +312,7 @@ Logic
 The calibration logic was checked with ``tclsh tests/logic/icarus.tcl cal_logic_tb failures clocks`` and the stock flow with ``tclsh flow/cal_flow.tcl``, or with the flow's ``make`` run by hand into a scratch folder before the script existed.
 
 Bridges into the logic
-   In a first run of the logic through d_cosim, ``cal`` fell 11 clocks after it rose instead of 22. The adc_bridge had 0.6 V and 1.2 V as its thresholds, so each clock edge passed through the unknown state, and Icarus took 0 to X and X to 1 as two rising edges. The bridges into the logic now switch at half the supply with no band between. ngspice also hung on a second ``tran`` after ``reset`` with d_cosim in the deck, so ``cal_replay`` runs the search as one transient and measures the threshold in a second deck without the logic, whose kit devices are instantiated in the same order and so draw the same mismatch. Over the five samples at ss_cold and at ff_hot, the logic's code equalled the code of ``trim``'s own search in six and differed by one in four (``signoff sim signoff/column.toml cal_replay --samples 5`` against S3), which the two searches' different strobe timing can explain; every replayed threshold lay within -1.45 and +1.08 mV.
+   In a first run of the logic through d_cosim, ``cal`` fell 11 clocks after it rose instead of 22. The adc_bridge had 0.6 V and 1.2 V as its thresholds, so each clock edge passed through the unknown state, and Icarus took 0 to X and X to 1 as two rising edges. The bridges into the logic now switch at half the supply with no band between. In the first clean-clone run of CI, whose folder name had capitals, Icarus could not open the compiled logic, because ngspice lowers the case of the string in the d_cosim model line, so both benches name it from the deck's own folder (``benches/logic_loop.tcl``). A ``>`` inside a ``let`` of the control block is taken as an output redirect, which stopped the first ``cal_replay`` deck and left an empty file named ``supply`` in the project's root; comparisons in control blocks use ``gt`` and ``lt``. ngspice also hung on a second ``tran`` after ``reset`` with d_cosim in the deck, so ``cal_replay`` runs the search as one transient and measures the threshold in a second deck without the logic, whose kit devices are instantiated in the same order and so draw the same mismatch. Over the five samples at ss_cold and at ff_hot, the logic's code equalled the code of ``trim``'s own search in six and differed by one in four (``signoff sim signoff/column.toml cal_replay --samples 5`` against S3), which the two searches' different strobe timing can explain; every replayed threshold lay within -1.45 and +1.08 mV.
 
 Model decided nothing
    The first run of the bench ended every case with the trim at X (failures = 142), because the model gave ``gain`` X at every strobe. Icarus 13 returns 1 from ``$isunknown`` of a concatenation such as ``{trim, spare}`` even when every bit is known. The model tests each signal on its own.

@@ -1,21 +1,8 @@
 # benches/trim.tcl on stand-ins of known threshold
+source [file join $root tests stand_in.tcl]
+
 proc run_trim {name offset step {netlist cells.spice} {gain 1}} {
-    global root cases env
-    set folder [file join $root build tests trim $name]
-    file delete -force $folder
-    file mkdir $folder
-    set header [file join $folder header.spice]
-    set handle [open [file join $cases trim header.spice]]
-    set text [read $handle]
-    close $handle
-    set handle [open $header w]
-    puts $handle [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $text]
-    puts $handle ".param fake_offset=$offset fake_step=$step fake_gain=$gain"
-    close $handle
-    set env(SIGNOFF_HEADER) $header
-    set env(SIGNOFF_NETLIST) [file join $cases trim $netlist]
-    set env(SIGNOFF_DIR) $folder
-    return [measure::log_values_text [exec tclsh [file join $root benches trim.tcl] 2>@1]]
+    return [run_stand_in trim $name $offset $step $netlist $gain]
 }
 case trim_known_positive_offset {
     set values [run_trim positive 7.3e-3 2e-3]

@@ -1,0 +1,48 @@
+# the calibration logic's RTL inside ngspice through d_cosim, shared by cal_replay and row_cycle
+
+namespace eval logic_loop {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# rtl/cal_logic.sv compiled for Icarus into folder/cal_logic. d_cosim needs a timescale, which a
+# file of its own gives the RTL ahead of it.
+proc logic_loop::compile {folder} {
+    variable root
+    file mkdir $folder
+    set timescale [file join $folder timescale.v]
+    set handle [open $timescale w]
+    puts $handle "`timescale 1ns/1ps"
+    close $handle
+    set logic [file join $folder cal_logic]
+    if {[catch {exec iverilog -g2012 -o $logic $timescale [file join $root rtl cal_logic.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    return $logic
+}
+
+# the logic on a 10 MHz clock, out of reset at 0.2 us with bias_ok at 0.3 us, its strobe input on
+# timing_drive and its strobe output on cmp through 1 kOhm from the net strobe. The logic is named
+# from the deck's own folder, since ngspice lowers the case of the path in the model line. The
+# bridges into the logic switch at half the supply with no band between, since an unknown state on
+# a clock edge counts in the logic as a second edge.
+proc logic_loop::netlist {logic half strobe} {
+    set text "* calibration logic in the loop
+vclock clock_drive 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
+vreset reset_drive 0 pwl(0 0 200n 0 202n {vdd})
+vbias bias_drive 0 pwl(0 0 300n 0 302n {vdd})
+asense \[clock_drive reset_drive bias_drive gain timing_drive\] \[clock reset_n bias_ok gain_digital timing\] sense
+.model sense adc_bridge in_low=$half in_high=$half
+alogic \[clock reset_n bias_ok gain_digital timing\] \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] logic
+.model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
+adrive \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] \[$strobe cal_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive spare_drive limit_drive\] drive
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+rcmp $strobe cmp 1k
+rcal cal_drive cal 1k
+rspare spare_drive spare 1k
+rlimit limit_drive 0 100k
+"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        append text "rtrim$bit trim${bit}_drive trim$bit 1k\n"
+    }
+    return $text
+}
