@@ -4,7 +4,7 @@ vdda vdda 0 {vdd}
 vddpix vddpix 0 {vddpix}
 
 * bias, with the other outputs parked on vdda
-xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
+xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
 vpark_ota ib_ota vdda 0
 vpark_cmp ib_cmp vdda 0
 vpark_trim ib_trim vdda 0

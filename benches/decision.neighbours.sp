@@ -3,7 +3,7 @@
 * names once it is extracted.
 
 .subckt comparator_neighbours vddpix vdda vss col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd
-xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
+xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
 xstage vdda vss col vrefs vthr az hh hl lgo gain ib_ota mux cin stage
 xbuffer vdda vss mux out out ib_buf buffer
 cload out vss 2p

@@ -44,7 +44,7 @@ rgain low gain 1k
 .include ../build/netlist/pixel.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/trim_dac.spice
-xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
+xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
 xsource col vbn vbc 0 column_source
 xpixel vddpix 0 vrst rst ovf sel pd ofd col pixel
 xcomparator vdda 0 cin vthr cmp cal flag raise lower ib_cmp comparator

@@ -1,6 +1,6 @@
 * trim array matching, read as the raise current on the comparator reset device
 
-xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
+xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
 xdut vddpix vdda vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain core
 
 * supplies

@@ -13,13 +13,41 @@ Barrier too close to the reset level
    With ``vovb`` at 1.9 V the photodiode swing to the barrier was only 0.38 V at tt. At 1.75 V the swing was about 0.50 V at tt, but at ff_hot the high-gain reading clipped at 0.636 V, below V_THR, so rows between about 0.6 and 1.4 nA read a flat 0.636 V on high gain and the switch-over moved to 1.4 nA. The barrier level is 1.65 V, which in the sign-off run put the high-gain full well at 5.9 fC at tt, 8.5 fC at ss_cold and 3.6 fC at ff_hot, and the clip above V_THR at every corner. The barrier's V_T does not follow the hard reset, so the full-well ratio falls to 15.2 at ss_cold.
 
 Start-up branch drew too much
-   One 0.42/20 um pull-up drew 1.6 uA. Four in series draw 0.39 uA (the kit's models stop at L = 20 um).
+   One 0.42/20 um pull-up drew 1.6 uA. Four in series drew 0.39 uA (the kit's models stop at L = 20 um). With the bias_ok circuit the block drew 3.05 uA of its own at tt against its 3 uA, so the branch has six in series, which draw 0.26 uA and bring the block to 2.92 uA, 2.89 uA of it from VDDPIX (scratch deck of the bias block at its operating point).
 
 Comparator and trim bias currents low
    Quarter-width mirror outputs gave 0.229 uA instead of 0.25 uA through the narrow-width effect. The outputs for ``ib_cmp`` and ``ib_trim`` are full-width devices four times longer.
 
 Bias noise on the column line
    In ``signoff sim signoff/column.toml read_noise --corner tt`` the bias diode of ``vbn`` gave 158 uV of the 245 uV on the column line and the bias resistor 83 uV, because the column sink mirrors ``vbn`` four times over the whole bandwidth of the bias. A 460 kOhm res_high_po and a 3.9 pF MIM in the column source filter the sink's gate near 90 kHz, and with the larger C_S of the stage column_uv fell from 335 to 177 uV at tt. A first filter of 0.93 MOhm and 1.9 pF with the same corner moved the dim row after ten times saturation from -1.0 to -4.1 mV at tt (scratch run of row_cycle's deck), because the sink's gate stepped by 2.5 mV at ss_cold when the column line returned from 0 V, and recovered only over the next row. Twice the capacitance halves the step, and the row reads -1.9 mV at tt and -1.6 mV at ss_cold.
+
+bias_ok thresholds below the ranges
+   At ss_cold both supplies ramp to the bottoms of their ranges, 3.0 V and 1.62 V, so a detector can flag them as up only with a threshold below the range, and on a slow ramp it trips while the supply is still below it. bias_ok therefore rises a delay after both detectors and the running bias agree, and the delay must outlast the slow ramp from the threshold to the range. The VDDPIX detector is a stack of six thick nfets on VDDPIX over seven diodes, the VDDA detector eight LVT nfets on half of VDDA, both near their zero-temperature-coefficient bias, so the thresholds move by 2% or less over the corners. The delay ends 1.3 V below VDDPIX and so grows with VDDPIX. A scratch deck of the bias block with slow ramps and a step of VDDA gave:
+
+   =========  ================  ==============  ========
+   Corner     VDDPIX threshold  VDDA threshold  Delay
+   =========  ================  ==============  ========
+   tt         2.898 V           1.540 V         67.8 us
+   ss_cold    2.955 V           1.564 V         80.7 us
+   ff_hot     2.891 V           1.552 V         52.7 us
+   =========  ================  ==============  ========
+
+   A supply that stays between its threshold and its range is taken as up once the delay has run, which ``bias_startup`` with its ramps does not see.
+
+bias_ok high at 1.1 V of VDDPIX
+   In the first logic a pull-up from vbp charged ready, and pfet switches and an inverter on the detector outputs were to hold it off. With VDDA up and VDDPIX ramping over 1 ms at tt, bias_ok rose to 1.8 V while VDDPIX was 1.09 V, because the beta multiplier already runs from 0.95 V and every thick pfet was still below its threshold. Each signal that means not up (pixel_bad, vdda_bad, start and delay_busy) now drives an nfet that holds ready low. pixel_bad and vdda_bad are pulled high by the bias itself, and the nfets' lower threshold wins while VDDPIX is low.
+
+VDDPIX flag from a mirrored current
+   A second stage that mirrored the diode stack's current against half of it turned the VDDPIX flag at 2.28 V instead of 2.85 V at tt, because the stack's current rises slowly below its threshold. The stage now takes the voltage of pixel_sense on a pfet gate.
+
+Simulator stalled on the cascode island
+   With the LVT stack's drain taken to the VDDPIX side through a cascode gated by VDDA, ``signoff sim signoff/column.toml bias_startup --corner ff_hot`` was stopped after 13 minutes, and one case with VDDA first took 108,491 Newton iterations against 6,770 without that stage (scratch deck of the bias and column source, ff_hot). While VDDPIX was off, VDDA held the cascode on, and the drains formed an island that only subthreshold currents defined. A pull-up for the stack on the VDDA side, a pfet mirror of a vbn sink, cured the iterations but made the VDDA threshold 1.467 V at ss_cold, 1.515 V at tt and 1.640 V at ff_hot, above the range at ff_hot, because the stack is near its zero temperature coefficient only at a current that follows vbp. The cascode gate now comes from VDDA through a thick follower gated by VDDPIX, so it is off while VDDPIX is off, and the threshold is the one of the table above. The bench still makes about twice the iterations during the start-ups and takes about 4.5 minutes at tt and 6.5 at ff_hot, against 44 s for its four cases before.
+
+Half-VDDA tap behind a ramp
+   At ss_cold the tap of the LVT divider stood at 0.718 V when a 10 us ramp of VDDA reached 1.62 V and took 35 us more to reach the detector's threshold, because the LVT gates load it towards vss and the divider carries only a few nA there. bias_ok rose 117 us after both supplies were up. An 11 x 11 um MIM from the tap to vdda balances the gate load, and the longest rise at ss_cold fell to 78 us.
+
+Fast ramp read as VDDPIX up
+   During a 10 us ramp at ss_cold the VDDPIX flag fell at 1.99 V and rose again only at 2.5 V, because the bias starts there and couples pixel_good up while its sink is still off (scratch deck of the bias block with 1, 10 and 100 us ramps). Without the caps on pixel_sense, pixel_bad and vdda_bad the flag did not rise at all during a 1 us ramp at tt and ff_hot. bias_ok stayed low, since the delay had only begun, but the delay could start early on a ramp of a few tens of us. A 3 x 3 um MIM holds pixel_good to vss, three more hold pixel_sense, pixel_bad and vdda_bad to vddpix, and the flag now falls above the threshold on every ramp at every corner.
 
 Stage and buffer
 ----------------

@@ -3,7 +3,7 @@
 .include stage.sp
 
 .subckt column vddpix vdda vss rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain
-xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
+xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
 xsource col vbn vbc vss column_source
 xcore vddpix vdda vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain core
 xstage vdda vss col vrefs vthr az hh hl lgo gain ib_ota mux cin stage
@@ -17,4 +17,5 @@ cbias_ota ib_ota vss 50f
 cbias_buffer ib_buf vss 50f
 cbias_comparator ib_cmp vss 50f
 cbias_trim ib_trim vss 50f
+cbias_ok bias_ok vss 20f
 .ends column

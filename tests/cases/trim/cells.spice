@@ -2,13 +2,14 @@
 * threshold = vthr + fake_offset + fake_step * (code - 15.5) - spare * fake_step / 2,
 * and a stage whose output is vrefs plus fake_gain times the fall of the column from 1.266 V
 
-.subckt bias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim
+.subckt bias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok
 rn vbn vss 1meg
 rc vbc vss 1meg
 rota ib_ota vss 1meg
 rbuf ib_buf vss 1meg
 rcmp ib_cmp vss 1meg
 rtrim ib_trim vss 1meg
+rok bias_ok vss 1meg
 .ends bias
 
 .subckt fake_comparator vdda vss in ref cmp cal trim4 trim3 trim2 trim1 trim0 spare gain

@@ -100,8 +100,9 @@ The picture was drawn from the GDS that `make layout` wrote at commit 7cccccd, t
 | vrefs, vthr | VDDA | in | dark level 0.40 V and threshold 0.65 V |
 | out | VDDA | out | selected reading, 0.40 V at dark to 0.90 V at full scale |
 | gain | VDDA | out | 1 when the high-gain reading was above the threshold, which selects the low-gain reading |
+| bias_ok | VDDA | out | 1 once both supplies are within their ranges and the bias current has settled, from a thick-oxide level shifter in the bias block. The calibration logic waits on it. Until that logic is placed it is an internal net of the column with 20 fF of wire load |
 
-The threshold is the stage output at which `gain` turns 1 at a strobe. The bias block will also give `bias_ok`, a VDDA-level output from a thick-oxide level shifter that stays low until both supplies are up, for the calibration logic to wait on. It is not built yet.
+The threshold is the stage output at which `gain` turns 1 at a strobe.
 
 ## Row cycle
 
