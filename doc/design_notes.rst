@@ -32,7 +32,7 @@ bias_ok thresholds below the ranges
    ff_hot     2.891 V           1.552 V         52.7 us
    =========  ================  ==============  ========
 
-   A supply that stays between its threshold and its range is taken as up once the delay has run, which ``bias_startup`` with its ramps does not see.
+   A supply that stays between its threshold and its range is taken as up once the delay has run, which ``bias_startup`` with its ramps does not see. The circuit's gates on vbp narrow the noise bandwidth of the bias core, and ``signoff sim signoff/column.toml read_noise --corner tt`` fell from 462 to 454 uV, buffer_uv from 334 to 323 uV.
 
 bias_ok high at 1.1 V of VDDPIX
    In the first logic a pull-up from vbp charged ready, and pfet switches and an inverter on the detector outputs were to hold it off. With VDDA up and VDDPIX ramping over 1 ms at tt, bias_ok rose to 1.8 V while VDDPIX was 1.09 V, because the beta multiplier already runs from 0.95 V and every thick pfet was still below its threshold. Each signal that means not up (pixel_bad, vdda_bad, start and delay_busy) now drives an nfet that holds ready low. pixel_bad and vdda_bad are pulled high by the bias itself, and the nfets' lower threshold wins while VDDPIX is low.
@@ -48,6 +48,9 @@ Half-VDDA tap behind a ramp
 
 Fast ramp read as VDDPIX up
    During a 10 us ramp at ss_cold the VDDPIX flag fell at 1.99 V and rose again only at 2.5 V, because the bias starts there and couples pixel_good up while its sink is still off (scratch deck of the bias block with 1, 10 and 100 us ramps). Without the caps on pixel_sense, pixel_bad and vdda_bad the flag did not rise at all during a 1 us ramp at tt and ff_hot. bias_ok stayed low, since the delay had only begun, but the delay could start early on a ramp of a few tens of us. A 3 x 3 um MIM holds pixel_good to vss, three more hold pixel_sense, pixel_bad and vdda_bad to vddpix, and the flag now falls above the threshold on every ramp at every corner.
+
+bias_ok delay at the crossings
+   The delay follows the bias current and VDDPIX, so it spreads further than the thresholds. ``signoff sim signoff/column.toml bias_startup --corner ss_cold --at vdd=1.98 --at vddpix=3.6 --at temp=-20`` gave a longest rise of 102.4 us, against the project's own 100 us, and the same bench at ff_hot with 1.62 V, 3.0 V and 85 C met every row, with bias_ok 4.4 us after VDDA reached its range on the slow ramp with VDDA second. A shorter delay would take that margin, so the crossing at ss_cold with both supplies high stands until the delay is made from a current that follows the thresholds' spread.
 
 Stage and buffer
 ----------------
