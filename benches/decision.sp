@@ -14,7 +14,7 @@ vvdda vdda 0 {vdd}
 vvddpix vddpix 0 {vddpix}
 
 xcore vddpix vdda 0 vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain core
-xneighbours vddpix vdda 0 col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd comparator_neighbours
+xneighbours vddpix vdda 0 col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd bias_ok comparator_neighbours
 
 * mid code, calibration off, hh closed throughout
 vlow drive_low 0 0

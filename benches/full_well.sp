@@ -25,7 +25,7 @@ vknee_hh knee_hh_drive 0 pwl(0 0 4.4u 0 4.402u {vdd} 5.6u {vdd} 5.602u 0 10.64u 
 vknee_meter knee_pd knee_source 0
 iknee knee_source 0 pwl(0 0 10u 0 10.002u {i_knee})
 xknee vddpix vdda 0 knee_rst knee_sel knee_ovf knee_vrst knee_pd knee_az knee_hh knee_hl knee_lgo knee_cmp knee_cal
-+ knee_trim4 knee_trim3 knee_trim2 knee_trim1 knee_trim0 knee_spare knee_vrefs knee_vthr knee_out knee_gain column
++ knee_trim4 knee_trim3 knee_trim2 knee_trim1 knee_trim0 knee_spare knee_vrefs knee_vthr knee_out knee_gain knee_bias_ok column
 cknee knee_out 0 2p
 rknee_rst rst_drive knee_rst 1k
 rknee_sel sel_drive knee_sel 1k
@@ -62,7 +62,7 @@ vlow_photo low_photo 0 pwl(0 0 10u 0 10.002u {0.06 * i_low * 1e9} 20u {0.06 * i_
 * photodiode model stops the time step; a well far below its design value takes it there
 blow low_source 0 i = v(low_photo) * 1e-9 * 0.5 * (1 + tanh((v(low_source) - 0.1) / 0.025))
 xlow vddpix vdda 0 low_rst low_sel low_ovf low_vrst low_pd low_az low_hh low_hl low_lgo low_cmp low_cal
-+ low_trim4 low_trim3 low_trim2 low_trim1 low_trim0 low_spare low_vrefs low_vthr low_out low_gain column
++ low_trim4 low_trim3 low_trim2 low_trim1 low_trim0 low_spare low_vrefs low_vthr low_out low_gain low_bias_ok column
 clow low_out 0 2p
 rlow_rst rst_drive low_rst 1k
 rlow_sel sel_drive low_sel 1k

@@ -20,19 +20,24 @@ proc logic_loop::compile {folder} {
     return $logic
 }
 
-# the logic on a 10 MHz clock, out of reset at 0.2 us with bias_ok at 0.3 us, its strobe input on
-# timing_drive and its strobe output on cmp through 1 kOhm from the net strobe. The logic is named
+# the logic on a 10 MHz clock, out of reset at release (in seconds), its strobe input on timing_drive
+# and its strobe output on cmp through 1 kOhm from the net strobe. bias_ok comes from the net ready,
+# the bias block's output, or from a bench source at 0.3 us when ready is empty. The logic is named
 # from the deck's own folder, since ngspice lowers the case of the path in the model line. The
-# bridges into the logic switch at half the supply with no band between, since an unknown state on
-# a clock edge counts in the logic as a second edge.
-proc logic_loop::netlist {logic half strobe} {
+# bridges into the logic switch at half the supply with no band between, since an unknown state on a
+# clock edge counts in the logic as a second edge.
+proc logic_loop::netlist {logic half strobe {ready ""} {release 2e-7}} {
+    set source ""
+    if {$ready eq ""} {
+        set ready bias_drive
+        set source "vbias bias_drive 0 pwl(0 0 300n 0 302n {vdd})\n"
+    }
     set text "* calibration logic in the loop
 vclock clock_drive 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
-vreset reset_drive 0 pwl(0 0 200n 0 202n {vdd})
-vbias bias_drive 0 pwl(0 0 300n 0 302n {vdd})
-asense \[clock_drive reset_drive bias_drive gain timing_drive\] \[clock reset_n bias_ok gain_digital timing\] sense
+vreset reset_drive 0 pwl(0 0 [format %.6g $release] 0 [format %.6g [expr {$release + 2e-9}]] {vdd})
+${source}asense \[clock_drive reset_drive $ready gain timing_drive\] \[clock reset_n ok_digital gain_digital timing\] sense
 .model sense adc_bridge in_low=$half in_high=$half
-alogic \[clock reset_n bias_ok gain_digital timing\] \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] logic
+alogic \[clock reset_n ok_digital gain_digital timing\] \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] logic
 .model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$logic\"\]
 adrive \[cmp_digital cal_digital bit4 bit3 bit2 bit1 bit0 spare_digital limit\] \[$strobe cal_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive spare_drive limit_drive\] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n

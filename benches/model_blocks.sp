@@ -28,7 +28,7 @@ vhigh drive_high 0 {vdd}
 vpixel_high pixel_high 0 {vddpix}
 
 * one bias for both halves, as in the column
-xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim bias
+xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
 cbias_ota ib_ota 0 50f
 cbias_buffer ib_buf 0 50f
 cbias_comparator ib_cmp 0 50f

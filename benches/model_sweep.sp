@@ -61,7 +61,7 @@ ipd pd 0 pwl(0 0 10u 0 10.002u {i_1} 20u {i_1}
 + 60.002u {i_6} 70u {i_6} 70.002u {i_7} 80u {i_7} 80.002u {i_8} 90u {i_8} 90.002u {i_9} 100u {i_9}
 + 100.002u {i_10} 110u {i_10} 110.002u {i_11} 120u {i_11})
 
-xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain column
+xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain bias_ok column
 cload out 0 2p
 
 * trapezoidal at reltol 1e-4 as in row_cycle.sp, so that the latch regenerates as it does there. At

@@ -72,7 +72,7 @@ vphoto photo 0 pwl(0 0 10u 0 10.002u {i_probe * 1e9} 20u {i_probe * 1e9} 20.002u
 * time step near 0.1 V of forward bias, which the rows at ten times saturation reach.
 bpd pd 0 i = v(photo) * 1e-9 * 0.5 * (1 + tanh((v(pd) - 0.1) / 0.025))
 
-xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain column
+xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain bias_ok column
 cload out 0 2p
 
 * trapezoidal, since gear at the 5 ns step damps the latch's regeneration and held it balanced.

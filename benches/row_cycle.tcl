@@ -98,7 +98,7 @@ proc row_cycle::run {folder threshold} {
 
     # the logic in place of the calibration port, with the timing generator's strobe into it
     logic_loop::compile [file join $folder logic]
-    set with_logic [list $port [logic_loop::netlist ../logic/cal_logic $threshold cmp_logic] $strobe "vcmp timing_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)\n"]
+    set with_logic [list $port [logic_loop::netlist ../logic/cal_logic $threshold cmp_logic bias_ok] $strobe "vcmp timing_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)\n"]
 
     # the search alone, in the settling row
     set search "save v(cal) v(spare) v(vdda) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)\ntran 1n 4800n 0 5n\n[row_cycle::code_lines 4790n]"

@@ -69,9 +69,16 @@ proc threshold {name span steps} {
 }
 
 # the comparator on its neighbours: the core, the stage, the bias and the buffer, their supplies,
-# and az, hh and the column level
-proc neighbours_netlist {title} {
+# and az, hh and the column level. supplies replaces the supplies' constant sources, and az opens
+# and the column ramps start seconds later than at 0.2 and 0.3 us.
+proc neighbours_netlist {title {supplies ""} {start 0}} {
     global env root col_vthr col_reset
+    if {$supplies eq ""} {
+        set supplies "vdda vdda 0 {vdd}\nvddpix vddpix 0 {vddpix}"
+    }
+    foreach {name time} {az_open 200e-9 az_shut 202e-9 ramp 300e-9 ramp_end 400e-9} {
+        set $name [format %.6g [expr {$start + $time}]]
+    }
     return "$title
 
 .include $env(SIGNOFF_HEADER)
@@ -82,20 +89,19 @@ proc neighbours_netlist {title} {
 .param level = $col_vthr
 
 xdut vddpix vdda vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain core
-xneighbours vddpix vdda vss col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd comparator_neighbours
+xneighbours vddpix vdda vss col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd bias_ok comparator_neighbours
 
 * supplies
-vdda vdda 0 {vdd}
-vddpix vddpix 0 {vddpix}
+$supplies
 vss vss 0 0
 
-* az opens at 0.2 us and the column ramps to its level through the follower's output resistance at
+* az opens at $az_open s and the column ramps to its level through the follower's output resistance at
 * dark, with hh closed throughout
-vaz az_drive 0 pwl(0 {vdd} 200n {vdd} 202n 0)
+vaz az_drive 0 pwl(0 {vdd} $az_open {vdd} $az_shut 0)
 raz az_drive az 1k
 vhh hh_drive 0 {vdd}
 rhh hh_drive hh 1k
-vcol col_drive 0 pwl(0 $col_reset 300n $col_reset 400n {level})
+vcol col_drive 0 pwl(0 $col_reset $ramp $col_reset $ramp_end {level})
 rcol col_drive col 22k
 "
 }

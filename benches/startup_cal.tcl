@@ -1,0 +1,176 @@
+#!/usr/bin/env tclsh
+# whole-circuit start-up: VDDA first, VDDPIX 10 us late, and the calibration logic's search on the
+# transistor comparator from the bias block's own bias_ok, then the threshold at the code it left.
+# One mismatch sample a run.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval startup_cal {}
+
+# rising and falling times of a trace through a level
+proc startup_cal::edges {times values level} {
+    set rises {}
+    set falls {}
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        set y0 [lindex $values $index-1]
+        set y1 [lindex $values $index]
+        if {($y0 < $level) == ($y1 < $level)} {
+            continue
+        }
+        set t0 [lindex $times $index-1]
+        set t1 [lindex $times $index]
+        set time [expr {$t0 + ($t1 - $t0) * ($level - $y0) / ($y1 - $y0)}]
+        if {$y1 >= $level} {
+            lappend rises $time
+        } else {
+            lappend falls $time
+        }
+    }
+    return [list $rises $falls]
+}
+
+# bias_ok and cal from the deck's table of time, vdda, vddpix, bias_ok and cal: bias_ok rises once
+# and stays high, cal rises once after it and falls once, and both end at a logic level of vdda
+proc startup_cal::figures {path half} {
+    set times {}
+    set ok {}
+    set cal {}
+    foreach row [measure::table $path 5] {
+        lassign $row time vdda vddpix bias_ok calibrating
+        lappend times $time
+        lappend ok $bias_ok
+        lappend cal $calibrating
+    }
+    lassign [startup_cal::edges $times $ok $half] ok_rises ok_falls
+    lassign [startup_cal::edges $times $cal $half] cal_rises cal_falls
+    if {[llength $ok_rises] != 1 || [llength $ok_falls] != 0} {
+        error "$path: bias_ok rose [llength $ok_rises] and fell [llength $ok_falls] times, not once and never"
+    }
+    if {[llength $cal_rises] != 1 || [llength $cal_falls] != 1} {
+        error "$path: cal rose [llength $cal_rises] and fell [llength $cal_falls] times, not once each"
+    }
+    if {[lindex $cal_rises 0] < [lindex $ok_rises 0]} {
+        error "$path: cal rose at [lindex $cal_rises 0] s, before bias_ok at [lindex $ok_rises 0] s"
+    }
+    return [dict create ok_rise [lindex $ok_rises 0] cal_rise [lindex $cal_rises 0] cal_fall [lindex $cal_falls 0]]
+}
+
+# clocks from the logic's first rising edge after bias_ok to the edge on which cal fell; the edges
+# are at 50 ns + k x 100 ns, and cal falls 2 ns after its edge through the bridge
+proc startup_cal::clocks {ok_rise cal_fall} {
+    set first [expr {ceil(($ok_rise - 50e-9) / 100e-9) * 100e-9 + 50e-9}]
+    return [expr {round(($cal_fall - $first) / 100e-9)}]
+}
+
+if {[file normalize [info script]] ne [file normalize $argv0]} {
+    return
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "startup_cal: $name is not set"
+        exit 2
+    }
+}
+set dir $env(SIGNOFF_DIR)
+file mkdir $dir
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches trim_deck.tcl]
+source [file join $root benches logic_loop.tcl]
+
+proc fail {message} {
+    puts stderr "startup_cal: $message"
+    foreach name {code error_mv clocks ok_us} {
+        puts "$name = failed"
+    }
+    exit 1
+}
+
+# the values that a deck echoed as "result NAME VALUE", each of names a number
+proc results {deck names} {
+    if {[catch {measure::ngspice $deck} text]} {
+        fail $text
+    }
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^result (\w+) (\S+)} $line -> key value]} {
+            dict set result $key $value
+        }
+    }
+    foreach key $names {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            fail "no $key in [file rootname $deck].log"
+        }
+    }
+    return $result
+}
+
+# VDDA ramps over 1 us from 10 ns, VDDPIX over 1 us from 11.01 us, as bias_startup's case with VDDA
+# first. A power-on reset on VDDA releases the logic at 2 us. The references and the bench's phase
+# sources stand at their levels from the start, az opens and the column ramps once VDDPIX is up.
+set vddpix_up 12.01e-6
+set supplies "vdda vdda 0 pwl(0 0 10n 0 1.01u {vdd})
+vddpix vddpix 0 pwl(0 0 11.01u 0 12.01u {vddpix})"
+set end 140e-6
+
+if {[catch {logic_loop::compile $dir} logic]} {
+    fail $logic
+}
+set logic [file tail $logic]
+set half [expr {$env(SIGNOFF_VDD) / 2.0}]
+set search [open [file join $dir startup.sp] w]
+puts $search "[neighbours_netlist {* start-up with VDDA first: the logic waits for bias_ok and trims the comparator} $supplies 13e-6]
+vtiming timing_drive 0 0
+[logic_loop::netlist $logic $half cmp_drive bias_ok 2e-6]
+.option reltol=1e-5
+
+.control
+set num_threads=1
+set wr_singlescale
+save v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(spare) v(vdda) v(vddpix) v(bias_ok)
+tran 0.5n [format %.6g $end] 0 10n
+let last = length(time) - 1
+let supply = v(vdda)\[last\]
+let code = (v(trim4)\[last\] gt supply / 2) * 16 + (v(trim3)\[last\] gt supply / 2) * 8 + (v(trim2)\[last\] gt supply / 2) * 4 + (v(trim1)\[last\] gt supply / 2) * 2 + (v(trim0)\[last\] gt supply / 2)
+let held = (v(cal)\[last\] lt supply / 2) * (v(spare)\[last\] lt supply / 2)
+echo result code \$&code
+echo result held \$&held
+wrdata startup.txt v(vdda) v(vddpix) v(bias_ok) v(cal)
+.endc
+.end"
+close $search
+set result [results [file join $dir startup.sp] {code held}]
+if {[dict get $result held] < 0.5} {
+    fail "the search had not ended with cal and spare low by [expr {$end * 1e6}] us"
+}
+if {[catch {startup_cal::figures [file join $dir startup.txt] $half} figures]} {
+    fail $figures
+}
+set code [expr {round([dict get $result code])}]
+set ok_rise [dict get $figures ok_rise]
+set clocks [startup_cal::clocks $ok_rise [dict get $figures cal_fall]]
+
+# threshold at that code with the supplies up, with the trim bench's bisection
+set deck [open [file join $dir threshold.sp] w]
+puts $deck [threshold_deck_head "* comparator threshold at the code the logic left at start-up"]
+puts $deck [set_code $code]
+puts $deck [threshold trimmed 0.05 12]
+puts $deck "echo result trimmed \$&trimmed
+echo result slope \$&slope
+echo result undecided \$&undecided
+echo result outside \$&outside
+.endc
+.end"
+close $deck
+set result [results [file join $dir threshold.sp] {trimmed slope undecided outside}]
+if {[dict get $result undecided] > 0 || [dict get $result outside] > 0} {
+    fail "[dict get $result undecided] undecided trials, [dict get $result outside] thresholds outside the span"
+}
+if {[dict get $result slope] > -0.8 || [dict get $result slope] < -1.2} {
+    fail "the stage moves cin by [dict get $result slope] V per V of column, not by about -1"
+}
+
+puts [format "code = %d" $code]
+puts [format "error_mv = %.4f" [expr {([dict get $result trimmed] - $vthr) * 1e3}]]
+puts [format "clocks = %d" $clocks]
+puts [format "ok_us = %.2f" [expr {($ok_rise - $vddpix_up) * 1e6}]]
