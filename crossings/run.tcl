@@ -37,6 +37,7 @@ set benches {
     decision      comparator                2
     trim_dac      {trim array}              2
     read_noise    {column noise}            0
+    startup_cal   {whole circuit, VDDA first} 2
 }
 
 # one job a line for xargs, each with its own folder, log and exit code
