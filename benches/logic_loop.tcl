@@ -51,3 +51,14 @@ rlimit limit_drive 0 100k
     }
     return $text
 }
+
+# control lines that echo the code on trim4..trim0 and whether cal and spare are low at the end of
+# the transient, as "result code" and "result held"
+proc logic_loop::held_lines {} {
+    return {let last = length(time) - 1
+let supply = v(vdda)[last]
+let code = (v(trim4)[last] gt supply / 2) * 16 + (v(trim3)[last] gt supply / 2) * 8 + (v(trim2)[last] gt supply / 2) * 4 + (v(trim1)[last] gt supply / 2) * 2 + (v(trim0)[last] gt supply / 2)
+let held = (v(cal)[last] lt supply / 2) * (v(spare)[last] lt supply / 2)
+echo result code $&code
+echo result held $&held}
+}

@@ -399,3 +399,20 @@ proc measure::inner_net {netlist instance path} {
     }
     error "$netlist has neither the block $block nor the net $flat"
 }
+
+# the values that a deck echoed as "result NAME VALUE", each of names a number, or an error
+proc measure::results {deck names} {
+    set text [measure::ngspice $deck]
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^result (\w+) (\S+)} $line -> key value]} {
+            dict set result $key $value
+        }
+    }
+    foreach key $names {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            error "no $key in [file rootname $deck].log"
+        }
+    }
+    return $result
+}

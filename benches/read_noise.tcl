@@ -9,7 +9,9 @@ set feedback 0.62e-12
 set offset 0.6696e-12
 set column_line 1e-12
 
-# on-resistance of the pixel switches
+# on-resistance of the pixel switches, and of the bias block's switches that pull pixel_bad and the
+# level shifter's input low once the supplies are up. Those two reach the column only through gates of
+# devices that are off, so the column line's kT/C bounds them from above.
 set on_resistance {}
 dict for {name value} [measure::noise_devices [file join $folder switches.txt] {\[gds\]}] {
     dict set on_resistance $name [expr {1.0 / $value}]
@@ -43,7 +45,8 @@ proc contribution {file groups excluded} {
             if {![string match *nfet_g5v0d10v5 $device] || ![dict exists $on_resistance $switch]} {
                 error "$file: $device has noise '$rms'"
             }
-            # the kit's negative thermal noise of a fully-on switch: 4kT R over the noise bandwidth of the column line
+            # the kit's negative or nan thermal noise of a fully-on switch: 4kT R over the noise bandwidth of the
+            # column line
             set resistance [dict get $on_resistance $switch]
             set rms [expr {sqrt(4 * $boltzmann_t * $resistance / (4 * $resistance * $column_line))}]
             puts "note: $device computed from its on-resistance of $resistance ohm"

@@ -86,21 +86,10 @@ proc fail {message} {
     exit 1
 }
 
-# the values that a deck echoed as "result NAME VALUE", each of names a number
+# the values that a deck echoed as "result NAME VALUE"
 proc results {deck names} {
-    if {[catch {measure::ngspice $deck} text]} {
-        fail $text
-    }
-    set result [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^result (\w+) (\S+)} $line -> key value]} {
-            dict set result $key $value
-        }
-    }
-    foreach key $names {
-        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
-            fail "no $key in [file rootname $deck].log"
-        }
+    if {[catch {measure::results $deck $names} result]} {
+        fail $result
     }
     return $result
 }
@@ -129,12 +118,7 @@ set num_threads=1
 set wr_singlescale
 save v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(spare) v(vdda) v(vddpix) v(bias_ok)
 tran 0.5n [format %.6g $end] 0 10n
-let last = length(time) - 1
-let supply = v(vdda)\[last\]
-let code = (v(trim4)\[last\] gt supply / 2) * 16 + (v(trim3)\[last\] gt supply / 2) * 8 + (v(trim2)\[last\] gt supply / 2) * 4 + (v(trim1)\[last\] gt supply / 2) * 2 + (v(trim0)\[last\] gt supply / 2)
-let held = (v(cal)\[last\] lt supply / 2) * (v(spare)\[last\] lt supply / 2)
-echo result code \$&code
-echo result held \$&held
+[logic_loop::held_lines]
 wrdata startup.txt v(vdda) v(vddpix) v(bias_ok) v(cal)
 .endc
 .end"
@@ -151,26 +135,11 @@ set ok_rise [dict get $figures ok_rise]
 set clocks [startup_cal::clocks $ok_rise [dict get $figures cal_fall]]
 
 # threshold at that code with the supplies up, with the trim bench's bisection
-set deck [open [file join $dir threshold.sp] w]
-puts $deck [threshold_deck_head "* comparator threshold at the code the logic left at start-up"]
-puts $deck [set_code $code]
-puts $deck [threshold trimmed 0.05 12]
-puts $deck "echo result trimmed \$&trimmed
-echo result slope \$&slope
-echo result undecided \$&undecided
-echo result outside \$&outside
-.endc
-.end"
-close $deck
-set result [results [file join $dir threshold.sp] {trimmed slope undecided outside}]
-if {[dict get $result undecided] > 0 || [dict get $result outside] > 0} {
-    fail "[dict get $result undecided] undecided trials, [dict get $result outside] thresholds outside the span"
-}
-if {[dict get $result slope] > -0.8 || [dict get $result slope] < -1.2} {
-    fail "the stage moves cin by [dict get $result slope] V per V of column, not by about -1"
+if {[catch {threshold_at_code $dir $code "* comparator threshold at the code the logic left at start-up"} trimmed]} {
+    fail $trimmed
 }
 
 puts [format "code = %d" $code]
-puts [format "error_mv = %.4f" [expr {([dict get $result trimmed] - $vthr) * 1e3}]]
+puts [format "error_mv = %.4f" [expr {($trimmed - $vthr) * 1e3}]]
 puts [format "clocks = %d" $clocks]
 puts [format "ok_us = %.2f" [expr {($ok_rise - $vddpix_up) * 1e6}]]

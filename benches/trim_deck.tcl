@@ -155,3 +155,29 @@ let code = 0
 "
     return $text
 }
+
+# the threshold at a code, with the trim bench's bisection, in folder/threshold.sp; its stage output
+# in V, or an error when a trial was undecided, a threshold fell outside the span or the stage's
+# slope is not about -1
+proc threshold_at_code {folder code title} {
+    set deck [file join $folder threshold.sp]
+    set handle [open $deck w]
+    puts $handle [threshold_deck_head $title]
+    puts $handle [set_code $code]
+    puts $handle [threshold trimmed 0.05 12]
+    puts $handle "echo result trimmed \$&trimmed
+echo result slope \$&slope
+echo result undecided \$&undecided
+echo result outside \$&outside
+.endc
+.end"
+    close $handle
+    set result [measure::results $deck {trimmed slope undecided outside}]
+    if {[dict get $result undecided] > 0 || [dict get $result outside] > 0} {
+        error "[dict get $result undecided] undecided trials, [dict get $result outside] thresholds outside the span"
+    }
+    if {[dict get $result slope] > -0.8 || [dict get $result slope] < -1.2} {
+        error "the stage moves cin by [dict get $result slope] V per V of column, not by about -1"
+    }
+    return [dict get $result trimmed]
+}

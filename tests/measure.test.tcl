@@ -537,3 +537,24 @@ case inner_net_absent_fails {
     write_file [file join $folder core.spice] ".subckt core vdda vss\nX0 a b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n.ends\n"
     raises {measure::inner_net [file join $folder core.spice] xdut xcomparator.outa}
 }
+
+# values that a deck echoes as "result NAME VALUE"
+proc result_deck {name lines} {
+    set folder [post_folder $name]
+    set deck [file join $folder deck.sp]
+    write_file $deck "* results\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n$lines\n.endc\n.end\n"
+    return $deck
+}
+case results_known_values {
+    set deck [result_deck results_known "let x = 2.5\necho result first \$&x\necho result second -4e-3"]
+    set values [measure::results $deck {first second}]
+    expr {[near [dict get $values first] 2.5 1e-9] && [near [dict get $values second] -4e-3 1e-12]}
+}
+case results_missing_name_fails {
+    set deck [result_deck results_missing "echo result first 1"]
+    raises {measure::results $deck {first second}}
+}
+case results_garbled_value_fails {
+    set deck [result_deck results_garbled "echo result first 1\necho result second none"]
+    raises {measure::results $deck {first second}}
+}

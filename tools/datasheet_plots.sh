@@ -117,4 +117,31 @@ plot "$work/row" u 1:4 w l lc rgb "#bbbbbb" t "cmp", \
      "$work/row" u 1:3 w l lc rgb "#d62728" t "gain", \
      "$work/row" u 1:2 w l lw 2 lc rgb "#1f77b4" t "out"
 PLOT
-echo "wrote $out/transfer_transistors.png, $out/trim_transfer.png, $out/transfer_model.png and $out/row_cycle.png from run $run"
+# start-up with VDDA first: the supplies at tt, bias_ok and cal at each corner, first mismatch sample
+for corner in tt ss_cold ff_hot; do
+    trace=$spec/startup_cal/${corner}_sample_1/startup.txt
+    [ -s "$trace" ] || { echo "missing $trace" >&2; exit 1; }
+    awk 'NF == 5 {print $1 * 1e6, $2, $3, $4, $5}' "$trace" > "$work/startup_$corner"
+    [ -s "$work/startup_$corner" ] || { echo "no samples in $trace" >&2; exit 1; }
+done
+
+gnuplot <<PLOT
+set terminal pngcairo size 720,440 font "sans,10"
+set output "$out/startup.png"
+set title "Start-up with VDDA first and VDDPIX 10 us late, extracted core (startup\\\\_cal, run $run)"
+set xlabel "time (us)"
+set ylabel "V"
+set xrange [0:110]
+set yrange [-0.1:3.8]
+set key outside right top
+set grid
+plot "$work/startup_tt" u 1:3 w l lc rgb "#777777" t "vddpix, tt", \\
+     "$work/startup_tt" u 1:2 w l dt 2 lc rgb "#777777" t "vdda, tt", \\
+     "$work/startup_tt" u 1:4 w l lw 2 lc rgb "#1f77b4" t "bias\\\\_ok, tt", \\
+     "$work/startup_ss_cold" u 1:4 w l lw 2 lc rgb "#2ca02c" t "bias\\\\_ok, ss\\\\_cold", \\
+     "$work/startup_ff_hot" u 1:4 w l lw 2 lc rgb "#d62728" t "bias\\\\_ok, ff\\\\_hot", \\
+     "$work/startup_tt" u 1:(\$5 + 2.0) w l lc rgb "#1f77b4" t "cal + 2 V, tt", \\
+     "$work/startup_ss_cold" u 1:(\$5 + 2.0) w l lc rgb "#2ca02c" t "cal + 2 V, ss\\\\_cold", \\
+     "$work/startup_ff_hot" u 1:(\$5 + 2.0) w l lc rgb "#d62728" t "cal + 2 V, ff\\\\_hot"
+PLOT
+echo "wrote $out/transfer_transistors.png, $out/trim_transfer.png, $out/transfer_model.png, $out/row_cycle.png and $out/startup.png from run $run"
