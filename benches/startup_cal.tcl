@@ -100,7 +100,7 @@ proc results {deck names} {
 set vddpix_up 12.01e-6
 set supplies "vdda vdda 0 pwl(0 0 10n 0 1.01u {vdd})
 vddpix vddpix 0 pwl(0 0 11.01u 0 12.01u {vddpix})"
-set end 140e-6
+set end 200e-6
 
 if {[catch {logic_loop::compile $dir} logic]} {
     fail $logic
