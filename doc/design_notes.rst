@@ -49,8 +49,23 @@ Half-VDDA tap behind a ramp
 Fast ramp read as VDDPIX up
    During a 10 us ramp at ss_cold the VDDPIX flag fell at 1.99 V and rose again only at 2.5 V, because the bias starts there and couples pixel_good up while its sink is still off (scratch deck of the bias block with 1, 10 and 100 us ramps). Without the caps on pixel_sense, pixel_bad and vdda_bad the flag did not rise at all during a 1 us ramp at tt and ff_hot. bias_ok stayed low, since the delay had only begun, but the delay could start early on a ramp of a few tens of us. A 3 x 3 um MIM holds pixel_good to vss, three more hold pixel_sense, pixel_bad and vdda_bad to vddpix, and the flag now falls above the threshold on every ramp at every corner.
 
-bias_ok delay at the crossings
-   The delay follows the bias current and VDDPIX, so it spreads further than the thresholds. ``signoff sim signoff/column.toml bias_startup --corner ss_cold --at vdd=1.98 --at vddpix=3.6 --at temp=-20`` gave a longest rise of 102.4 us, against the project's own 100 us, and the same bench at ff_hot with 1.62 V, 3.0 V and 85 C met every row, with bias_ok 4.4 us after VDDA reached its range on the slow ramp with VDDA second. A shorter delay would take that margin, so the crossing at ss_cold with both supplies high stands until the delay is made from a current that follows the thresholds' spread.
+bias_ok at the crossings
+   The delay follows the bias current and VDDPIX, so it spreads further than the thresholds. ``signoff sim signoff/column.toml bias_startup --corner ss_cold --at vdd=1.98 --at vddpix=3.6 --at temp=-20`` gave a longest rise of 102.4 us, against the project's own 100 us, and the same bench at ff_hot with 1.62 V, 3.0 V and 85 C met every row, with bias_ok 4.4 us after VDDA reached its range on the slow ramp with VDDA second.
+
+   The thresholds themselves come from MOS thresholds, and the three corners of CI pair slow with cold and fast with hot, where process and temperature move them in opposite directions. At the other crossings they add. DC sweeps of the bias block alone (scratch deck of ``build/netlist/bias.spice`` at commit c2de690, VDDPIX swept with VDDA at 1.8 V, VDDA swept with VDDPIX at 3.0 V, the threshold where pixel_bad or vdda_bad falls through 1.5 V) gave:
+
+   =======  ================  ================  ================  =============  =============  =============
+   Process  VDDPIX at -20 C   VDDPIX at 27 C    VDDPIX at 85 C    VDDA at -20 C  VDDA at 27 C   VDDA at 85 C
+   =======  ================  ================  ================  =============  =============  =============
+   ss       2.937 V           2.947 V           2.957 V           1.546 V        1.572 V        1.608 V
+   tt       2.867 V           2.885 V           2.909 V           1.491 V        1.519 V        1.558 V
+   ff       2.815 V           2.843 V           2.883 V           1.448 V        1.481 V        1.527 V
+   =======  ================  ================  ================  =============  =============  =============
+
+   The VDDA threshold spans 160 mV. bias_ok must stay low until a slow ramp has reached 1.62 V, so the delay must outlast the ramp from the threshold to 1.62 V, 87 us at ff and -20 C on the 1 ms ramp to 1.98 V, while at ss and 85 C VDDA at 1.62 V stands only 12 mV above the threshold and vdda_bad settles at 0.34 V, so the detector and the delay crawl. ``make crossings`` at commit eba550c found: at ff, -20 C, bias_ok rose 2.6 us before the supplies were in range on the slow ramps with VDDPIX first (bias_ok_low missed), and at ff, 85 C with the passives high 6.6 us before on the slow ramps with VDDA first; at ss, 85 C with both supplies low, bias_ok rose 1517 us and 1803 us after the supplies in two of the fast ramps and not within 2.5 ms on the slow ramps, and the start-up case gave no code within 200 us; at ss, -20 C with both supplies and the passives low, bias_ok did not rise in any case, since the higher bias current of the low resistors lifts the thresholds to 3.071 V and 1.629 V, above both ranges (the same DC sweeps at that corner), and the start-up case gave no code. A delay that fits every crossing would have to hold within a factor of about 1.15, and the thresholds within about 1% of the range, which needs a reference that does not follow the MOS thresholds, such as a bandgap. None is drawn, and the crossings stand in ``signoff/pending``.
+
+Noise of the supply-good switches
+   The first ``make crossings`` after bias_ok was merged stopped ``read_noise`` at ss, -20 C, 1.98 V and 3.6 V: the kit gave nan channel noise for the two thick nfets that sit fully on once the supplies are up, the one that pulls pixel_bad low and the level shifter's pull-down, so every noise summary held a nan. ``read_noise`` fails on such a value unless the device is a switch whose on-resistance the deck has printed, and then it counts the column line's kT/C for it. The deck now prints the on-resistance of both switches too (7.7 kOhm at that crossing). Their nodes reach the column only through gates of devices that are off, so that figure is an upper bound, and it put the read noise at that crossing at 428 uV (``signoff sim signoff/column.toml read_noise --corner ss_cold --at vdd=1.98 --at vddpix=3.6``). At tt, ss_cold and ff_hot the kit gave both devices finite noise, and the figures were 454, 405 and 508 uV.
 
 Stage and buffer
 ----------------
