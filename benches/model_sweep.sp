@@ -56,10 +56,13 @@ vspare spare_drive 0 0
 rspare spare_drive spare 1k
 
 * rows: settle, then one for each photocurrent
-ipd pd 0 pwl(0 0 10u 0 10.002u {i_1} 20u {i_1}
-+ 20.002u {i_2} 30u {i_2} 30.002u {i_3} 40u {i_3} 40.002u {i_4} 50u {i_4} 50.002u {i_5} 60u {i_5}
-+ 60.002u {i_6} 70u {i_6} 70.002u {i_7} 80u {i_7} 80.002u {i_8} 90u {i_8} 90.002u {i_9} 100u {i_9}
-+ 100.002u {i_10} 110u {i_10} 110.002u {i_11} 120u {i_11})
+vphoto photo 0 pwl(0 0 10u 0 10.002u {i_1 * 1e9} 20u {i_1 * 1e9}
++ 20.002u {i_2 * 1e9} 30u {i_2 * 1e9} 30.002u {i_3 * 1e9} 40u {i_3 * 1e9} 40.002u {i_4 * 1e9} 50u {i_4 * 1e9} 50.002u {i_5 * 1e9} 60u {i_5 * 1e9}
++ 60.002u {i_6 * 1e9} 70u {i_6 * 1e9} 70.002u {i_7 * 1e9} 80u {i_7 * 1e9} 80.002u {i_8 * 1e9} 90u {i_8 * 1e9} 90.002u {i_9 * 1e9} 100u {i_9 * 1e9}
++ 100.002u {i_10 * 1e9} 110u {i_10 * 1e9} 110.002u {i_11 * 1e9} 120u {i_11 * 1e9})
+* photocurrent in nA on photo, drawn from pd until pd nears ground, as in row_cycle. The kit's photodiode
+* model stops the time step near 0.1 V of forward bias, which the row at ten times saturation reaches.
+bpd pd 0 i = v(photo) * 1e-9 * 0.5 * (1 + tanh((v(pd) - 0.1) / 0.025))
 
 xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain bias_ok column
 cload out 0 2p

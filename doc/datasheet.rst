@@ -50,6 +50,10 @@ One row takes 100 clocks of 10 MHz. The photodiode and C_OF are reset to 1.5 V, 
      - VDDA
      - out
      - 1 when the low-gain reading is selected
+   * - bias_ok
+     - VDDA
+     - out
+     - 1 once both supplies are in range and the bias has settled, for the calibration logic
 
 Electrical characteristics
 --------------------------
@@ -229,6 +233,10 @@ Curves
 .. figure:: row_cycle.png
 
    The whole run of ``row_cycle`` at tt in S4. The calibration logic trims the comparator in the first row (its strobes on ``cmp``), then every row is strobed by the timing generator through the logic, and ``gain`` selects the low-gain reading for the mid, saturating and brighter rows.
+
+.. figure:: startup.png
+
+   The start-up case of ``startup_cal`` in S5 at each corner, first mismatch sample: VDDA ramps first and VDDPIX 10 us later (shown at tt), ``bias_ok`` rises once both supplies are in range and the bias has settled, and ``cal`` (lifted by 2 V) is high while the logic trims the comparator.
 
 .. figure:: transfer_transistors.png
 

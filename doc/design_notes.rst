@@ -177,7 +177,7 @@ Benches under a capacitor off by ten
    With C_OF drawn at 4.4 x 4.4 um, the low-gain column of ``full_well`` drove the photodiode below ground after its low-gain sample, and ngspice stopped with a collapsed time step on ``low_pd`` near -0.1 V. A scratch deck with the kit's pw2nd_05v5 diode alone and an ideal 12 nA source held the node at exactly -0.1 V, and with the diode replaced by a capacitor the node went to -0.43 V without trouble, so the step collapses in the kit's diode model. Its sidewall built-in potential (php) is 0.2 V, so with the default coefficient of 0.5 the forward form of its depletion charge starts at 0.1 V, which may be the cause (not traced further). With C_O at a tenth, ``row_cycle``'s well step stopped because the low-gain ladder never reached 0.90 V. ``full_well`` now fades its ladder's photocurrent out as the photodiode nears ground, as ``row_cycle`` does, and its ladder starts at 0.06 of the design current, so that a well of a tenth still has two rows below 0.90 V. With C_OF at a tenth it gives a full-well ratio of 2.52 at tt against 18.95 without the fault (``signoff sim signoff/column.toml full_well --corner tt`` on a patched copy), and that case is the planted fault ``overflow_capacitor_tenth``.
 
 Photodiode driven past ground
-   With the logic in the loop, ``row_cycle`` at tt stopped at 80 us with a collapsed time step on ``pd``, at the end of the row at ten times saturation, whose photocurrent takes the photodiode below ground within its integration. The same row had passed without the logic, where the time steps fell elsewhere. The kit's photodiode model stops the step near 0.1 V of forward bias (see the note above), so the bench's photocurrent now fades out as ``pd`` nears ground, through a tanh of 25 mV width centred at 0.1 V, and is unchanged above 0.2 V, where every other row stays. At tt the row at ten times saturation still read 542 mV above full scale with ``gain`` high (``signoff sim signoff/column.toml row_cycle --corner tt``).
+   With the logic in the loop, ``row_cycle`` at tt stopped at 80 us with a collapsed time step on ``pd``, at the end of the row at ten times saturation, whose photocurrent takes the photodiode below ground within its integration. The same row had passed without the logic, where the time steps fell elsewhere. The kit's photodiode model stops the step near 0.1 V of forward bias (see the note above), so the bench's photocurrent now fades out as ``pd`` nears ground, through a tanh of 25 mV width centred at 0.1 V, and is unchanged above 0.2 V, where every other row stays. At tt the row at ten times saturation still read 542 mV above full scale with ``gain`` high (``signoff sim signoff/column.toml row_cycle --corner tt``). The model's transistor sweep kept a plain current source, and in the clean-clone run of CI at commit 36e1efb it stopped at tt with a time step too small at 113.8 us, in its row at ten times saturation, after the bias_ok merge had moved its time steps. It now fades its photocurrent the same way, and ``signoff sim signoff/column.toml model`` at tt, ss_cold and ff_hot gave model_agreement 0.76, 1.07 and 0.53%.
 
 Logic bench voided by its fault
    With the planted fault that drops the strobe substitution, ``cal_logic`` printed ``clocks = failed`` for the cases that never held a code, so the run gave no value and the fault was not caught with a figure. A case that never holds a code now counts at the bench's bound of 200 clocks, and the fault gives 192 failures and 200 clocks (``signoff sim signoff/column.toml cal_logic`` on a patched copy).

@@ -41,12 +41,12 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - Every VDDA bias current comes from the VDDPIX bias. With VDDA first and VDDPIX 10 us late, a start-up search sees no trim current and leaves about 32 mV of error.
      - Defeats the trimmed threshold in an allowed supply order
      - The bias block gives ``bias_ok``, and the calibration waits for it and a settle count.
-     - Not built yet, listed in ``signoff/pending`` under ``bias_ok`` and ``startup-calibration``. The logic waits for ``bias_ok`` and a settle count (``cal_logic``), but the bias block does not give it yet
+     - ``startup_cal`` runs the whole circuit with VDDA first and VDDPIX 10 us late, the logic's search on the extracted comparator from the bias block's own ``bias_ok``, and prints the code and the threshold error at tt, ss_cold and ff_hot with two mismatch samples each (rows ``startup_error`` and ``startup_clocks``). At two crossings ``bias_ok`` comes late or never and the case gives no code (``signoff/pending``, ``crossing-startup``)
    * - 7
      - The keep-or-clear search truncates, so its residual was 0 to +2.6 mV, and the step grows to 3.2 mV at ss_cold.
      - About 0.2 mV of margin on the trimmed threshold
      - A spare unit offsets the search by half a step so that it rounds, and the step is sized for at most 2.5 mV at ss_cold.
-     - ``trim`` prints ``step_mv`` with the trimmed error at every corner (row ``trim_step``, still above 2.5 mV at tt and ff_hot and listed in ``signoff/pending``)
+     - ``trim`` prints ``step_mv`` with the trimmed error at every corner (row ``trim_step``)
    * - 8
      - The noise plan left out the pixel noise in both samples and kT/C_F when AZ opens.
      - Reads the noise low
@@ -71,7 +71,7 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - ``bias_ok`` would come from the VDDPIX bias into 1.8 V standard cells, which puts about twice the rated voltage on their gate oxide and drives an unpowered cell when VDDPIX rises first.
      - Damages the calibration logic
      - ``bias_ok`` is a VDDA-level output made by a thick-oxide level shifter that stays low until both supplies are up, and ``bias_startup`` checks its high level.
-     - Not built yet, listed under ``bias_ok``
+     - The level shifter's pull-down is a thick nfet driven from VDDPIX, and only VDDA reaches the gates of its 1.8 V pull-up and inverter. ``bias_startup`` checks the high level against vdda and that ``bias_ok`` stays low until both supplies are in range, for both supply orders and ramps of 1 us, 10 us and 1 ms (rows ``bias_ok_low``, ``bias_ok_high`` and ``bias_ok_rise``); five crossings miss (``signoff/pending``, ``crossing-bias-ok``)
    * - 13
      - At ff_hot in the column, with the stage output 11 mV below V_THR at the strobe, both StrongARM outputs stayed near 0.75 V for the whole strobe and ``gain`` kept the previous row's value.
      - A saturation decision that is not made reads the wrong gain near the switch-over
