@@ -3,7 +3,7 @@ wardlightcolumn datasheet
 
 wardlightcolumn is one column of a wide-dynamic-range image sensor on the SkyWater SKY130 kit (sky130A). A 3T pixel stores the charge beyond its photodiode's swing in a lateral overflow capacitor C_OF of 14 x 14 um, and the column reads each row at two gains. The high-gain reading comes from the photodiode alone, the low-gain reading from the photodiode after it has shared its charge with C_OF. A StrongARM comparator with a 5-bit current trim selects one of them per row, and a two-stage Miller buffer drives the selected reading into 2 pF.
 
-Every figure below names its run and its netlist. Run S4 is `.ci/run` on a clean clone of commit 58a8286 (2026-12-25). In S4 the core (pixel, comparator, trim array) was simulated from its extracted layout, and every other block from its schematic. The calibration logic ran from its RTL, inside ngspice through d_cosim in the row cycle. A figure marked *schematic* comes from a block that is not drawn, or from the read noise, which is defined on the schematic. A figure marked *model* comes from the real-number SystemVerilog model, whose parameters the ``model`` bench takes from block simulations at the same corner.
+Every figure below names its run and its netlist. Run S6 is `.ci/run` on a clean clone of commit 493dbc9 (2026-12-25). In S6 the core (pixel, comparator, trim array) was simulated from its extracted layout, and every other block from its schematic. The calibration logic ran from its RTL, inside ngspice through d_cosim in the row cycle. A figure marked *schematic* comes from a block that is not drawn, or from the read noise, which is defined on the schematic. A figure marked *model* comes from the real-number SystemVerilog model, whose parameters the ``model`` bench takes from block simulations at the same corner.
 
 Operation
 ---------
@@ -58,7 +58,7 @@ One row takes 100 clocks of 10 MHz. The photodiode and C_OF are reset to 1.5 V, 
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_hot (ff, 85 C, 1.98 V and 3.6 V), and over the fixed-seed mismatch samples where a row has them (20 a corner for the trim rows, 5 for the decision rows). Typical is tt, or the median of its samples.
+Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_hot (ff, 85 C, 1.98 V and 3.6 V), and over the fixed-seed mismatch samples where a row has them (20 a corner for the trim rows, 5 for the decision and replay rows, 2 for the start-up rows). Typical is tt, or the median of its samples.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - Typ
      - Max
      - Unit
-     - Source (S4)
+     - Source (S6)
    * - High-gain full well
      - 3.8
      - 6.3
@@ -119,26 +119,26 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - mV
      - extracted
    * - Read noise at high gain, reset kTC excluded, estimate from .noise (at most 700 uV)
-     - 413
-     - 462
-     - 515
+     - 405
+     - 454
+     - 508
      - uV
      - schematic
    * - Supply current, both supplies (at most 60 uA at tt)
      - 36.2
      - 49.4
-     - 69.6
+     - 69.7
      - uA
      - extracted
    * - Comparator threshold error after trim (within 5 mV)
-     - -1.93
-     - -0.19
-     - 0.91
+     - -1.97
+     - -0.24
+     - 0.92
      - mV
      - extracted
    * - Comparator threshold error before trim (stretch, within 5 mV)
      - -16.2
-     - 3.2
+     - 2.9
      - 19.8
      - mV
      - extracted
@@ -149,9 +149,9 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - mV
      - extracted
    * - Trim DNL (at most 0.5 LSB)
-     - 0.03
-     - 0.10
-     - 0.15
+     - 0.02
+     - 0.11
+     - 0.21
      - LSB
      - extracted
    * - Decision time, strobe to resolved latch (project: at most 50 ns)
@@ -161,9 +161,9 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - ns
      - extracted
    * - Threshold error after the logic's search on the transistors (project: within 5 mV)
-     - -1.45
-     - -0.17
-     - 1.08
+     - -1.75
+     - -0.16
+     - 1.10
      - mV
      - extracted, RTL
    * - Clocks from bias_ok to the held code (at most 40)
@@ -172,16 +172,28 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - 37
      -
      - RTL
+   * - Threshold error after a start-up with VDDA first, the search from the bias block's bias_ok (project: within 5 mV)
+     - -1.48
+     - -0.40
+     - 0.44
+     - mV
+     - extracted, RTL
+   * - Clocks from bias_ok to the held code at that start-up (at most 40)
+     - 34
+     - 34
+     - 34
+     -
+     - extracted, RTL
    * - Model against transistors over the sweep (at most 2% of full scale)
-     - 0.71
-     - 0.71
+     - 0.53
+     - 0.76
      - 1.07
      - %
      - model
    * - Dynamic range with reset kTC (stretch: at least 86 dB)
-     - 80.2
+     - 80.3
      - 81.8
-     - 82.9
+     - 83.0
      - dB
      - model
    * - Routed logic: setup and hold slack, slow and fast with 5% derate
@@ -220,31 +232,43 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - 5.55
      - uA
      - schematic
+   * - bias_ok rise after both supplies are in range and the bias has settled (project: at most 100 us)
+     - 53.8
+     - 67.4
+     - 77.5
+     - us
+     - schematic
+   * - bias_ok high level over vdda (project: at least 0.9)
+     - 1.00
+     - 1.00
+     - 1.00
+     -
+     - schematic
 
-The supply current follows the bias block's beta multiplier, so it is 36.2 uA at ss_cold and 69.6 uA at ff_hot. The specification bounds it at tt only. The 37 clocks of the logic are for a reset released with ``bias_ok`` already high; from ``bias_ok`` the code is held after 35.
+The supply current follows the bias block's beta multiplier, so it is 36.2 uA at ss_cold and 69.7 uA at ff_hot. The specification bounds it at tt only. The 37 clocks of the logic are for a reset released with ``bias_ok`` already high; from ``bias_ok`` the code is held after 35.
 
 Curves
 ------
 
 .. figure:: transfer_model.png
 
-   Selected output against photocurrent at each corner, from the ``model`` bench in S4: points from the transistor column, lines from the real-number model with its parameters from the block runs at the same corner.
+   Selected output against photocurrent at each corner, from the ``model`` bench in S6: points from the transistor column, lines from the real-number model with its parameters from the block runs at the same corner.
 
 .. figure:: row_cycle.png
 
-   The whole run of ``row_cycle`` at tt in S4. The calibration logic trims the comparator in the first row (its strobes on ``cmp``), then every row is strobed by the timing generator through the logic, and ``gain`` selects the low-gain reading for the mid, saturating and brighter rows.
+   The whole run of ``row_cycle`` at tt in S6. The calibration logic trims the comparator in the first row (its strobes on ``cmp``), then every row is strobed by the timing generator through the logic, and ``gain`` selects the low-gain reading for the mid, saturating and brighter rows.
 
 .. figure:: startup.png
 
-   The start-up case of ``startup_cal`` in S5 at each corner, first mismatch sample: VDDA ramps first and VDDPIX 10 us later (shown at tt), ``bias_ok`` rises once both supplies are in range and the bias has settled, and ``cal`` (lifted by 2 V) is high while the logic trims the comparator.
+   The start-up case of ``startup_cal`` in S6 at each corner, first mismatch sample: VDDA ramps first and VDDPIX 10 us later (shown at tt), ``bias_ok`` rises once both supplies are in range and the bias has settled, and ``cal`` (lifted by 2.4 V) is high while the logic trims the comparator.
 
 .. figure:: transfer_transistors.png
 
-   Reading at out against the charge collected in one integration, from ``full_well`` in S4. The lines are the high-gain trace of a column whose comparator is held at high gain, and the points are the low-gain ladder. The high-gain trace flattens at the barrier, at 6.3 fC at tt.
+   Reading at out against the charge collected in one integration, from ``full_well`` in S6. The lines are the high-gain trace of a column whose comparator is held at high gain, and the points are the low-gain ladder. The high-gain trace flattens at the barrier, at 6.3 fC at tt.
 
 .. figure:: trim_transfer.png
 
-   Steered trim current against code for the 20 mismatch samples at tt, in LSB of each sample's own end points, from ``trim_dac`` in S4.
+   Steered trim current against code for the 20 mismatch samples at tt, in LSB of each sample's own end points, from ``trim_dac`` in S6.
 
 .. figure:: layout_core.png
 
@@ -253,4 +277,4 @@ Curves
 Not met or not built
 --------------------
 
-The dynamic range, a stretch row, is 80.2 to 82.9 dB against 86 dB: the noise floor of about 60 electrons is half read noise and half the photodiode's reset kTC, which this row cycle does not cancel. The low-gain hold error reads 1.013 mV at ff, 85 C and both supplies low against the project's own 1 mV (``make crossings`` at commit c966652). The supply-good output ``bias_ok`` is not built, so the benches give the calibration logic ``bias_ok`` from a bench source, and the start-up case with VDDPIX late is not run. ``signoff/pending`` lists each of them.
+The dynamic range, a stretch row, is 80.3 to 83.0 dB against 86 dB: the noise floor of about 60 electrons is half read noise and half the photodiode's reset kTC, which this row cycle does not cancel. ``make crossings`` (``bias_startup`` and ``startup_cal`` at commit eba550c, every other bench at 10a7891 with the same inputs) read the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low against the project's own 1 mV, and found ``bias_ok`` out of its rows at five crossings: 102.4 us late at ss, -20 C with both supplies high, early on a slow ramp at ff, -20 C and at ff, 85 C with the passives high, about 1.5 ms late or later at ss, 85 C with both supplies low, and never high at ss, -20 C with the passives low, where the start-up case gives no code either. The supply detectors take their thresholds from MOS thresholds, which spread by 160 mV on VDDA over process and temperature. ``signoff/pending`` lists each of them.

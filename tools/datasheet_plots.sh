@@ -132,7 +132,7 @@ set title "Start-up with VDDA first and VDDPIX 10 us late, extracted core (start
 set xlabel "time (us)"
 set ylabel "V"
 set xrange [0:110]
-set yrange [-0.1:3.8]
+set yrange [-0.1:4.6]
 set key outside right top
 set grid
 plot "$work/startup_tt" u 1:3 w l lc rgb "#777777" t "vddpix, tt", \\
@@ -140,8 +140,8 @@ plot "$work/startup_tt" u 1:3 w l lc rgb "#777777" t "vddpix, tt", \\
      "$work/startup_tt" u 1:4 w l lw 2 lc rgb "#1f77b4" t "bias\\\\_ok, tt", \\
      "$work/startup_ss_cold" u 1:4 w l lw 2 lc rgb "#2ca02c" t "bias\\\\_ok, ss\\\\_cold", \\
      "$work/startup_ff_hot" u 1:4 w l lw 2 lc rgb "#d62728" t "bias\\\\_ok, ff\\\\_hot", \\
-     "$work/startup_tt" u 1:(\$5 + 2.0) w l lc rgb "#1f77b4" t "cal + 2 V, tt", \\
-     "$work/startup_ss_cold" u 1:(\$5 + 2.0) w l lc rgb "#2ca02c" t "cal + 2 V, ss\\\\_cold", \\
-     "$work/startup_ff_hot" u 1:(\$5 + 2.0) w l lc rgb "#d62728" t "cal + 2 V, ff\\\\_hot"
+     "$work/startup_tt" u 1:(\$5 + 2.4) w l lc rgb "#1f77b4" t "cal + 2.4 V, tt", \\
+     "$work/startup_ss_cold" u 1:(\$5 + 2.4) w l lc rgb "#2ca02c" t "cal + 2.4 V, ss\\\\_cold", \\
+     "$work/startup_ff_hot" u 1:(\$5 + 2.4) w l lc rgb "#d62728" t "cal + 2.4 V, ff\\\\_hot"
 PLOT
 echo "wrote $out/transfer_transistors.png, $out/trim_transfer.png, $out/transfer_model.png, $out/row_cycle.png and $out/startup.png from run $run"

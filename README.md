@@ -12,7 +12,7 @@ The photodiode and C_OF are hard-reset to `vrst` through RST and a fully open OV
 
 ## Results
 
-All figures are from one run, S4: `.ci/run` on a clean clone of commit 58a8286, 2026-12-25, which ran the measurement tests (145 passed, 0 failed), `signoff run signoff/column.toml` and `signoff run signoff/core.toml` in 1676 s on 8 cores. Both ended SIGNOFF PASS. The core (pixel, comparator and trim array) was simulated from its extracted layout in every bench of the column except `read_noise`, which the specification defines on the schematic. Every other block is simulated from its schematic, and the calibration logic from its RTL in Icarus, inside ngspice through d_cosim where it acts on the transistors. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over the fixed-seed mismatch samples where the row has them (20 for the trim rows, 5 for the decision and replay rows). The limits are the specification's, except the rows marked as the project's own.
+All figures are from one run, S6: `.ci/run` on a clean clone of commit 493dbc9, 2026-12-25, which ran the measurement tests (158 passed, 0 failed), `signoff run signoff/column.toml` and `signoff run signoff/core.toml` in 1925 s on 8 cores. Both ended SIGNOFF PASS. The core (pixel, comparator and trim array) was simulated from its extracted layout in every bench of the column except `read_noise`, which the specification defines on the schematic. Every other block is simulated from its schematic, and the calibration logic from its RTL in Icarus, inside ngspice through d_cosim where it acts on the transistors. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over the fixed-seed mismatch samples where the row has them (20 for the trim rows, 5 for the decision and replay rows, 2 for the start-up rows). The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -22,16 +22,16 @@ All figures are from one run, S4: `.ci/run` on a clean clone of commit 58a8286, 
 | supply_current, both supplies at tt | at most 60 uA | 49.4 uA | tt | extracted core |
 | full_well_ratio, low-gain over high-gain full well | at least 10 | 14.7 | ss_cold | extracted core |
 | gain_ratio (stretch) | at least 16 | 35.7 | ff_hot | extracted core |
-| threshold_error_trimmed | within 5 mV | -1.93 mV (-1.93 to 0.91) | tt | extracted core |
+| threshold_error_trimmed | within 5 mV | -1.97 mV (-1.97 to 0.92) | tt | extracted core |
 | threshold_error_untrimmed (stretch, printed) | within 5 mV | 19.8 mV (-16.2 to 19.8), missed | ff_hot | extracted core |
-| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.148 LSB | ss_cold | extracted core |
+| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.214 LSB | ss_cold | extracted core |
 | buffer_settling, 0.1% of a 0.5 V step into 2 pF | at most 1000 ns | 498 ns | ss_cold | schematic |
 | buffer_stability, phase margin | at least 55 deg | 65.4 deg | ff_hot | schematic |
 | ota_stability, phase margin | at least 55 deg | 83.5 deg | ff_hot | schematic |
 | bias_startup, column current after start-up | at least 1 uA | 2.96 uA | ss_cold | schematic |
-| read_noise at high gain, estimate from .noise | at most 700 uV | 515 uV | ff_hot | schematic |
+| read_noise at high gain, estimate from .noise | at most 700 uV | 508 uV | ff_hot | schematic |
 | model_agreement, model against transistors over the sweep | at most 2% of full scale | 1.07% | ss_cold | model against extracted core |
-| dynamic_range (stretch), low-gain well over the noise floor with reset kTC | at least 86 dB | 80.2 dB, missed | ff_hot | model |
+| dynamic_range (stretch), low-gain well over the noise floor with reset kTC | at least 86 dB | 80.3 dB, missed | ff_hot | model |
 | calibration_bench, failures of the logic's bench | 0 | 0 | | RTL |
 | calibration_clocks | at most 40 | 37 | | RTL |
 | calibration_reset, unknown outputs after reset | 0 | 0 | | RTL |
@@ -50,22 +50,26 @@ All figures are from one run, S4: `.ci/run` on a clean clone of commit 58a8286, 
 | decision (own), every firing from 0.1 to 30 mV either side resolved the right way | 1 | 1 | every corner | extracted core |
 | decision_time (own), longest strobe to resolved latch | at most 50 ns | 38.4 ns | ss_cold | extracted core |
 | decision_time_small (own), the same at 0.1 mV | at most 50 ns | 38.4 ns | ss_cold | extracted core |
-| replay_error (own), threshold at the logic's code on the transistors | within 5 mV | -1.45 mV (-1.45 to 1.08) | ff_hot | extracted core, RTL through d_cosim |
+| replay_error (own), threshold at the logic's code on the transistors | within 5 mV | -1.75 mV (-1.75 to 1.10) | ss_cold | extracted core, RTL through d_cosim |
 | replay_clocks (own) | at most 40 | 35 | every corner | extracted core, RTL through d_cosim |
+| startup_error (own), threshold after a start-up with VDDA first and VDDPIX 10 us late, the search from the bias block's bias_ok | within 5 mV | -1.48 mV (-1.48 to 0.44) | ff_hot | extracted core, RTL through d_cosim |
+| startup_clocks (own), from the first clock edge after bias_ok | at most 40 | 34 | every corner | extracted core, RTL through d_cosim |
+| bias_ok_low (own), low until both supplies are in range, both orders, ramps of 1 us, 10 us and 1 ms | 1 | 1 | every corner | schematic |
+| bias_ok_high (own), high level over vdda | at least 0.9 | 1.00 | every corner | schematic |
+| bias_ok_rise (own), from both supplies in range and the bias settled to bias_ok | at most 100 us | 77.5 us | ss_cold | schematic |
 | core: DRC (KLayout on one thread, Magic) and LVS | 0 errors, match | 0 errors, match | | layout |
 | core: trim_matching_core (own) | at most 0.5 LSB | 0.135 LSB | ss_cold | extracted core |
 | core: trim_centroid (own), binary group centroids from the array's centre | at most 0.1 um | 0 um | | layout |
 | core: trim_gradient (own), DNL of a 1%/um gradient | at most 0.01 LSB | 0 LSB | | layout |
 | planted faults: a trim unit off the centroid, one trim bit's gates swapped (core); C_OF at a tenth, the logic's strobe not substituted (column) | caught | 4 of 4 caught | | |
 
-The wells that `row_cycle` measured at its own corner in S4, and from which it set its dim, mid and saturating currents, were 6.3 fC and 119 fC at tt, 9.0 fC and 132 fC at ss_cold, and 3.8 fC and 106 fC at ff_hot. The calibration logic's search in the settling row left code 15 at every corner. The row cycle at tt read 0.467 V at dark, 0.489 V dim, 0.785 V mid and 1.014 V saturating, with `gain` low for dim and high for mid and saturating. The supply current was 36.2 uA at ss_cold and 69.6 uA at ff_hot. The read noise at tt was 462 uV, of which the column gives 177 uV, the opening of AZ 211 uV, the high-gain hold 162 uV and the buffer 334 uV. The trim searches ended between codes 4 and 25, with steps from 1.30 to 2.01 mV, and the replayed searches between codes 9 and 19. The model's noise floor at tt is 41.5 electrons of read noise and 44.2 of reset kTC on 12.1 fF, against a low-gain well of 745,000 electrons.
+The wells that `row_cycle` measured at its own corner in S6, and from which it set its dim, mid and saturating currents, were 6.3 fC and 119 fC at tt, 9.0 fC and 132 fC at ss_cold, and 3.8 fC and 106 fC at ff_hot. The calibration logic's search in the settling row left code 15 at every corner. The row cycle at tt read 0.467 V at dark, 0.489 V dim, 0.785 V mid and 1.014 V saturating, with `gain` low for dim and high for mid and saturating. The supply current was 36.2 uA at ss_cold and 69.7 uA at ff_hot. The read noise at tt was 454 uV, of which the column gives 176 uV, the opening of AZ 211 uV, the high-gain hold 162 uV and the buffer 323 uV. The trim searches ended between codes 4 and 25, with steps from 1.30 to 2.01 mV, the replayed searches between codes 9 and 19, and the start-up searches between codes 13 and 19, with `bias_ok` 46.7 to 80.8 us after VDDPIX was up. The model's noise floor at tt is 41.0 electrons of read noise and 44.3 of reset kTC on 12.2 fF, against a low-gain well of 745,000 electrons.
 
-Findings of S4 that stand open:
-- The dynamic range, a stretch row, is 80.2 to 82.9 dB against 86 dB. The noise floor is about 60 electrons, of which reset kTC, which this row cycle does not cancel, is as large as the read noise.
-- The model's worst error is 1.07% of full scale against 2%, and the hold slack of the routed logic is 0.243 ns.
+Findings of S6 that stand open:
+- The dynamic range, a stretch row, is 80.3 to 83.0 dB against 86 dB. The noise floor is about 60 electrons, of which reset kTC, which this row cycle does not cancel, is as large as the read noise.
+- The hold slack of the routed logic is 0.243 ns.
 - The dark reading on the extracted core is 0.467 V at tt against 0.451 V on the schematic (an earlier scratch run of `row_cycle`), which leaves the high-gain reading 183 mV below V_THR.
-- `make crossings` at commit c966652 (doc/crossings.rst) found the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low, against the project's own 1 mV. The circuits and layout have not changed since that commit, but `full_well`'s ladder and photocurrent have, and the logic now acts in `row_cycle`, which is not a bench of the crossings.
-- `bias_ok` is not built, so `row_cycle` and `cal_replay` give the logic `bias_ok` from a bench source.
+- `make crossings` (doc/crossings.rst, `bias_startup` and `startup_cal` at commit eba550c and every other bench at 10a7891, whose inputs are the same) found the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low, against the project's own 1 mV, and `bias_ok` out of its rows at five crossings: it rises 102.4 us after the supplies at ss, -20 C with both supplies high, before the supplies are in range on a slow ramp at ff, -20 C and at ff, 85 C with the passives high, about 1.5 ms late or not within 2.5 ms at ss, 85 C with both supplies low, and never at ss, -20 C with the passives low, where both detector thresholds lie above the ranges. At the last two the start-up case gives no code. The detectors take their thresholds from MOS thresholds, which spread by 160 mV on VDDA over process and temperature; the design notes give the figures. `row_cycle` and `model` are not benches of the crossings.
 
 The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
 
@@ -174,7 +178,7 @@ A search that loses `bias_ok` returns to code 16 with `cal` low and starts again
 
 The logic goes through the stock OpenROAD-flow-scripts on sky130hd (`flow/cal_flow.tcl`, with `flow/config.mk` and `flow/cal_logic.sdc`) on an 80 x 80 um die, with the ss 100 C 1.60 V and ff -40 C 1.95 V libraries as its slow and fast corners and 5% derates early and late. `rst_n`, `bias_ok` and `gain` are bounded by 10 ns to their first flip-flop and have no hold check. The script copies the sources beside the flow's outputs, under `build/flow`, or under the run's own folder in signoff, and reads the worst slacks from the flow's final metrics, the violations from the router's DRC report, and the unrouted nets from a count on the final database.
 
-The figures below are from S4 (see Results).
+The figures below are from S6 (see Results).
 
 | Bench | Figure | Value |
 |---|---|---|
