@@ -2,18 +2,12 @@
 # the calibration logic's search run on the transistor comparator in the column through d_cosim,
 # then the threshold at the code it left, one mismatch sample a run
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "cal_replay: $name is not set"
-        exit 2
-    }
-}
-set dir $env(SIGNOFF_DIR)
-file mkdir $dir
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
-source [file join $root benches trim_deck.tcl]
 source [file join $root benches logic_loop.tcl]
+measure::bench_env cal_replay {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
+set dir $env(SIGNOFF_DIR)
+file mkdir $dir
 
 proc fail {message} {
     puts stderr "cal_replay: $message"
@@ -23,22 +17,15 @@ proc fail {message} {
     exit 1
 }
 
-# the values that a deck echoed as "result NAME VALUE"
-proc results {deck names} {
-    if {[catch {measure::results $deck $names} result]} {
-        fail $result
-    }
-    return $result
-}
+if {[catch {
+    source [file join $root benches trim_deck.tcl]
 
-# search, the logic strobing the comparator with cal high, until the code is held
-if {[catch {logic_loop::compile $dir} logic]} {
-    fail $logic
-}
-set logic [file tail $logic]
-set half [expr {$env(SIGNOFF_VDD) / 2.0}]
-set search [open [file join $dir search.sp] w]
-puts $search "[neighbours_netlist {* calibration search by the logic on the comparator in the column}]
+    # search, the logic strobing the comparator with cal high, until the code is held; bias_ok
+    # comes from the netlist's bench source at 0.3 us
+    set logic [file tail [logic_loop::compile $dir]]
+    set half [expr {$env(SIGNOFF_VDD) / 2.0}]
+    set search [open [file join $dir search.sp] w]
+    puts $search "[neighbours_netlist {* calibration search by the logic on the comparator in the column}]
 vtiming timing_drive 0 0
 [logic_loop::netlist $logic $half cmp_drive]
 .option reltol=1e-5
@@ -52,18 +39,18 @@ meas tran cal_fall when v(cal)=$half fall=1
 echo result cal_fall \$&cal_fall
 .endc
 .end"
-close $search
-set result [results [file join $dir search.sp] {code held cal_fall}]
-if {[dict get $result held] < 0.5} {
-    fail "the search had not ended with cal and spare low by 4.8 us"
-}
-set code [expr {round([dict get $result code])}]
-# clocks from bias_ok at the logic's first edge after 0.3 us to the edge on which cal fell
-set clocks [expr {round(([dict get $result cal_fall] - 0.35e-6) / 100e-9)}]
+    close $search
+    set result [measure::results [file join $dir search.sp] {code held cal_fall}]
+    if {[dict get $result held] < 0.5} {
+        error "the search had not ended with cal and spare low by 4.8 us"
+    }
+    set code [expr {round([dict get $result code])}]
+    set clocks [logic_loop::clocks 301e-9 [dict get $result cal_fall]]
 
-# threshold at that code, with the trim bench's bisection
-if {[catch {threshold_at_code $dir $code "* comparator threshold at the code the logic left"} trimmed]} {
-    fail $trimmed
+    # threshold at that code, with the trim bench's bisection
+    set trimmed [threshold_at_code $dir $code "* comparator threshold at the code the logic left"]
+} message]} {
+    fail $message
 }
 
 puts [format "code = %d" $code]

@@ -62,3 +62,10 @@ let held = (v(cal)[last] lt supply / 2) * (v(spare)[last] lt supply / 2)
 echo result code $&code
 echo result held $&held}
 }
+
+# clocks from the logic's first rising edge after bias_ok to the edge on which cal fell; the edges
+# of the netlist's clock are at 50 ns + k x 100 ns, and cal falls 2 ns after its edge through the bridge
+proc logic_loop::clocks {ok_rise cal_fall} {
+    set first [expr {ceil(($ok_rise - 50e-9) / 100e-9) * 100e-9 + 50e-9}]
+    return [expr {round(($cal_fall - $first) / 100e-9)}]
+}

@@ -416,3 +416,14 @@ proc measure::results {deck names} {
     }
     return $result
 }
+
+# a command bench's environment from signoff: exits with 2, naming the bench, when a variable is not set
+proc measure::bench_env {bench names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} {
+            puts stderr "$bench: $name is not set"
+            exit 2
+        }
+    }
+}

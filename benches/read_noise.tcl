@@ -10,8 +10,9 @@ set offset 0.6696e-12
 set column_line 1e-12
 
 # on-resistance of the pixel switches, and of the bias block's switches that pull pixel_bad and the
-# level shifter's input low once the supplies are up. Those two reach the column only through gates of
-# devices that are off, so the column line's kT/C bounds them from above.
+# level shifter's output node low once the supplies are up. pixel_bad drives only gates of devices
+# that are off, and the level shifter only the inverter to bias_ok, so neither reaches the column
+# but through gate capacitance, and the column line's kT/C bounds them from above.
 set on_resistance {}
 dict for {name value} [measure::noise_devices [file join $folder switches.txt] {\[gds\]}] {
     dict set on_resistance $name [expr {1.0 / $value}]

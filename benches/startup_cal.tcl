@@ -29,8 +29,8 @@ proc startup_cal::edges {times values level} {
     return [list $rises $falls]
 }
 
-# bias_ok and cal from the deck's table of time, vdda, vddpix, bias_ok and cal: bias_ok rises once
-# and stays high, cal rises once after it and falls once, and both end at a logic level of vdda
+# bias_ok and cal from the deck's table of time, vdda, vddpix, bias_ok and cal: bias_ok rises through
+# half the supply once and never falls, and cal rises once, after it, and falls once
 proc startup_cal::figures {path half} {
     set times {}
     set ok {}
@@ -55,28 +55,15 @@ proc startup_cal::figures {path half} {
     return [dict create ok_rise [lindex $ok_rises 0] cal_rise [lindex $cal_rises 0] cal_fall [lindex $cal_falls 0]]
 }
 
-# clocks from the logic's first rising edge after bias_ok to the edge on which cal fell; the edges
-# are at 50 ns + k x 100 ns, and cal falls 2 ns after its edge through the bridge
-proc startup_cal::clocks {ok_rise cal_fall} {
-    set first [expr {ceil(($ok_rise - 50e-9) / 100e-9) * 100e-9 + 50e-9}]
-    return [expr {round(($cal_fall - $first) / 100e-9)}]
-}
-
 if {[file normalize [info script]] ne [file normalize $argv0]} {
     return
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        puts stderr "startup_cal: $name is not set"
-        exit 2
-    }
-}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches logic_loop.tcl]
+measure::bench_env startup_cal {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
 set dir $env(SIGNOFF_DIR)
 file mkdir $dir
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches trim_deck.tcl]
-source [file join $root benches logic_loop.tcl]
 
 proc fail {message} {
     puts stderr "startup_cal: $message"
@@ -84,14 +71,6 @@ proc fail {message} {
         puts "$name = failed"
     }
     exit 1
-}
-
-# the values that a deck echoed as "result NAME VALUE"
-proc results {deck names} {
-    if {[catch {measure::results $deck $names} result]} {
-        fail $result
-    }
-    return $result
 }
 
 # VDDA ramps over 1 us from 10 ns, VDDPIX over 1 us from 11.01 us, as bias_startup's case with VDDA
@@ -102,13 +81,12 @@ set supplies "vdda vdda 0 pwl(0 0 10n 0 1.01u {vdd})
 vddpix vddpix 0 pwl(0 0 11.01u 0 12.01u {vddpix})"
 set end 200e-6
 
-if {[catch {logic_loop::compile $dir} logic]} {
-    fail $logic
-}
-set logic [file tail $logic]
-set half [expr {$env(SIGNOFF_VDD) / 2.0}]
-set search [open [file join $dir startup.sp] w]
-puts $search "[neighbours_netlist {* start-up with VDDA first: the logic waits for bias_ok and trims the comparator} $supplies 13e-6]
+if {[catch {
+    source [file join $root benches trim_deck.tcl]
+    set logic [file tail [logic_loop::compile $dir]]
+    set half [expr {$env(SIGNOFF_VDD) / 2.0}]
+    set search [open [file join $dir startup.sp] w]
+    puts $search "[neighbours_netlist {* start-up with VDDA first: the logic waits for bias_ok and trims the comparator} $supplies 13e-6]
 vtiming timing_drive 0 0
 [logic_loop::netlist $logic $half cmp_drive bias_ok 2e-6]
 .option reltol=1e-5
@@ -122,21 +100,20 @@ tran 0.5n [format %.6g $end] 0 10n
 wrdata startup.txt v(vdda) v(vddpix) v(bias_ok) v(cal)
 .endc
 .end"
-close $search
-set result [results [file join $dir startup.sp] {code held}]
-if {[dict get $result held] < 0.5} {
-    fail "the search had not ended with cal and spare low by [expr {$end * 1e6}] us"
-}
-if {[catch {startup_cal::figures [file join $dir startup.txt] $half} figures]} {
-    fail $figures
-}
-set code [expr {round([dict get $result code])}]
-set ok_rise [dict get $figures ok_rise]
-set clocks [startup_cal::clocks $ok_rise [dict get $figures cal_fall]]
+    close $search
+    set result [measure::results [file join $dir startup.sp] {code held}]
+    if {[dict get $result held] < 0.5} {
+        error "the search had not ended with cal and spare low by [expr {$end * 1e6}] us"
+    }
+    set figures [startup_cal::figures [file join $dir startup.txt] $half]
+    set code [expr {round([dict get $result code])}]
+    set ok_rise [dict get $figures ok_rise]
+    set clocks [logic_loop::clocks $ok_rise [dict get $figures cal_fall]]
 
-# threshold at that code with the supplies up, with the trim bench's bisection
-if {[catch {threshold_at_code $dir $code "* comparator threshold at the code the logic left at start-up"} trimmed]} {
-    fail $trimmed
+    # threshold at that code with the supplies up, with the trim bench's bisection
+    set trimmed [threshold_at_code $dir $code "* comparator threshold at the code the logic left at start-up"]
+} message]} {
+    fail $message
 }
 
 puts [format "code = %d" $code]

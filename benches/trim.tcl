@@ -1,16 +1,11 @@
 #!/usr/bin/env tclsh
 # threshold of the saturation comparator in the column before and after the trim search, one mismatch sample a run
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "trim: $name is not set"
-        exit 2
-    }
-}
-set dir $env(SIGNOFF_DIR)
-file mkdir $dir
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
+measure::bench_env trim {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
+set dir $env(SIGNOFF_DIR)
+file mkdir $dir
 
 source [file join $root benches trim_deck.tcl]
 

@@ -65,7 +65,7 @@ bias_ok at the crossings
    The VDDA threshold spans 160 mV. bias_ok must stay low until a slow ramp has reached 1.62 V, so the delay must outlast the ramp from the threshold to 1.62 V, 87 us at ff and -20 C on the 1 ms ramp to 1.98 V, while at ss and 85 C VDDA at 1.62 V stands only 12 mV above the threshold and vdda_bad settles at 0.34 V, so the detector and the delay crawl. ``make crossings`` at commit eba550c found: at ff, -20 C, bias_ok rose 2.6 us before the supplies were in range on the slow ramps with VDDPIX first (bias_ok_low missed), and at ff, 85 C with the passives high 6.6 us before on the slow ramps with VDDA first; at ss, 85 C with both supplies low, bias_ok rose 1517 us and 1803 us after the supplies in two of the fast ramps and not within 2.5 ms on the slow ramps, and the start-up case gave no code within 200 us; at ss, -20 C with both supplies and the passives low, bias_ok did not rise in any case, since the higher bias current of the low resistors lifts the thresholds to 3.071 V and 1.629 V, above both ranges (the same DC sweeps at that corner), and the start-up case gave no code. A delay that fits every crossing would have to hold within a factor of about 1.15, and the thresholds within about 1% of the range, which needs a reference that does not follow the MOS thresholds, such as a bandgap. None is drawn, and the crossings stand in ``signoff/pending``.
 
 Noise of the supply-good switches
-   The first ``make crossings`` after bias_ok was merged stopped ``read_noise`` at ss, -20 C, 1.98 V and 3.6 V: the kit gave nan channel noise for the two thick nfets that sit fully on once the supplies are up, the one that pulls pixel_bad low and the level shifter's pull-down, so every noise summary held a nan. ``read_noise`` fails on such a value unless the device is a switch whose on-resistance the deck has printed, and then it counts the column line's kT/C for it. The deck now prints the on-resistance of both switches too (7.7 kOhm at that crossing). Their nodes reach the column only through gates of devices that are off, so that figure is an upper bound, and it put the read noise at that crossing at 428 uV (``signoff sim signoff/column.toml read_noise --corner ss_cold --at vdd=1.98 --at vddpix=3.6``). At tt, ss_cold and ff_hot the kit gave both devices finite noise, and the figures were 454, 405 and 508 uV.
+   The first ``make crossings`` after bias_ok was merged stopped ``read_noise`` at ss, -20 C, 1.98 V and 3.6 V: the kit gave nan channel noise for the two thick nfets that sit fully on once the supplies are up, the one that pulls pixel_bad low and the level shifter's pull-down, so every noise summary held a nan. ``read_noise`` fails on such a value unless the device is a switch whose on-resistance the deck has printed, and then it counts the column line's kT/C for it. The deck now prints the on-resistance of both switches too (7.7 kOhm at that crossing). pixel_bad drives only gates of devices that are off, and the level shifter's node only the inverter to bias_ok, so neither reaches the column but through gate capacitance, that figure is an upper bound, and it put the read noise at that crossing at 428 uV (``signoff sim signoff/column.toml read_noise --corner ss_cold --at vdd=1.98 --at vddpix=3.6``). At tt, ss_cold and ff_hot the kit gave both devices finite noise, and the figures were 454, 405 and 508 uV (``signoff sim signoff/column.toml read_noise`` at each corner).
 
 Stage and buffer
 ----------------

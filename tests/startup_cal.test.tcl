@@ -2,6 +2,7 @@
 # reading of bias_ok and cal
 source [file join $root tests stand_in.tcl]
 source [file join $root benches startup_cal.tcl]
+source [file join $root benches logic_loop.tcl]
 
 proc run_startup {name offset step {netlist cells.spice}} {
     return [run_stand_in startup_cal $name $offset $step $netlist 1]
@@ -66,5 +67,5 @@ case startup_cal_missing_table_fails {
 }
 case startup_cal_clocks_from_the_first_edge_after_bias_ok {
     # edges at 40.05 and 40.15 us; cal falls 4.5 ns after the edge at 43.45 us
-    expr {[startup_cal::clocks 40.0e-6 43.4545e-6] == 34 && [startup_cal::clocks 40.06e-6 43.4545e-6] == 33}
+    expr {[logic_loop::clocks 40.0e-6 43.4545e-6] == 34 && [logic_loop::clocks 40.06e-6 43.4545e-6] == 33}
 }

@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 820 770 0 0 {name=l72 lab=leak5}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l74 lab=start}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l75 lab=vddpix}
-T {pull-up, two in series, 22 na} 40 950 0 0 0.2 0.2 {}
+T {pull-up, two in series, 27 na at tt} 40 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=M19 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 970 0 0 {name=l76 lab=vddpix}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 220 970 0 0 {name=l80 lab=pixel_pull1}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l81 lab=vbp}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l82 lab=pixel_sense}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l83 lab=vddpix}
-T {six on vddpix over seven diodes, trips near 2.9 v at every corner} 440 950 0 0 0.2 0.2 {}
+T {six on vddpix over seven diodes, trips at 2.88 to 2.94 v at tt, ss_cold, ff_hot (dc); 2.82 to 3.07 v over the crossings} 440 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1000 0 0 {name=M21 W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l84 lab=pixel_sense}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 420 1370 0 0 {name=l148 lab=pixel_bad}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l149 lab=pixel_good}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l151 lab=vss}
-T {pull-up, 11 na, wins at low vddpix} 640 1350 0 0 0.2 0.2 {}
+T {pull-up, 13 na at tt, wins at low vddpix} 640 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1400 0 0 {name=M38 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l152 lab=vddpix}
@@ -378,7 +378,7 @@ T {balances the gate load on a ramp} 1240 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=C5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1970 0 0 {name=l224 lab=vdda_half}
 C {devices/lab_pin.sym} 1200 2030 0 0 {name=l225 lab=vdda}
-T {lvt near zero tc at 22 na, trips at vdda near 1.55 v} 40 2150 0 0 0.2 0.2 {}
+T {lvt stack against 27 na, trips at vdda 1.52 to 1.55 v at tt, ss_cold, ff_hot (dc); rises 0.6 mv/k, 1.45 to 1.63 v over the crossings} 40 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2200 0 0 {name=M54 W=0.42 L=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 2170 0 0 {name=l226 lab=vdda_sense}
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 220 2370 0 0 {name=l262 lab=vdda_bad}
 C {devices/lab_pin.sym} 180 2400 0 0 {name=l263 lab=vdda_gate}
 C {devices/lab_pin.sym} 220 2430 0 0 {name=l264 lab=vdda_sense}
 C {devices/lab_pin.sym} 220 2400 0 0 {name=l265 lab=vss}
-T {pull-up, 22 na} 440 2350 0 0 0.2 0.2 {}
+T {pull-up, 27 na at tt} 440 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2400 0 0 {name=M64 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l266 lab=vddpix}
@@ -454,7 +454,7 @@ C {devices/lab_pin.sym} 620 2370 0 0 {name=l270 lab=vdda_pull1}
 C {devices/lab_pin.sym} 580 2400 0 0 {name=l271 lab=vbp}
 C {devices/lab_pin.sym} 620 2430 0 0 {name=l272 lab=vdda_bad}
 C {devices/lab_pin.sym} 620 2400 0 0 {name=l273 lab=vddpix}
-T {charges the delay, 22 na} 40 2550 0 0 0.2 0.2 {}
+T {charges the delay, 27 na at tt} 40 2550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=M66 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 2570 0 0 {name=l274 lab=vddpix}
@@ -524,7 +524,7 @@ C {devices/lab_pin.sym} 820 2770 0 0 {name=l312 lab=delay_busy}
 C {devices/lab_pin.sym} 780 2800 0 0 {name=l313 lab=vbn}
 C {devices/lab_pin.sym} 820 2830 0 0 {name=l314 lab=vss}
 C {devices/lab_pin.sym} 820 2800 0 0 {name=l315 lab=vss}
-T {pull-up from the running bias, 22 na} 40 2950 0 0 0.2 0.2 {}
+T {pull-up from the running bias, 27 na at tt} 40 2950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3000 0 0 {name=M76 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 2970 0 0 {name=l316 lab=vddpix}

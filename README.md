@@ -116,7 +116,7 @@ The picture was drawn from the GDS that `make layout` wrote at commit 7cccccd, t
 | vrefs, vthr | VDDA | in | dark level 0.40 V and threshold 0.65 V |
 | out | VDDA | out | selected reading, 0.40 V at dark to 0.90 V at full scale |
 | gain | VDDA | out | 1 when the high-gain reading was above the threshold, which selects the low-gain reading |
-| bias_ok | VDDA | out | 1 once both supplies are within their ranges and the bias current has settled, from a thick-oxide level shifter in the bias block. The calibration logic waits on it; the column puts 20 fF of wire load on it |
+| bias_ok | VDDA | out | 1 once both supplies are within their ranges and the bias current has settled, from a thick-oxide level shifter in the bias block. The calibration logic waits on it; the column puts 20 fF of wire load on it. Met at tt, ss_cold and ff_hot, not at five crossings (see Results) |
 
 The threshold is the stage output at which `gain` turns 1 at a strobe.
 
