@@ -22,11 +22,11 @@ clean:
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/column.toml row_cycle --corner tt
 
 # the real-number model with its parameters from the blocks, against the column's sweep at tt
-model: netlists
+model: netlists layout
 	signoff sim signoff/column.toml model --corner tt
 
 # measurement tests, then sign-off of every configuration
@@ -50,7 +50,7 @@ build/layout/core.gds: layout/core.tcl
 	@grep "drc errors" $(@D)/magic.log
 
 # the shortest bench of each block at the crossings of the ranges, outside CI; writes doc/crossings.rst
-crossings: netlists
+crossings: netlists layout
 	tclsh crossings/run.tcl $(JOBS)
 
 # calibration logic: the self-checking bench and the reset test in Icarus, then the stock flow into build/flow

@@ -196,7 +196,7 @@ The figures below are from S6 (see Results).
 
 The project needs ngspice 45 with its d_cosim bridge to Icarus Verilog, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, xschem, Magic, Netgen, KLayout, Tcl 8.6, GNU make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The datasheet's curves need gnuplot. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-    make sim        # netlists, then one row cycle at tt with its readings and gain flags
+    make sim        # netlists and the core's layout, then one row cycle at tt with its readings and gain flags
     make layout     # the core's GDS under build/layout, with Magic's full-rule count of each cell
     make test       # netlists, layout, the measurement tests, signoff run on each configuration in signoff/, the pending list
     make crossings  # the shortest bench of each block at the crossings of the ranges, into doc/crossings.rst
