@@ -14,7 +14,7 @@ vbias_vdda vdda vddabias 0
 xbias vddbias vss vbn vbc ib_ota ib_buf ib_cmp ib_trim vddabias bias_ok bias
 cbias_ok bias_ok vss 20f
 vcolumn col sink 0
-xsource sink vbn vbc vss column_source
+xsource sink vbn vbc vss vddpix vss column_source
 
 * reset follows the supply and is released 10 us before the end, select stays on
 vrsts rstd vss pwl(0 0 {tpix+10n} 0 {tpix+10n+tramp} {vddpix} {tend-10u} {vddpix} {tend-10u+2n} 0)
@@ -31,6 +31,7 @@ raz vdda az 1k
 rhh vss hh 1k
 rhl vss hl 1k
 rlgo vss lgo 1k
+rlr vss lr 1k
 rcmp vss cmp 1k
 rcal vss cal 1k
 rtrim4 vdda trim4 1k
@@ -45,7 +46,7 @@ vota vdda vdda_ota 0
 vbuf vdda vdda_buf 0
 vcore vdda vdda_core 0
 xcore vddpix vdda_core vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain core
-xstage vdda_ota vss col vrefs vthr az hh hl lgo gain ib_ota mux cin stage
+xstage vdda_ota vss col vrefs vthr az hh hl lgo lr gain ib_ota mux cin stage
 xbuffer vdda_buf vss mux out out ib_buf buffer
 ccolumn col vss 1p
 cload out vss 2p

@@ -4,7 +4,7 @@
 
 .subckt comparator_neighbours vddpix vdda vss col cin vthr az hh gain ib_cmp ib_trim vrst rst ovf sel pd ofd bias_ok
 xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
-xstage vdda vss col vrefs vthr az hh hl lgo gain ib_ota mux cin stage
+xstage vdda vss col vrefs vthr az hh hl lgo lr gain ib_ota mux cin stage
 xbuffer vdda vss mux out out ib_buf buffer
 cload out vss 2p
 
@@ -33,4 +33,5 @@ vlow low vss 0
 rsel low sel 1k
 rhl low hl 1k
 rlgo low lgo 1k
+rlr low lr 1k
 .ends comparator_neighbours

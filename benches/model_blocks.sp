@@ -7,7 +7,7 @@ model parameters from the blocks: pixel and column source at the row timing, sta
 .param well_high = 5.91f well_low = 114.2f high_swing = 0.42
 .param i_high = {0.45 * well_high / 5.0u}
 .param i_low = {0.5 * well_low / 5.5u}
-.param vrst_level = 1.5 vovb_level = 1.65 vrefs_level = 0.40 vthr_level = 0.65
+.param vrst_level = 1.5 vovb_level = 1.50 vrefs_level = 0.40 vthr_level = 0.60
 
 * column line of the stage: reset level, fall in the lit rows, further falls through the high-gain
 * sample, the slopes of the ramp rows and the fall through the long low-gain sample
@@ -47,7 +47,8 @@ rcmp cmp_drive cmp 1k
 xcore vddpix vdda 0 vrst rst ovf sel pd ofd col stage_out vthr cmp drive_low drive_high drive_low drive_low drive_low
 + drive_low drive_low ib_cmp ib_trim flag core
 cflag flag 0 20f
-xsource col vbn vbc 0 column_source
+xsource col vbn vbc 0 vddpix clamp_off column_source
+vclamp_off clamp_off 0 0
 ccolumn col 0 1p
 csampling col 0 0.62p
 vpd_meter pd pd_source 0

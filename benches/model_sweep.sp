@@ -5,7 +5,7 @@ model sweep: the whole column, one row cycle for each photocurrent of the model'
 * photocurrents, ascending from dark, which benches/model.tcl chooses from the model and the full
 * wells at the corner being run and writes over these design values
 .param i_1 = 0 i_2 = 0.17n i_3 = 0.35n i_4 = 0.49n i_5 = 0.66n i_6 = 3.1n i_7 = 7.3n i_8 = 12.5n i_9 = 20.8n i_10 = 31.1n i_11 = 208n
-.param vrst_level = 1.5 vovb_level = 1.65 vrefs_level = 0.40 vthr_level = 0.65
+.param vrst_level = 1.5 vovb_level = 1.50 vrefs_level = 0.40 vthr_level = 0.60 clamp_level = 1.16
 
 * supplies
 vvddpix vddpix 0 {vddpix}
@@ -28,15 +28,20 @@ vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
 rovf ovf_drive ovf 1k
 
 * column phases
-vaz az_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
+vaz az_drive 0 pwl(0 {vdd} 800n {vdd} 802n 0 5800n 0 5802n {vdd} 6100n {vdd} 6102n 0 6700n 0 6702n {vdd} 10u {vdd}) r=0
+vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
 raz az_drive az 1k
+rlr lr_drive lr 1k
+* black-sun clamp on the column line, clocks 0 to 9
+vclamp clamp_drive 0 pulse(0 {clamp_level} 0 2n 2n 898n 10u)
+rclamp clamp_drive clamp 1k
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 rhh hh_drive hh 1k
 vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)
 rcmp cmp_drive cmp 1k
-vhl hl_drive 0 pulse(0 {vdd} 5700n 2n 2n 398n 10u)
+vhl hl_drive 0 pulse(0 {vdd} 6200n 2n 2n 398n 10u)
 rhl hl_drive hl 1k
-vlgo lgo_drive 0 pulse(0 {vdd} 5700n 2n 2n 4298n 10u)
+vlgo lgo_drive 0 pulse(0 {vdd} 6200n 2n 2n 3798n 10u)
 rlgo lgo_drive lgo 1k
 
 * calibration port idle at the mid code
@@ -64,7 +69,7 @@ vphoto photo 0 pwl(0 0 10u 0 10.002u {i_1 * 1e9} 20u {i_1 * 1e9}
 * model stops the time step near 0.1 V of forward bias, which the row at ten times saturation reaches.
 bpd pd 0 i = v(photo) * 1e-9 * 0.5 * (1 + tanh((v(pd) - 0.1) / 0.025))
 
-xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain bias_ok column
+xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain bias_ok clamp lr column
 cload out 0 2p
 
 * trapezoidal at reltol 1e-4 as in row_cycle.sp, so that the latch regenerates as it does there. At

@@ -25,11 +25,12 @@ rhh hh_drive hh 1k
 vlow low_drive 0 0
 rhl low_drive hl 1k
 rlgo low_drive lgo 1k
+rlr low_drive lr 1k
 rgain low_drive gain 1k
 
 * stage as in the column, with the OTA input taken off the summing node
 xota vdda 0 vrefs inn out ib_ota ota
-xsampler vdda 0 col sum out vrefs vthr az hh hl lgo gain mux sampler
+xsampler vdda 0 col sum out vrefs vthr az hh hl lgo gain mux lr sampler
 lbreak sum inn 1e9
 cinject inn test 1
 vtest test 0 dc 0 ac 1

@@ -1,6 +1,6 @@
 read noise at high gain, per static phase, reset kTC excluded
 
-.param vrst_level = 1.5 vovb_level = 1.65 vrefs_level = 0.40 vthr_level = 0.65
+.param vrst_level = 1.5 vovb_level = 1.50 vrefs_level = 0.40 vthr_level = 0.60
 
 vvddpix vddpix 0 {vddpix}
 vvdda vdda 0 {vdd}
@@ -15,8 +15,10 @@ vhigh high 0 {vdd}
 vpixel_high pixel_high 0 {vddpix}
 vovb ovb 0 {vovb_level}
 
-* static phase levels, altered between the analyses. Az is closed and hh open when az opens at clock 5, and az
-* is open and hh closed when hh opens at clock 56.
+* static phase levels, altered between the analyses. Az is closed and hh open when az opens at clock 8, and az
+* is open and hh closed when hh opens at clock 56. RST stays on in both, with its noise left out: the
+* photodiode's reset level is frozen from RST opening to the last sample and cancels, and a floating
+* photodiode would integrate its junction's shot noise down to 30 kHz.
 .csparam vdd_level = {vdd}
 vaz az_drive 0 {vdd}
 vhh hh_drive 0 0
@@ -27,6 +29,7 @@ raz az_drive az 1k
 rhh hh_drive hh 1k
 rhl low hl 1k
 rlgo low lgo 1k
+rlr low lr 1k
 rcmp low cmp 1k
 rcal low cal 1k
 rtrim4 high trim4 1k
@@ -45,12 +48,13 @@ rgain low gain 1k
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/trim_dac.spice
 xbias vddpix 0 vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
-xsource col vbn vbc 0 column_source
+xsource col vbn vbc 0 vddpix clamp_off column_source
+vclamp_off clamp_off 0 0
 xpixel vddpix 0 vrst rst ovf sel pd ofd col pixel
 xcomparator vdda 0 cin vthr cmp cal flag raise lower ib_cmp comparator
 xtrim vdda 0 trim0 trim1 trim2 trim3 trim4 spare ib_trim raise lower trim_dac
 xota vdda 0 vrefs sum cin ib_ota ota
-xsampler vdda 0 col sum cin vrefs vthr az hh hl lgo gain mux sampler
+xsampler vdda 0 col sum cin vrefs vthr az hh hl lgo gain mux lr sampler
 xbuffer vdda 0 mux out out ib_buf buffer
 ccolumn col 0 1p
 cphotodiode pd 0 2f
@@ -70,8 +74,8 @@ rsum_dc sum cin 1G
 
 * bench only: the charge frozen on the summing node when az opens, (C_S + C_O + C_F) v(sum) - C_S v(col)
 * - C_O v(plate) - C_F v(cin), over C_S + C_O so that read_noise.tcl refers it to the output by (C_S + C_O) / C_F.
-* The weights hold while C_S = C_F and C_O = 1.08 C_F.
-.param offset_ratio = 1.08
+* The weights hold while C_S = C_F and C_O = 0.375 C_F.
+.param offset_ratio = 0.375
 .param frozen_scale = {1 / (1 + offset_ratio)}
 efrozen_sum frozen_sum 0 sum 0 {(2 + offset_ratio) * frozen_scale}
 efrozen_column frozen_column frozen_sum col 0 {-frozen_scale}

@@ -6,7 +6,7 @@ set boltzmann_t [expr {1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15)}]
 # design values of the stage
 set sampling 0.62e-12
 set feedback 0.62e-12
-set offset 0.6696e-12
+set offset 0.232e-12
 set column_line 1e-12
 
 # on-resistance of the pixel switches, and of the bias block's switches that pull pixel_bad and the

@@ -31,9 +31,10 @@ rhl hl_drive hl 1k
 vlow low_drive 0 0
 raz low_drive az 1k
 rlgo low_drive lgo 1k
+rlr low_drive lr 1k
 rgain low_drive gain 1k
 
-xsampler vdda 0 col sum out vrefs vthr az hh hl lgo gain mux sampler
+xsampler vdda 0 col sum out vrefs vthr az hh hl lgo gain mux lr sampler
 xbuffer vdda 0 mux buffer_out buffer_out ib_buf buffer
 cbuffer_out buffer_out 0 2p
 cmux mux 0 20f

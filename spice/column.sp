@@ -2,11 +2,11 @@
 
 .include stage.sp
 
-.subckt column vddpix vdda vss rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain bias_ok
+.subckt column vddpix vdda vss rst sel ovf vrst pd az hh hl lgo cmp cal trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain bias_ok clamp lr
 xbias vddpix vss vbn vbc ib_ota ib_buf ib_cmp ib_trim vdda bias_ok bias
-xsource col vbn vbc vss column_source
+xsource col vbn vbc vss vddpix clamp column_source
 xcore vddpix vdda vss vrst rst ovf sel pd ofd col cin vthr cmp cal trim4 trim3 trim2 trim1 trim0 spare ib_cmp ib_trim gain core
-xstage vdda vss col vrefs vthr az hh hl lgo gain ib_ota mux cin stage
+xstage vdda vss col vrefs vthr az hh hl lgo lr gain ib_ota mux cin stage
 xbuffer vdda vss mux out out ib_buf buffer
 
 * wire loads

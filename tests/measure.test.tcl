@@ -139,8 +139,9 @@ proc run_post {script folder} {
 }
 case read_noise_known {
     set values [run_post read_noise.tcl [file join $cases read_noise]]
-    set expected [expr {sqrt(2e-8 + (2.08e-4) ** 2 + 1e-8 + 1e-8) * 1e6}]
-    expr {[near [dict get $values column_uv] 141.421 0.01] && [near [dict get $values autozero_uv] 208.0 0.01]
+    set autozero [expr {(0.62 + 0.232) / 0.62 * 1e-4}]
+    set expected [expr {sqrt(2e-8 + $autozero ** 2 + 1e-8 + 1e-8) * 1e6}]
+    expr {[near [dict get $values column_uv] 141.421 0.01] && [near [dict get $values autozero_uv] [expr {$autozero * 1e6}] 0.01]
           && [near [dict get $values hg_uv] $expected 0.01]}
 }
 case read_noise_switch_from_on_resistance {
@@ -557,4 +558,49 @@ case results_missing_name_fails {
 case results_garbled_value_fails {
     set deck [result_deck results_garbled "echo result first 1\necho result second none"]
     raises {measure::results $deck {first second}}
+}
+
+# reset bench: rejection of a step after RST opens, dark offset and black sun
+source [file join $root benches reset_sample.tcl]
+proc reset_values {args} {
+    set values [dict create pd_dark 1.423 pd_step 1.403 held_dark 0.405 held_step 0.406 out_dark 0.4055 gain_dark 0.001 \
+        vrefs_level 0.40 vthr_level 0.60 held_mid 0.89 held_sat 0.95 held_hundred 1.39 held_thousand 1.38 \
+        gain_mid 1.8 gain_sat 1.8 gain_hundred 1.8 gain_thousand 1.8 out_hundred 1.43 out_thousand 1.42]
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    return $values
+}
+case reset_figures_known {
+    set figures [reset_sample::figures [reset_values] 0.9]
+    expr {[near [dict get $figures step_rejection] 0.05 1e-9] && [near [dict get $figures step_mv] 20.0 1e-9]
+          && [near [dict get $figures dark_offset_mv] 5.5 1e-9] && [dict get $figures black_sun_select_ok] == 1
+          && [near [dict get $figures black_sun_margin_mv] 290.0 1e-9] && [near [dict get $figures black_sun_full_scale_mv] 520.0 1e-9]}
+}
+case reset_figures_uncancelled_step {
+    near [dict get [reset_sample::figures [reset_values held_step 0.4218] 0.9] step_rejection] 0.84 1e-9
+}
+case reset_figures_reading_falls_with_step {
+    near [dict get [reset_sample::figures [reset_values held_step 0.404] 0.9] step_rejection] -0.05 1e-9
+}
+case reset_figures_step_upward_fails {
+    raises {reset_sample::figures [reset_values pd_dark 1.403 pd_step 1.423] 0.9}
+}
+case reset_figures_worst_of_both_orders {
+    set first [reset_sample::figures [reset_values out_hundred 0.95 out_thousand 1.42 held_mid 0.62 held_sat 0.95] 0.9]
+    set second [reset_sample::figures [reset_values out_hundred 1.42 out_thousand 0.95 held_mid 0.95 held_sat 0.62] 0.9]
+    expr {[near [dict get $first black_sun_full_scale_mv] 50.0 1e-9] && [near [dict get $second black_sun_full_scale_mv] 50.0 1e-9]
+          && [near [dict get $first black_sun_margin_mv] 20.0 1e-9] && [near [dict get $second black_sun_margin_mv] 20.0 1e-9]}
+}
+case reset_figures_black_sun_on_high_gain {
+    expr {[dict get [reset_sample::figures [reset_values gain_sat 0.02] 0.9] black_sun_select_ok] == 0}
+}
+case reset_figures_dark_on_low_gain_fails {
+    raises {reset_sample::figures [reset_values gain_dark 1.8] 0.9}
+}
+case reset_figures_missing_fails {
+    raises {reset_sample::figures [dict remove [reset_values] held_step] 0.9}
+}
+case reset_figures_failed_measure_fails {
+    raises {reset_sample::figures [reset_values out_thousand failed] 0.9}
 }

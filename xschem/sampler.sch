@@ -17,6 +17,7 @@ C {devices/ipin.sym} -600 -330 0 0 {name=p10 lab=hl}
 C {devices/ipin.sym} -600 -300 0 0 {name=p11 lab=lgo}
 C {devices/ipin.sym} -600 -270 0 0 {name=p12 lab=gain}
 C {devices/opin.sym} -600 -240 0 0 {name=p13 lab=mux}
+C {devices/ipin.sym} -600 -210 0 0 {name=p14 lab=lr}
 T {sampling, 0.62 pF, kt/c against az recovery} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=17.46 L=17.46 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=sum}
@@ -25,8 +26,8 @@ T {feedback, 0.62 pF, gain of 1} 300 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C2 model=cap_mim_m3_1 W=17.46 L=17.46 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l3 lab=sum}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l4 lab=out}
-T {low-gain offset, 0.67 pF} 560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C3 model=cap_mim_m3_1 W=18.13 L=18.13 MF=1 spiceprefix=X}
+T {low-gain lift, 0.23 pF, plate from vthr to vss} 560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C3 model=cap_mim_m3_1 W=10.61 L=10.61 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 lab=sum}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l6 lab=plate}
 T {high-gain hold, 1.5 pF for kt/c} 820 -60 0 0 0.2 0.2 {}
@@ -93,17 +94,17 @@ C {devices/lab_pin.sym} 280 470 0 0 {name=l39 lab=vthr}
 C {devices/lab_pin.sym} 240 440 0 0 {name=l40 lab=lgo_on}
 C {devices/lab_pin.sym} 280 410 0 0 {name=l41 lab=plate}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l42 lab=vdda}
-T {minimum, plate at vrefs} 560 380 0 0 0.2 0.2 {}
+T {minimum, plate at vss} 560 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 440 0 0 {name=Mrefn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 410 0 0 {name=l43 lab=vrefs}
+C {devices/lab_pin.sym} 540 410 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l44 lab=lgo_on}
 C {devices/lab_pin.sym} 540 470 0 0 {name=l45 lab=plate}
 C {devices/lab_pin.sym} 540 440 0 0 {name=l46 lab=vss}
-T {minimum, plate at vrefs} 820 380 0 0 0.2 0.2 {}
+T {minimum, plate at vss} 820 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 440 0 0 {name=Mrefp W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 470 0 0 {name=l47 lab=vrefs}
+C {devices/lab_pin.sym} 800 470 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 760 440 0 0 {name=l48 lab=lgo_b}
 C {devices/lab_pin.sym} 800 410 0 0 {name=l49 lab=plate}
 C {devices/lab_pin.sym} 800 440 0 0 {name=l50 lab=vdda}
@@ -261,3 +262,35 @@ C {devices/lab_pin.sym} 280 1350 0 0 {name=l135 lab=lgo_on}
 C {devices/lab_pin.sym} 240 1320 0 0 {name=l136 lab=lgo_b}
 C {devices/lab_pin.sym} 280 1290 0 0 {name=l137 lab=vdda}
 C {devices/lab_pin.sym} 280 1320 0 0 {name=l138 lab=vdda}
+T {low-gain reference, 0.62 pF, holds the column while rst holds the photodiode} 40 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2120 0 0 {name=C6 model=cap_mim_m3_1 W=17.46 L=17.46 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2090 0 0 {name=l139 lab=sum}
+C {devices/lab_pin.sym} 0 2150 0 0 {name=l140 lab=low_plate}
+T {long for hold leakage} 300 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 2120 0 0 {name=Mlrn W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 2090 0 0 {name=l141 lab=col}
+C {devices/lab_pin.sym} 240 2120 0 0 {name=l142 lab=lr}
+C {devices/lab_pin.sym} 280 2150 0 0 {name=l143 lab=low_plate}
+C {devices/lab_pin.sym} 280 2120 0 0 {name=l144 lab=vss}
+T {wide, carries the column near 1.3 v} 560 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2120 0 0 {name=Mlrp W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 540 2150 0 0 {name=l145 lab=col}
+C {devices/lab_pin.sym} 500 2120 0 0 {name=l146 lab=lr_b}
+C {devices/lab_pin.sym} 540 2090 0 0 {name=l147 lab=low_plate}
+C {devices/lab_pin.sym} 540 2120 0 0 {name=l148 lab=vdda}
+T {gate drive inverter} 820 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2120 0 0 {name=Milrn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 800 2090 0 0 {name=l149 lab=lr_b}
+C {devices/lab_pin.sym} 760 2120 0 0 {name=l150 lab=lr}
+C {devices/lab_pin.sym} 800 2150 0 0 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 800 2120 0 0 {name=l152 lab=vss}
+T {twice n for mobility} 1080 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2120 0 0 {name=Milrp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1060 2150 0 0 {name=l153 lab=lr_b}
+C {devices/lab_pin.sym} 1020 2120 0 0 {name=l154 lab=lr}
+C {devices/lab_pin.sym} 1060 2090 0 0 {name=l155 lab=vdda}
+C {devices/lab_pin.sym} 1060 2120 0 0 {name=l156 lab=vdda}

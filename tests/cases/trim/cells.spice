@@ -33,7 +33,7 @@ roverflow ofd vss 1meg
 rout out vss 1meg
 .ends ota
 
-.subckt sampler vdda vss col sum out vrefs vthr az hh hl lgo gain mux
+.subckt sampler vdda vss col sum out vrefs vthr az hh hl lgo gain mux lr
 bstage out vss v = v(vrefs) + fake_gain * (1.266 - v(col))
 rsum sum vss 1meg
 rmux mux vss 1meg
