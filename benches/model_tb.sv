@@ -6,7 +6,7 @@ module model_tb;
     `include "model_parameters.svh"
 
     logic clk = 0;
-    logic rst, ovf, az, hh, hl, lgo, cmp;
+    logic rst, ovf, clamp, az, hh, hl, lgo, lr, cmp;
     real photocurrent = 0.0;
     real out;
     logic gain;
@@ -18,13 +18,13 @@ module model_tb;
     column_model #(
         .C_PD(C_PD), .C_OF(C_OF), .Q_WELL_HIGH(Q_WELL_HIGH), .V_RESET(V_RESET), .V_RST_STEP(V_RST_STEP),
         .V_OF_RESET(V_OF_RESET), .V_OVF_STEP(V_OVF_STEP), .I_DARK(I_DARK), .A_SF(A_SF),
-        .V_COL_RESET(V_COL_RESET), .V_REFS(V_REFS), .V_THR(V_THR), .C_O_RATIO(C_O_RATIO),
+        .V_COL_RESET(V_COL_RESET), .V_CLAMP(V_CLAMP), .V_REFS(V_REFS), .V_THR(V_THR), .C_O_RATIO(C_O_RATIO),
         .G_HIGH(G_HIGH), .G_LOW(G_LOW), .V_OFFSET_HIGH(V_OFFSET_HIGH), .V_HOLD_STEP_HIGH(V_HOLD_STEP_HIGH),
         .V_OFFSET_LOW(V_OFFSET_LOW), .TAU_HIGH(TAU_HIGH), .TAU_LOW(TAU_LOW), .KICK_LOW(KICK_LOW),
         .V_KICK_LOW(V_KICK_LOW), .V_STAGE_TOP(V_STAGE_TOP), .V_CMP_OFFSET(V_CMP_OFFSET),
         .V_BUFFER_OFFSET(V_BUFFER_OFFSET), .V_BUFFER_TOP(V_BUFFER_TOP)
     ) dut (
-        .clk(clk), .rst(rst), .ovf(ovf), .az(az), .hh(hh), .hl(hl), .lgo(lgo), .cmp(cmp),
+        .clk(clk), .rst(rst), .ovf(ovf), .az(az), .hh(hh), .hl(hl), .lgo(lgo), .lr(lr), .clamp(clamp), .cmp(cmp),
         .photocurrent(photocurrent), .out(out), .gain(gain)
     );
 
@@ -32,11 +32,13 @@ module model_tb;
     task automatic phases(input integer at);
         rst <= at < 6;
         ovf <= at < 4 || at >= 57;
-        az <= at < 5 || at >= 62;
+        clamp <= at < 9;
+        az <= at < 8 || (at >= 58 && at < 61) || at >= 67;
+        lr <= at < 5 || at >= 62;
         hh <= at >= 44 && at < 56;
         cmp <= at >= 53 && at < 58;
-        hl <= at >= 57 && at < 61;
-        lgo <= at >= 57;
+        hl <= at >= 62 && at < 66;
+        lgo <= at >= 62;
     endtask
 
     always #50 clk = ~clk;

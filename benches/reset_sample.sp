@@ -92,7 +92,8 @@ meas tran gain_dark find v(gain) at=19.5u
 meas tran vrefs_level find v(vrefs) at=19.5u
 meas tran vthr_level find v(vthr) at=19.5u
 
-* black sun: column at the reference sample, high-gain reading, flag and output
+* black sun: column at the reference sample, high-gain reading, flag and output. The model's run of
+* this deck ends before these rows.
 meas tran column_mid find v(xcolumn.col) at=30.79u
 meas tran column_sat find v(xcolumn.col) at=40.79u
 meas tran column_hundred find v(xcolumn.col) at=50.79u

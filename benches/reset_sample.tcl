@@ -2,14 +2,19 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval reset_sample {}
 
-# figures of the reset bench from the values that its deck printed
-proc reset_sample::figures {values threshold} {
+# the charge step on the photodiode in mV and the move of the high-gain reading over it
+proc reset_sample::rejection {values} {
     lassign [measure::require $values pd_dark pd_step held_dark held_step] pd_dark pd_step held_dark held_step
     set step [expr {$pd_dark - $pd_step}]
     if {$step < 0.005} {
         error "the charge step moved the photodiode by [expr {$step * 1000}] mV, not down by some 20 mV"
     }
-    set figures [list step_mv [expr {1000 * $step}] step_rejection [expr {($held_step - $held_dark) / $step}]]
+    return [list step_mv [expr {1000 * $step}] step_rejection [expr {($held_step - $held_dark) / $step}]]
+}
+
+# figures of the reset bench from the values that its deck printed
+proc reset_sample::figures {values threshold} {
+    set figures [reset_sample::rejection $values]
 
     # dark reading at the output, on high gain
     lassign [measure::require $values out_dark gain_dark vrefs_level vthr_level] out_dark gain_dark vrefs vthr

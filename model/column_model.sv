@@ -13,6 +13,7 @@ module column_model #(
     parameter real I_DARK,
     parameter real A_SF,
     parameter real V_COL_RESET,
+    parameter real V_CLAMP,
 
     // stage
     parameter real V_REFS,
@@ -43,6 +44,8 @@ module column_model #(
     input  logic hh,
     input  logic hl,
     input  logic lgo,
+    input  logic lr,
+    input  logic clamp,
     input  logic cmp,
     input  real  photocurrent,
     output real  out,
@@ -58,19 +61,20 @@ module column_model #(
     logic hh_period = 0;
     logic hl_period = 0;
     logic lgo_period = 0;
+    logic lr_period = 1;
     logic cmp_period = 0;
 
     // The pixel closes each clock period at the rising edge, and the stage follows at the falling edge
     // from copies of the same period's phases, so that neither reads a value being written.
     always @(posedge clk)
-        {az_period, hh_period, hl_period, lgo_period, cmp_period} <= {az, hh, hl, lgo, cmp};
+        {az_period, hh_period, hl_period, lgo_period, lr_period, cmp_period} <= {az, hh, hl, lgo, lr, cmp};
 
     pixel_model #(
         .C_PD(C_PD), .C_OF(C_OF), .Q_WELL_HIGH(Q_WELL_HIGH), .V_RESET(V_RESET), .V_RST_STEP(V_RST_STEP),
         .V_OF_RESET(V_OF_RESET), .V_OVF_STEP(V_OVF_STEP), .I_DARK(I_DARK), .A_SF(A_SF),
-        .V_COL_RESET(V_COL_RESET), .T_CLOCK(T_CLOCK)
+        .V_COL_RESET(V_COL_RESET), .V_CLAMP(V_CLAMP), .T_CLOCK(T_CLOCK)
     ) pixel (
-        .clk(clk), .rst(rst), .ovf(ovf), .photocurrent(photocurrent),
+        .clk(clk), .rst(rst), .ovf(ovf), .clamp(clamp), .photocurrent(photocurrent),
         .column_start(column_start), .column_end(column_end)
     );
 
@@ -80,7 +84,7 @@ module column_model #(
         .TAU_HIGH(TAU_HIGH), .TAU_LOW(TAU_LOW), .KICK_LOW(KICK_LOW), .V_KICK_LOW(V_KICK_LOW),
         .V_STAGE_TOP(V_STAGE_TOP), .T_CLOCK(T_CLOCK)
     ) stage (
-        .clk(clk), .az(az_period), .hh(hh_period), .hl(hl_period), .lgo(lgo_period),
+        .clk(clk), .az(az_period), .hh(hh_period), .hl(hl_period), .lgo(lgo_period), .lr(lr_period),
         .column_start(column_start), .column_end(column_end),
         .level(level), .held_high(held_high), .held_low(held_low)
     );

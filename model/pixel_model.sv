@@ -12,11 +12,13 @@ module pixel_model #(
     parameter real I_DARK,        // (A)
     parameter real A_SF,          // follower gain
     parameter real V_COL_RESET,   // column line at reset (V)
+    parameter real V_CLAMP,       // gate of the column clamp, a copy of the follower (V)
     parameter real T_CLOCK        // (s)
 ) (
     input  logic clk,
     input  logic rst,
     input  logic ovf,             // 1 fully open, 0 at the barrier level vovb
+    input  logic clamp,           // the column clamp on
     input  real  photocurrent,
     output real  column_start,
     output real  column_end
@@ -36,10 +38,11 @@ module pixel_model #(
         return a < b ? a : b;
     endfunction
 
-    // the column source holds the line at vss once the follower is off
+    // the column source holds the line at vss once the follower is off, and the clamp, while it is on,
+    // holds it where the follower would stand with its gate at V_CLAMP
     function automatic real column_level(input real level);
         real column;
-        column = V_COL_RESET - A_SF * (V_RESET - level);
+        column = V_COL_RESET - A_SF * (V_RESET - (clamp && level < V_CLAMP ? V_CLAMP : level));
         return column > 0.0 ? column : 0.0;
     endfunction
 

@@ -105,15 +105,16 @@ The picture was drawn from the GDS that `make layout` wrote at commit 7cccccd, t
 |---|---|---|---|
 | vddpix, vdda, vss | supply | | 3.3 V, 1.8 V, ground |
 | rst, sel | VDDPIX | in | row driver, 0 or VDDPIX |
-| ovf | VDDPIX | in | row driver, `vovb` (1.65 V) or VDDPIX |
+| ovf | VDDPIX | in | row driver, `vovb` (1.50 V) or VDDPIX |
+| clamp | VDDPIX | in | column clamp against black sun, 1.16 V from clock 0 to 9, else 0 |
 | vrst | VDDPIX | in | reset level, 1.5 V |
 | pd | VDDPIX | in | photocurrent injection, benches only |
-| az, hh, hl, lgo | VDDA | in | column phases from the timing generator |
+| az, hh, hl, lgo, lr | VDDA | in | column phases from the timing generator |
 | cmp | VDDA | in | comparator strobe. In a sensor it comes from the timing generator through the calibration logic, which substitutes its own strobe while `cal` is high |
 | cal | VDDA | in | connects the comparator's signal input to V_THR for trimming |
 | trim[4:0] | VDDA | in | trim code, offset binary. A higher code raises the threshold by one step per code |
 | spare | VDDA | in | high moves the threshold down by half a step. The search runs with it high and ends with it low, so that it rounds |
-| vrefs, vthr | VDDA | in | dark level 0.40 V and threshold 0.65 V |
+| vrefs, vthr | VDDA | in | dark level 0.40 V and threshold 0.60 V |
 | out | VDDA | out | selected reading, 0.40 V at dark to 0.90 V at full scale |
 | gain | VDDA | out | 1 when the high-gain reading was above the threshold, which selects the low-gain reading |
 | bias_ok | VDDA | out | 1 once both supplies are within their ranges and the bias current has settled, from a thick-oxide level shifter in the bias block. The calibration logic waits on it; the column puts 20 fF of wire load on it. Met at tt, ss_cold and ff_hot, not at five crossings (see Results) |
@@ -122,23 +123,28 @@ The threshold is the stage output at which `gain` turns 1 at a strobe.
 
 ## Row cycle
 
-One row is 100 clocks of 10 MHz. Integration runs from clock 6 to the high-gain hold at clock 56 (5.0 us) and, for the low-gain reading, to clock 61 (5.5 us).
+One row is 100 clocks of 10 MHz. The photodiode integrates from clock 6, when RST opens. The high-gain reading counts the charge from its reference at clock 8 to the high-gain hold at clock 56 (4.8 us), and the low-gain reading the charge from clock 6 to the low-gain hold at clock 66 (6.0 us).
 
 | Clock | Event |
 |---|---|
-| 0 | rst and sel high, ovf at VDDPIX, lgo low (C_O plate at V_THR), az still closed |
+| 0 | rst and sel high, ovf at VDDPIX, clamp on, lr high (C_L on the column), lgo low (C_O plate at V_THR), az still closed |
 | 4 | ovf to `vovb` while RST still holds the photodiode |
-| 5 | az opens, the reset level is held on C_S |
+| 5 | lr low, the reset level is held on C_L for the low-gain reading |
 | 6 | rst low, integration starts |
+| 8 | az opens, the level after RST opened is held on C_S for the high-gain reading |
+| 9 | clamp off |
 | 44 | hh closes, C_HH tracks the stage output |
-| 53 | cmp rises and the comparator decides, cmp falls at 58 |
+| 53 | cmp rises and the comparator decides on the high-gain reading, cmp falls at 58 |
 | 56 | hh opens, high-gain sample |
-| 57 | ovf to VDDPIX, charge sharing, lgo high (C_O plate to V_REFS), hl closes |
-| 61 | hl opens, low-gain sample |
-| 62 | az closes until clock 5 of the next row |
-| 72 to the next 44 | out valid, the mux follows `gain` |
+| 57 | ovf to VDDPIX, charge sharing |
+| 58 | az closes, the stage is reset with the shared column on C_S |
+| 61 | az opens |
+| 62 | lr high (C_L plate back to the column), lgo high (C_O plate to vss), hl closes |
+| 66 | hl opens, low-gain sample |
+| 67 | az closes until clock 8 of the next row |
+| 76 to the next 44 | out valid, the mux follows `gain` |
 
-HH closes six clocks earlier, the strobe comes two clocks earlier and AZ closes at the end of the previous row rather than at clock 0, unlike the first plan. The reasons are in doc/design_notes.rst.
+The high-gain reading is referred to the photodiode after RST opened, so its reset kTC and RST's feedthrough cancel. The low-gain reading is referred to the reset level on C_L, because the charge collected before clock 8 sits on the photodiode alone and would be weighed by 1 / C_PD rather than 1 / (C_PD + C_OF). The clamp holds the column, and with it the high-gain reference, near the reset level when bright light discharges the photodiode before clock 8. The reasons for these clocks are in doc/design_notes.rst.
 
 ## Calibration logic
 
