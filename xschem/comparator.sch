@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1420 150 0 0 {name=l61 lab=cmpb}
 C {devices/lab_pin.sym} 1380 180 0 0 {name=l62 lab=cmp}
 C {devices/lab_pin.sym} 1420 210 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1420 180 0 0 {name=l64 lab=vss}
-T {equal loads} 1640 -60 0 0 0.2 0.2 {}
+T {nand with cmp, equal loads} 1640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l65 lab=clearb}
@@ -135,7 +135,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 180 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 150 0 0 {name=l69 lab=clearb}
 C {devices/lab_pin.sym} 1580 180 0 0 {name=l70 lab=outa}
-C {devices/lab_pin.sym} 1620 210 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1620 210 0 0 {name=l71 lab=clear_stack}
 C {devices/lab_pin.sym} 1620 180 0 0 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M18 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
@@ -147,7 +147,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l77 lab=setb}
 C {devices/lab_pin.sym} 1780 180 0 0 {name=l78 lab=outb}
-C {devices/lab_pin.sym} 1820 210 0 0 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 1820 210 0 0 {name=l79 lab=set_stack}
 C {devices/lab_pin.sym} 1820 180 0 0 {name=l80 lab=vss}
 T {nand sr latch} 1440 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 540 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -281,3 +281,28 @@ C {devices/lab_pin.sym} 2220 30 0 0 {name=l305 lab=outb}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l306 lab=setb}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l307 lab=vdda}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l308 lab=vdda}
+T {strobe inputs of the flag's nand gates: cmp falls here one inverter ahead of cmpb, so set and clear close before the reset} 3240 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M38 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 30 0 0 {name=l309 lab=clearb}
+C {devices/lab_pin.sym} 3180 0 0 0 {name=l310 lab=cmp}
+C {devices/lab_pin.sym} 3220 -30 0 0 {name=l311 lab=vdda}
+C {devices/lab_pin.sym} 3220 0 0 0 {name=l312 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 180 0 0 {name=M39 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3220 150 0 0 {name=l313 lab=clear_stack}
+C {devices/lab_pin.sym} 3180 180 0 0 {name=l314 lab=cmp}
+C {devices/lab_pin.sym} 3220 210 0 0 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 3220 180 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=M40 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 30 0 0 {name=l317 lab=setb}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=l318 lab=cmp}
+C {devices/lab_pin.sym} 3420 -30 0 0 {name=l319 lab=vdda}
+C {devices/lab_pin.sym} 3420 0 0 0 {name=l320 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 180 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 150 0 0 {name=l321 lab=set_stack}
+C {devices/lab_pin.sym} 3380 180 0 0 {name=l322 lab=cmp}
+C {devices/lab_pin.sym} 3420 210 0 0 {name=l323 lab=vss}
+C {devices/lab_pin.sym} 3420 180 0 0 {name=l324 lab=vss}
