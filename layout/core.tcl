@@ -603,6 +603,10 @@ set comparator_devices {
     M35 {pfet_01v8_lvt 0.84 0.35}
     M36 {pfet_01v8 0.42 0.15}
     M37 {pfet_01v8 0.42 0.15}
+    M38 {pfet_01v8 0.84 0.15}
+    M39 {nfet_01v8 0.42 0.15}
+    M40 {pfet_01v8 0.84 0.15}
+    M41 {nfet_01v8 0.42 0.15}
 }
 set tail_units 36
 set tail_rows 3
@@ -702,6 +706,8 @@ proc draw_comparator {} {
     set reset_line [expr {[strip_of M10] + 0.655}]
     set latch_x(reset) [expr {$latch_x(out_reset) + 1.5 + $reset_line}]
     set latch_x(inverter) [expr {$latch_x(reset) + $reset_line + 1.5}]
+    set latch_x(strobe) [expr {$latch_x(inverter) + 1.8}]
+    set latch_x(pull) [expr {$latch_x(strobe) + 2.7}]
     set node [expr {$latch_x(reset) - $reset_line}]
     set node_x(raise) [expr {-$node}]
     set node_x(lower) $node
@@ -726,7 +732,7 @@ proc draw_comparator {} {
     set gate_cap_x [expr {$gate_gap + $gate_cap_w / 2.0}]
     set gate_feed 3.0
 
-    set side [expr {max($cap_outer, $tail_edge, $latch_x(inverter) + 5.5, $gate_cap_x + $gate_cap_w / 2.0 + 0.2)}]
+    set side [expr {max($cap_outer, $tail_edge, $latch_x(pull) + 1.5, $gate_cap_x + $gate_cap_w / 2.0 + 0.2)}]
     set spine_vdda [expr {-$side - 0.94}]
     set spine_vss [expr {$side + 1.35}]
     set res_x [expr {$side + 2.4}]
@@ -836,7 +842,7 @@ proc draw_comparator {} {
     # logic rails and taps
     hwire m1 -14.6 $right_edge $rail_vss 0.3
     tap_row p -14.4 11.8 $rail_vss
-    hwire m1 [expr {$spine_vdda - 0.3}] 11.9 $rail_vdda 0.3
+    hwire m1 [expr {$spine_vdda - 0.3}] [expr {$latch_x(pull) + 1.05}] $rail_vdda 0.3
     tap_row n -14.4 11.8 $rail_vdda
     rect nwell -14.7 [expr {$pmos_y - 1.12}] 12.0 [expr {$rail_vdda + 0.4}]
 
@@ -853,9 +859,9 @@ proc draw_comparator {} {
     set bus_raise [expr {$bus_lower + 0.6}]
 
     # latch halves, mirrored about the axis
-    foreach {sign n p out_reset reset inv_n inv_p pull output other node flag flag_level track_out} {
-        -1 M8 M6 M12 M10 M17 M16 M36 outa outb raise clearb 6 2
-        1 M9 M7 M13 M11 M19 M18 M37 outb outa lower setb 5 3
+    foreach {sign n p out_reset reset inv_n inv_p strobe_n strobe_p pull output other node flag flag_level track_out} {
+        -1 M8 M6 M12 M10 M17 M16 M39 M38 M36 outa outb raise clearb 6 2
+        1 M9 M7 M13 M11 M19 M18 M41 M40 M37 outb outa lower setb 5 3
     } {
         set x [expr {$sign * $latch_x(pair)}]
         mos $n $x $latch_n_y
@@ -909,7 +915,6 @@ proc draw_comparator {} {
             strip_bar $name $x $y [expr {-$sign}]
         }
         vwire m1 $line_flag $latch_p_y $latch_n_y 0.3
-        vwire m1 [beside $x $sign] $latch_n_y $latch_vss 0.3
         vwire m1 [beside $x $sign] $rail_vdda $latch_p_y 0.3
         set gate_x(inv_$output) $x
         vwire m1 $x [expr {$latch_p_y + [pad_of $inv_p] - 0.115}] [expr {$latch_n_y - [pad_of $inv_n] + 0.115}] 0.29
@@ -918,24 +923,48 @@ proc draw_comparator {} {
         vwire m3 $line_flag $level($flag_level) $latch_p_y 0.3
         via2 $line_flag $level($flag_level)
 
-        # pull-up outside the inverter: its source on the inverter's vdda line, its gate from the
-        # flag under the row, its drain up to the output's track
+        # strobe half of the nand: the pmos shares the vdda line, the nmos is the stack's foot on vss
+        # and its drain the series node. cmp comes up on metal3 from the bus under the logic.
         set inverter_x $x
-        set x [expr {$sign * ($latch_x(inverter) + 1.8)}]
+        set x [expr {$sign * $latch_x(strobe)}]
+        mos $strobe_n $x $latch_n_y
+        mos $strobe_p $x $latch_p_y
+        foreach {name y} [list $strobe_n $latch_n_y $strobe_p $latch_p_y] {
+            strip_bar $name $x $y $sign
+            strip_bar $name $x $y [expr {-$sign}]
+        }
+        vwire m1 [beside $x $sign] $latch_n_y $latch_vss 0.3
+        vwire m1 $x [expr {$latch_p_y + [pad_of $strobe_p] - 0.115}] [expr {$latch_n_y - [pad_of $strobe_n] + 0.115}] 0.29
+        stack $x $latch(1)
+        vwire m3 $x $level(4) $latch(1) 0.3
+        via3 $x $level(4)
+        set strobe_drain [beside $x $sign]
+
+        # pull-up outside the nand: its source on vdda from the rail, its gate from the flag under
+        # the row, its drain up to the output's track
+        set x [expr {$sign * $latch_x(pull)}]
         mos $pull $x $latch_p_y
         strip_bar $pull $x $latch_p_y [expr {-$sign}]
         strip_bar $pull $x $latch_p_y $sign
-        set drain [beside $x $sign]
+        set drain [beside $x [expr {-$sign}]]
         vwire m1 $drain $latch_p_y $latch($track_out) 0.3
         via1 $drain $latch($track_out)
         hwire m2 $inverter_x $drain $latch($track_out)
+        vwire m1 [beside $x $sign] $rail_vdda $latch_p_y 0.3
         set pull_gate [expr {$latch_p_y - [pad_of $pull]}]
         via1 $x $pull_gate
         vwire m2 $line_flag $latch_p_y $pull_gate 0.26
         hwire m2 $line_flag $x $pull_gate 0.26
-        rect nwell [expr {min($inverter_x, $drain + $sign * 0.3)}] [expr {$rail_vdda + 0.3}] \
-            [expr {max($inverter_x, $drain + $sign * 0.3)}] [expr {$latch_p_y + 0.92}]
+        vwire m1 $strobe_drain $latch_p_y $pull_gate 0.3
+        via1 $strobe_drain $pull_gate
+        set outer [expr {$x + $sign * 1.2}]
+        rect nwell [expr {min($inverter_x, $outer)}] [expr {$rail_vdda + 0.3}] \
+            [expr {max($inverter_x, $outer)}] [expr {$latch_p_y + 0.92}]
     }
+
+    # cmp to both strobe columns on a metal4 bus under the logic
+    hwire m4 [expr {-$latch_x(strobe)}] $latch_x(strobe) $level(4) 0.3
+    via3 $port_x(cmp) $level(4)
 
     # cross-coupling and the reset gates
     foreach {net k} {outa 2 outb 3} {
@@ -955,7 +984,7 @@ proc draw_comparator {} {
     # latch rail and tap, then the bus to the trim array between vss shields, which keep the
     # reset gates' cmpb off lower
     hwire m1 [expr {-$cap_x - $cap_w / 2.0 - 1.1}] $right_edge $latch_vss 0.3
-    set tap_end [expr {$latch_x(inverter) + 1.8}]
+    set tap_end [expr {$latch_x(strobe) + 1.8}]
     tap_row p [expr {-$tap_end}] $tap_end $latch_vss
     set shield_high [expr {$bus_raise + 0.6}]
     set vss_drop [expr {$cap_x + $cap_w / 2.0 + 0.63}]
