@@ -107,10 +107,13 @@ Buffer phase margin at ff_hot
    The buffer's loop kept 58.7 deg at ff_hot against 55 deg, within a tenth of the limit. A Miller capacitor of 28 x 28 um instead of 24 x 24 um gives 65.4 deg at ff_hot, 69.2 deg at tt and 73.1 deg at ss_cold, and the 0.1% settling of a 0.5 V step takes 497 ns at ss_cold and 312 ns at ff_hot, against 442 and 268 ns before (``signoff sim signoff/column.toml buffer_loop`` and ``buffer_step`` at each corner). The read noise at ff_hot fell from 522 to 515 uV.
 
 Gain flag lost at the comparator reset
-   With R2 of 75 um ``signoff sim signoff/column.toml row_cycle --corner ff_hot`` read ``gain`` 0 for the saturating row, because ``outa`` of the comparator jumped from 0 to 1.19 V in one 0.24 ns step when ``cmp`` fell at clock 58 and cleared the latch. The same deck run to the saturating row with a step limit of 2, 4, 6 or 0.1 ns instead of 5 ns kept ``gain`` at 1 with ``outa`` below 0.22 V, and so did the 5 ns run with the column filter, the stage capacitors or the long sinks undone. The flip comes from the integrator at the comparator's reset, not from the stage. The final design reads ``gain`` 1, but the row can flip again on an unrelated change until the reset is made less sensitive.
+   With R2 of 75 um ``signoff sim signoff/column.toml row_cycle --corner ff_hot`` read ``gain`` 0 for the saturating row, because ``outa`` of the comparator jumped from 0 to 1.19 V in one 0.24 ns step when ``cmp`` fell at clock 58 and cleared the latch. The same deck run to the saturating row with a step limit of 2, 4, 6 or 0.1 ns instead of 5 ns kept ``gain`` at 1 with ``outa`` below 0.22 V, and so did the 5 ns run with the column filter, the stage capacitors or the long sinks undone. The flip comes from the integrator at the comparator's reset, not from the stage. The latch that holds ``gain`` is now written only while the strobe is high (see "Gain latch open through the reset" under the comparator).
 
 Comparator and trim
 -------------------
+
+Gain latch open through the reset
+   The NAND SR latch was set and cleared through plain inverters on outb and outa, so it followed the latch outputs at any time, the comparator's reset included. At the reset the winning output falls first, and the losing output follows its still charged integrating node up through its cross PMOS until its reset NMOS pulls it back. In ``gain_latch`` at ff_hot the loser rose to 0.30 V on the schematic and 0.25 V on the extracted core, against an inverter threshold near 0.8 V, and in the ``row_cycle`` run with a 5 ns step it reached 1.19 V and cleared the flag. Each inverter is now a NAND with ``cmp`` (M38 to M41 added, M17 and M19 the upper device of each stack), so set and clear can act only while the strobe is high. ``cmp`` reaches these gates directly, while the reset goes through the ``cmp`` inverter first. In a scratch copy of ``gain_latch`` at ff_hot on the schematic, setb was back at 1.97 V 1.3 ns after ``cmp`` began to fall, when outb had only started to fall, and the loser's peak, now 0.36 V because the winner falls faster once its pull-up has let go, came 0.7 ns later with ``cmp`` at 0 V. While both outputs are low the latch holds. At the strobe's start both outputs rose together to at most 0.39 V before they parted (ss_cold and ff_hot), and set and clear were never asserted together. The pull-ups are gated by the same NAND outputs, so they now release as ``cmp`` falls and no longer fight the reset. A flip-flop on the strobe's falling edge was not used, because the flag would reach the mux at clock 58, after HH opens at clock 56, and the OTA would no longer absorb the mux kick on C_HH. The old latch also passed ``gain_latch`` at ff_hot, so the bench holds the fix against regressions rather than reproducing the row cycle's flip.
 
 Tail charge dump
    With only junction capacitance on the integrating nodes, the precharged tail node dumped its charge and the latch decided within 3 ns with erratic thresholds. About 100 fF of MIM on each integrating node slows the integration.
@@ -262,7 +265,9 @@ Layout
 
 The cells are drawn by ``layout/core.tcl`` (``make layout``), which prints Magic's full-rule count for each cell. The KLayout deck and LVS ran through ``signoff run CONFIG --only drc,lvs`` on a scratch analog configuration of ``pixel`` and ``trim_dac``, and ``signoff extract CONFIG pixel`` gave the wiring capacitance. The ``trim_dac`` bench ran on the extracted array through ``signoff sim CONFIG trim_dac --corner tt`` on a scratch configuration that takes ``pixel`` and ``trim_dac`` from their layouts, with a copy of the deck that includes ``spice/core.sp``. ``doc/layout_core.png`` is drawn by ``$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png``.
 
-The comparator is a cell of its own, drawn from a table of the schematic's device sizes at the top of its section of the script. From its bottom edge, where its ports are, it holds the logic (the NAND latch, the cmp and cal inverters and the input switches), the latch with its resets and the inverters to the NAND latch, the bus of raise and lower to the trim array between two vss shields, the input pair interdigitated between dummies (D A B B A D, each unit 8/0.5 um) with C1 and C2 on either side, the tail switch, the tail source as 39 units turned on their side in three rows, with M1 at the centre and a dummy at each end of the middle row, and the gate capacitors C3 and C4 side by side above it, with their bottom plates joined on the axis. The gate resistors R1 and R2 are single straight strips along the two outer edges, from the height of the input switches up to the top plates, so that neither has a bend. The left half carries raise, outa and gate_in and the right half lower, outb and gate_ref. Raise and lower leave on two parallel tracks of equal length that run on into the trim array's lanes. The comparator was checked alone through ``signoff run CONFIG --only drc,lvs`` and ``signoff extract CONFIG comparator`` on a scratch configuration of ``comparator``, and the core the same way on one of ``core``. Capacitances below are the sums of the extracted capacitors on a net. The ``trim`` bench ran on the drawn core through ``signoff sim CONFIG BENCH --corner tt --samples 0`` on a scratch configuration that takes ``pixel``, ``comparator`` and ``trim_dac`` from their layouts or from their schematics, with a copy of ``benches/trim.tcl`` that includes ``spice/core.sp``.
+The comparator is a cell of its own, drawn from a table of the schematic's device sizes at the top of its section of the script. From its bottom edge, where its ports are, it holds the logic (the NAND latch, the cmp and cal inverters and the input switches), the latch with its resets, the NAND gates of each output with ``cmp`` and the pull-ups outside them, the bus of raise and lower to the trim array between two vss shields, the input pair interdigitated between dummies (D A B B A D, each unit 8/0.5 um) with C1 and C2 on either side, the tail switch, the tail source as 39 units turned on their side in three rows, with M1 at the centre and a dummy at each end of the middle row, and the gate capacitors C3 and C4 side by side above it, with their bottom plates joined on the axis. The gate resistors R1 and R2 are single straight strips along the two outer edges, from the height of the input switches up to the top plates, so that neither has a bend. The left half carries raise, outa and gate_in and the right half lower, outb and gate_ref. Raise and lower leave on two parallel tracks of equal length that run on into the trim array's lanes. The comparator was checked alone through ``signoff run CONFIG --only drc,lvs`` and ``signoff extract CONFIG comparator`` on a scratch configuration of ``comparator``, and the core the same way on one of ``core``. Capacitances below are the sums of the extracted capacitors on a net. The ``trim`` bench ran on the drawn core through ``signoff sim CONFIG BENCH --corner tt --samples 0`` on a scratch configuration that takes ``pixel``, ``comparator`` and ``trim_dac`` from their layouts or from their schematics, with a copy of ``benches/trim.tcl`` that includes ``spice/core.sp``.
+
+``cmp`` reaches the strobe halves of the NAND gates on a metal4 bus under the logic rows and metal3 drops at either end, so both halves see the same wiring.
 
 The spare unit's switch to lower has its body on vdda, so it sits in the n-well of the unit sources of its column, and the switch to vss and the tap on the unit node keep a well of their own beside it. Its drain crosses to the lower bus on metal4.
 

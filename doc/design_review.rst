@@ -132,3 +132,8 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - A bench figure made by the simulator rather than the circuit
      - ``row_cycle`` runs at ``reltol`` 1e-4, which gave the switch-over current of 1e-5 and of a 1 ns step.
      - ``row_cycle`` at every corner in CI
+   * - 25
+     - ``gain`` sat in a NAND SR latch that followed the latch outputs through the comparator's reset, and in ``row_cycle`` at ff_hot with a 5 ns step the losing output's rise at the reset cleared the flag of a saturating row.
+     - A row's gain can flip on an unrelated change of the circuit or of the simulator
+     - Each latch output reaches the SR latch through a NAND with ``cmp``, so the flag is written only while the strobe is high and is closed one inverter ahead of the reset. A flip-flop on the strobe's falling edge would set the flag after HH opens.
+     - ``gain_latch`` at every corner on the extracted core, five strobes of both signs at step limits of 5, 2 and 0.5 ns (row ``gain_latch``), and ``decision`` for the comparator's own rows

@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 2800 210 0 0 {name=l152 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 180 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 150 0 0 {name=l153 lab=gate_ref}
 C {devices/lab_pin.sym} 3000 210 0 0 {name=l154 lab=vss}
-T {weak pull-up once the inverter flips, loses to the reset} 1960 -60 0 0 0.2 0.2 {}
+T {weak pull-up once its nand flips, loses to the reset} 1960 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M36 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l301 lab=outa}

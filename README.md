@@ -83,7 +83,7 @@ The full list of what is not met or not built yet is `signoff/pending`, which CI
 | ota | xschem/ota.sch | VDDA | folded cascode, pfet_01v8_lvt pair, 20 uA |
 | sampler | xschem/sampler.sch | VDDA | C_S = C_F = 0.62 pF, C_O 0.67 pF, C_HH 1.47 pF, C_HL 1 pF, LVT transmission gates |
 | buffer | xschem/buffer.sch | VDDA | two-stage Miller op-amp, nfet_03v3_nvt pair, 1.6 pF Miller capacitor, 18 uA |
-| comparator | xschem/comparator.sch | VDDA | StrongARM with a 16/0.5 um pfet_01v8_lvt pair whose gates sit behind 50 kOhm and 400 fF, latch outputs completed by pull-ups once their inverters flip, NAND SR latch, calibration input switch |
+| comparator | xschem/comparator.sch | VDDA | StrongARM with a 16/0.5 um pfet_01v8_lvt pair whose gates sit behind 50 kOhm and 400 fF, latch outputs completed by pull-ups once their NAND gates flip, NAND SR latch written only while the strobe is high, calibration input switch |
 | trim_dac | xschem/trim_dac.sch | VDDA | 31 unit sources in groups of 1 to 16 and a spare unit, steered by PMOS switches |
 | stage | spice/stage.sp | VDDA | ota and sampler |
 | core | spice/core.sp, layout/core.tcl | both | pixel, comparator and trim_dac, drawn and extracted |
