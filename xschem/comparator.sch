@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 2220 30 0 0 {name=l305 lab=outb}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l306 lab=setb}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l307 lab=vdda}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l308 lab=vdda}
-T {strobe inputs of the flag's nand gates: cmp falls here one inverter ahead of cmpb, so set and clear close before the reset} 3240 -60 0 0 0.2 0.2 {}
+T {strobe inputs of the flag's nand gates: cmp falls here one inverter ahead of cmpb, so set and clear close before the reset. pmos as the inverters', minimum foot} 3240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M38 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l309 lab=clearb}
