@@ -115,7 +115,7 @@ Comparator and trim
 Gain latch open through the reset
    The NAND SR latch was set and cleared through plain inverters on outb and outa, so it followed the latch outputs at any time, the comparator's reset included. At the reset the winning output falls first, and the losing output follows its still charged integrating node up through its cross PMOS until its reset NMOS pulls it back. In ``gain_latch`` at ff_hot the loser rose to 0.30 V on the schematic and 0.25 V on the extracted core, against an inverter threshold near 0.8 V, and in the ``row_cycle`` run with a 5 ns step it reached 1.19 V and cleared the flag. Each inverter is now a NAND with ``cmp`` (M38 to M41 added, M17 and M19 the upper device of each stack), so set and clear can act only while the strobe is high. ``cmp`` reaches these gates directly, while the reset goes through the ``cmp`` inverter first. In a scratch copy of ``gain_latch`` at ff_hot on the schematic, setb was back at 1.97 V 1.3 ns after ``cmp`` began to fall, when outb had only started to fall, and the loser's peak, now 0.36 V because the winner falls faster once its pull-up has let go, came 0.7 ns later with ``cmp`` at 0 V. While both outputs are low the latch holds. At the strobe's start both outputs rose together to at most 0.39 V before they parted (ss_cold and ff_hot), and set and clear were never asserted together. The pull-ups are gated by the same NAND outputs, so they now release as ``cmp`` falls and no longer fight the reset. A flip-flop on the strobe's falling edge was not used, because the flag would reach the mux at clock 58, after HH opens at clock 56, and the OTA would no longer absorb the mux kick on C_HH. The old latch also passed ``gain_latch`` at ff_hot, so the bench holds the fix against regressions rather than reproducing the row cycle's flip.
 
-   On the extracted core ``gain_latch`` met its row at tt, ss_cold and ff_hot, with the flag at its rail 15.5, 22.7 and 12.2 ns after the strobe's edge. ``signoff sim signoff/column.toml decision --samples 5`` gave a longest decision of 22.1 to 25.9 ns at tt, 31.6 to 37.4 ns at ss_cold and 16.8 to 19.7 ns at ff_hot, against 28.8 to 38.3 ns and 15.2 to 18.7 ns before at the last two. The NAND's stack of two minimum nmos flips the pull-up about 1 ns later at ff_hot. ``trim`` at tt over two samples left -0.98 and -0.46 mV with a step of 1.76 and 1.77 mV.
+   On the extracted core ``gain_latch`` met its row at tt, ss_cold and ff_hot, with the flag past half of vdda 15.5, 22.7 and 12.2 ns after the strobe's edge. ``signoff sim signoff/column.toml decision --samples 5`` gave a longest decision of 22.1 to 25.9 ns at tt, 31.6 to 37.4 ns at ss_cold and 16.8 to 19.7 ns at ff_hot, against 28.8 to 38.3 ns and 15.2 to 18.7 ns before at the last two. The NAND's stack of two minimum nmos flips the pull-up about 1 ns later at ff_hot. ``trim`` at tt over two samples left -0.98 and -0.46 mV with a step of 1.76 and 1.77 mV. ``row_cycle`` at ff_hot, with its 5 ns step, met every row of its own and read ``gain`` as before, with the dim row after saturation at -2.57 mV.
 
 Tail charge dump
    With only junction capacitance on the integrating nodes, the precharged tail node dumped its charge and the latch decided within 3 ns with erratic thresholds. About 100 fF of MIM on each integrating node slows the integration.
