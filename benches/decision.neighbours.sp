@@ -23,7 +23,7 @@ vvrst vrst_drive vss 1.5
 rvrst vrst_drive vrst 1k
 vvrefs vrefs_drive vss 0.40
 rvrefs vrefs_drive vrefs 1k
-vvthr vthr_drive vss 0.65
+vvthr vthr_drive vss 0.60
 rvthr vthr_drive vthr 1k
 
 * idle row and phases: rst and ovf high with VDDPIX, sel low, hl open, C_O plate on vthr

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-set vthr 0.65
+set vthr 0.60
 set dir $env(SIGNOFF_DIR)
 
 # results of the deck

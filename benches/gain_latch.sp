@@ -6,11 +6,11 @@ gain_latch: the comparator's gain flag through five strobes and their resets, at
 * stage output from vthr at each strobe, in the order fired
 .param col_reset = 1.266
 .param delta1 = 0.15 delta2 = -0.15 delta3 = 0.03 delta4 = -0.03 delta5 = 0.15
-.param level1 = {col_reset - 0.25 - delta1}
-.param level2 = {col_reset - 0.25 - delta2}
-.param level3 = {col_reset - 0.25 - delta3}
-.param level4 = {col_reset - 0.25 - delta4}
-.param level5 = {col_reset - 0.25 - delta5}
+.param level1 = {col_reset - 0.20 - delta1}
+.param level2 = {col_reset - 0.20 - delta2}
+.param level3 = {col_reset - 0.20 - delta3}
+.param level4 = {col_reset - 0.20 - delta4}
+.param level5 = {col_reset - 0.20 - delta5}
 
 * supplies
 vvdda vdda 0 {vdd}

@@ -16,7 +16,7 @@ vsum sum_drive 0 0.4
 rsum sum_drive sum 1k
 vvrefs vrefs_drive 0 0.4
 rvrefs vrefs_drive vrefs 1k
-vvthr vthr_drive 0 0.65
+vvthr vthr_drive 0 0.60
 rvthr vthr_drive vthr 1k
 vcol col_drive 0 1.3
 rcol col_drive col 1k

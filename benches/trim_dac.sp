@@ -24,9 +24,9 @@ rovf ovf_drive ovf 1k
 rcol col vss 1meg
 
 * comparator held in reset, so raise and lower sit on their reset devices
-vin in_drive 0 0.65
+vin in_drive 0 0.60
 rin in_drive cin 1k
-vthr vthr_drive 0 0.65
+vthr vthr_drive 0 0.60
 rthr vthr_drive vthr 1k
 vcmp cmp_drive 0 0
 rcmp cmp_drive cmp 1k
