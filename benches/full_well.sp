@@ -2,7 +2,7 @@ both full wells at out: high-gain knee with gain held at 0, low-gain well where 
 
 .include ../spice/column.sp
 
-.param i_knee = 2n
+.param i_knee = 3n
 .param i_low = 20n
 .param vrst_level = 1.5 vovb_level = 1.50 vrefs_level = 0.40 vthr_level = 0.60 clamp_level = 1.16
 
