@@ -4,11 +4,11 @@ wardlightcolumn is one column of a wide-dynamic-range machine-vision image senso
 
 ```
             VDDPIX 3.0-3.6 V                            |              VDDA 1.62-1.98 V
- pd -> [pixel: PD, RST, OVF + C_OF, SF, SEL] -> col --||-- C_S -> [OTA stage: C_F, C_O, AZ] -> C_HH / C_HL -> mux -> [buffer] -> out
+ pd -> [pixel: PD, RST, OVF + C_OF, SF, SEL] -> col --||-- C_S, C_L -> [OTA stage: C_F, C_O, AZ] -> C_HH / C_HL -> mux -> [buffer] -> out
                   col <- [column source] <- [bias] -> ib_ota, ib_buf, ib_cmp, ib_trim  |                     +-> [comparator + trim] -> gain
 ```
 
-The photodiode and C_OF are hard-reset to `vrst` through RST and a fully open OVF. During integration OVF sits at the barrier level `vovb`, and charge beyond the photodiode's swing to the barrier spills into C_OF. The stage is an inverting charge amplifier with C_S = C_F, so its output rises above `vrefs` by as much as the column falls. The high-gain reading is held on C_HH. OVF then opens fully, the photodiode shares its charge with C_OF, and the low-gain reading is held on C_HL, lifted by C_O to start just above V_THR. The selected output is a rising knee, high gain from 0.40 V to V_THR and low gain from V_THR to 0.90 V full scale. The comparator decides on the high-gain reading against V_THR while the OTA still drives it, and its latched flag `gain` steers the mux.
+The photodiode and C_OF are hard-reset to `vrst` through RST and a fully open OVF. During integration OVF sits at the barrier level `vovb`, and charge beyond the photodiode's swing to the barrier spills into C_OF. The stage is an inverting charge amplifier with C_S = C_F, so its output rises above `vrefs` by as much as the column falls. C_S holds its reference after RST has opened, so the photodiode's reset kTC and RST's feedthrough cancel in the high-gain reading, which is held on C_HH. A column clamp keeps that reference near the reset level when bright light discharges the photodiode first. OVF then opens fully, the photodiode shares its charge with C_OF, the stage is reset, and the low-gain reading is taken against the reset level that a second input capacitor, C_L, held while RST still held the photodiode. It is held on C_HL, lifted by C_O to start just above V_THR. The selected output is a rising knee, high gain from 0.40 V to V_THR and low gain from V_THR to 0.90 V full scale. The comparator decides on the high-gain reading against V_THR while the OTA still drives it, and its latched flag `gain` steers the mux.
 
 ## Results
 
@@ -78,10 +78,10 @@ The full list of what is not met or not built yet is `signoff/pending`, which CI
 | Block | Source | Supply | Design |
 |---|---|---|---|
 | pixel | xschem/pixel.sch | VDDPIX | 3 x 3 um pw2nd_05v5 photodiode, RST, OVF and SEL nfet_g5v0d10v5, nfet_03v3_nvt follower, C_OF 14 x 14 um |
-| column_source | xschem/column_source.sch | VDDPIX | cascoded nfet_g5v0d10v5 sink, 4 uA, its bias through a 460 kOhm and 3.9 pF filter |
+| column_source | xschem/column_source.sch | VDDPIX | cascoded nfet_g5v0d10v5 sink, 4 uA, its bias through a 460 kOhm and 3.9 pF filter; the black-sun clamp, a copy of the pixel's follower and row select |
 | bias | xschem/bias.sch | VDDPIX | beta multiplier with res_high_po and a start-up branch, cascode bias, sinks for the VDDA blocks; supply detectors for VDDPIX and VDDA, a delay and a thick-oxide level shifter to VDDA for `bias_ok` |
 | ota | xschem/ota.sch | VDDA | folded cascode, pfet_01v8_lvt pair, 20 uA |
-| sampler | xschem/sampler.sch | VDDA | C_S = C_F = 0.62 pF, C_O 0.67 pF, C_HH 1.47 pF, C_HL 1 pF, LVT transmission gates |
+| sampler | xschem/sampler.sch | VDDA | C_S = C_F = C_L = 0.62 pF, C_O 0.23 pF stepped from V_THR to vss, C_HH 1.47 pF, C_HL 1 pF, LVT transmission gates |
 | buffer | xschem/buffer.sch | VDDA | two-stage Miller op-amp, nfet_03v3_nvt pair, 1.6 pF Miller capacitor, 18 uA |
 | comparator | xschem/comparator.sch | VDDA | StrongARM with a 16/0.5 um pfet_01v8_lvt pair whose gates sit behind 50 kOhm and 400 fF, latch outputs completed by pull-ups once their NAND gates flip, NAND SR latch written only while the strobe is high, calibration input switch |
 | trim_dac | xschem/trim_dac.sch | VDDA | 31 unit sources in groups of 1 to 16 and a spare unit, steered by PMOS switches |
