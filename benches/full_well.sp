@@ -16,8 +16,8 @@ vlow drive_low 0 0
 vhigh drive_high 0 {vdd}
 vrst rst_drive 0 pulse(0 {vddpix} 0 2n 2n 598n 10u)
 vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
-vaz az_drive 0 pwl(0 {vdd} 800n {vdd} 802n 0 5800n 0 5802n {vdd} 6100n {vdd} 6102n 0 6700n 0 6702n {vdd} 10u {vdd}) r=0
-vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
+vaz az_drive 0 pwl(0 {vdd} 800n {vdd} 802n 0 5800n 0 5802n {vdd} 6000n {vdd} 6002n 0 6700n 0 6702n {vdd} 10u {vdd}) r=0
+vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5598n 10u)
 * black-sun clamp on the column line, clocks 0 to 9
 vclamp clamp_drive 0 pulse(0 {clamp_level} 0 2n 2n 898n 10u)
 
@@ -56,7 +56,7 @@ rknee_vthr vthr_drive knee_vthr 1k
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)
 vhl hl_drive 0 pulse(0 {vdd} 6200n 2n 2n 398n 10u)
-vlgo lgo_drive 0 pulse(0 {vdd} 6200n 2n 2n 3798n 10u)
+vlgo lgo_drive 0 pulse(0 {vdd} 6100n 2n 2n 3898n 10u)
 vlow_meter low_pd low_source 0
 vlow_photo low_photo 0 pwl(0 0 10u 0 10.002u {0.06 * i_low * 1e9} 20u {0.06 * i_low * 1e9} 20.002u {0.1 * i_low * 1e9}
 + 30u {0.1 * i_low * 1e9} 30.002u {0.16 * i_low * 1e9} 40u {0.16 * i_low * 1e9} 40.002u {0.25 * i_low * 1e9} 50u {0.25 * i_low * 1e9}

@@ -152,7 +152,7 @@ case model_dynamic_range_no_noise_fails {
 
 # the model itself with ideal blocks: dark reads vrefs, since the reference after RST holds its step too,
 # 0.96 fC from clock 8 to 56 reads 96 mV on high gain, 12 fC from clock 6 to 66 with the RST step shares
-# onto 400 fF against C_L's reset level above the lift of 0.26 V, with 2.5 mV of drift on C_S after the
+# onto 400 fF against C_L's reset level above the lift of 0.26 V, with 3 mV of drift on C_S after the
 # stage's reset, and a flood ends at the buffer's top
 set model_ideal [dict create C_PD 10e-15 C_OF 390e-15 Q_WELL_HIGH 6e-15 V_RESET 1.5 V_RST_STEP 0.1 V_OF_RESET 1.5 \
     V_OVF_STEP 0.0 I_DARK 0.0 A_SF 1.0 V_COL_RESET 1.3 V_CLAMP 1.2 V_REFS 0.4 V_THR 0.65 C_O_RATIO 0.4 G_HIGH 1.0 G_LOW 1.0 \
@@ -161,7 +161,7 @@ set model_ideal [dict create C_PD 10e-15 C_OF 390e-15 Q_WELL_HIGH 6e-15 V_RESET 
 case model_ideal_known {
     set points [model::run_model [model_folder ideal] sweep $model_ideal {0.0 0.2e-9 2e-9 400e-9}]
     expr {[near [lindex $points 0 1] 0.4 1e-6] && [lindex $points 0 2] == 0 && [near [lindex $points 1 1] 0.496 1e-6]
-          && [lindex $points 1 2] == 0 && [near [lindex $points 2 1] 0.695 1e-6] && [lindex $points 2 2] == 1
+          && [lindex $points 1 2] == 0 && [near [lindex $points 2 1] 0.6955 1e-6] && [lindex $points 2 2] == 1
           && [near [lindex $points 3 1] 1.5 1e-12]}
 }
 case model_missing_parameter_fails {
