@@ -138,8 +138,9 @@ One row is 100 clocks of 10 MHz. The photodiode integrates from clock 6, when RS
 | 56 | hh opens, high-gain sample |
 | 57 | ovf to VDDPIX, charge sharing |
 | 58 | az closes, the stage is reset with the shared column on C_S |
-| 61 | az opens |
-| 62 | lr high (C_L plate back to the column), lgo high (C_O plate to vss), hl closes |
+| 60 | az opens |
+| 61 | lr high (C_L plate back to the column), lgo high (C_O plate to vss) |
+| 62 | hl closes |
 | 66 | hl opens, low-gain sample |
 | 67 | az closes until clock 8 of the next row |
 | 76 to the next 44 | out valid, the mux follows `gain` |
