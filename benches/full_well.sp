@@ -124,17 +124,17 @@ meas tran ladder_gain_10 find v(low_gain) at=109.5u
 meas tran ladder_11 find v(low_out) at=119.5u
 meas tran ladder_gain_11 find v(low_gain) at=119.5u
 
-* charge from the reference sample to the low-gain hold, the charge that the reading sees
-meas tran charge_1 integ i(vlow_meter) from=10.8u to=16.6u
-meas tran charge_2 integ i(vlow_meter) from=20.8u to=26.6u
-meas tran charge_3 integ i(vlow_meter) from=30.8u to=36.6u
-meas tran charge_4 integ i(vlow_meter) from=40.8u to=46.6u
-meas tran charge_5 integ i(vlow_meter) from=50.8u to=56.6u
-meas tran charge_6 integ i(vlow_meter) from=60.8u to=66.6u
-meas tran charge_7 integ i(vlow_meter) from=70.8u to=76.6u
-meas tran charge_8 integ i(vlow_meter) from=80.8u to=86.6u
-meas tran charge_9 integ i(vlow_meter) from=90.8u to=96.6u
-meas tran charge_10 integ i(vlow_meter) from=100.8u to=106.6u
-meas tran charge_11 integ i(vlow_meter) from=110.8u to=116.6u
+* charge from RST opening to the low-gain hold, all of which the low-gain reading sees against C_L's reset level
+meas tran charge_1 integ i(vlow_meter) from=10.6u to=16.6u
+meas tran charge_2 integ i(vlow_meter) from=20.6u to=26.6u
+meas tran charge_3 integ i(vlow_meter) from=30.6u to=36.6u
+meas tran charge_4 integ i(vlow_meter) from=40.6u to=46.6u
+meas tran charge_5 integ i(vlow_meter) from=50.6u to=56.6u
+meas tran charge_6 integ i(vlow_meter) from=60.6u to=66.6u
+meas tran charge_7 integ i(vlow_meter) from=70.6u to=76.6u
+meas tran charge_8 integ i(vlow_meter) from=80.6u to=86.6u
+meas tran charge_9 integ i(vlow_meter) from=90.6u to=96.6u
+meas tran charge_10 integ i(vlow_meter) from=100.6u to=106.6u
+meas tran charge_11 integ i(vlow_meter) from=110.6u to=116.6u
 .endc
 .end

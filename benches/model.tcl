@@ -5,12 +5,13 @@ namespace eval model {
     variable benches [file dirname [file normalize [info script]]]
     variable root [file dirname $benches]
     variable full_scale 0.5
-    # exposures of the row cycle, from rst falling to hh and to hl opening, and hl closed
-    variable high_exposure 5.0e-6
-    variable low_exposure 5.5e-6
-    variable low_sample 0.4e-6
+    # exposures of the row cycle: from az opening to hh opening, and from rst falling to hl opening
+    variable high_exposure 4.8e-6
+    variable low_exposure 6.0e-6
     # C_O over C_F by design; the rest of the lift is part of the low-gain offset
-    variable offset_ratio 1.08
+    variable offset_ratio 0.375
+    # gate level of the column clamp in the row cycle
+    variable clamp_level 1.16
     variable electron 1.602176634e-19
     variable boltzmann 1.380649e-23
 }
@@ -32,14 +33,13 @@ proc model::within {name value low high} {
 # the model's parameters from the block runs, the comparator's threshold and the full wells
 proc model::parameters {blocks threshold wells} {
     variable offset_ratio
-    variable low_sample
+    variable clamp_level
     set names {
         vrefs_level vthr_level column_reset pd_reset pd_dark_end pd_dark_fall pd_dark_start pd_dark_before
         ofd_dark_before pd_dark_shared charge_high pd_high_end column_dark_end column_high_end charge_low
         pd_low_shared pd_dark_low readout_reset track_high_dark held_high_dark readout_high_static
         held_high_static readout_high_ramp held_high_ramp readout_high_fall held_low_dark out_low_dark
-        readout_low_static held_low_static readout_step_before readout_step_share held_low_step
-        readout_full_before readout_full_share held_low_full readout_long_static held_long_static
+        readout_low_static held_low_static readout_long_static held_long_static readout_long_zero
         readout_long_ramp held_long_ramp readout_low_fall held_low_top out_top
     }
     foreach name $names value [measure::require $blocks {*}$names] {
@@ -60,22 +60,11 @@ proc model::parameters {blocks threshold wells} {
     set lag_high [expr {$held_high_dark + $g_high * ($readout_reset - $readout_high_ramp) - $held_high_ramp}]
     set tau_high [model::positive TAU_HIGH [expr {$lag_high / ($g_high * [model::positive "the high ramp" $readout_high_fall])}]]
     set g_low [model::within G_LOW [expr {($held_low_static - $held_low_dark) / ($readout_reset - $readout_low_static)}] 0.8 1.2]
-    set lag_low [expr {$held_long_static + $g_low * ($readout_long_static - $readout_long_ramp) - $held_long_ramp}]
-    set tau_low [model::positive TAU_LOW [expr {$lag_low / ($g_low * [model::positive "the low ramp" $readout_low_fall])}]]
-
-    # kicks of the two steps at the share, each in the second of two rows with the same low-gain level
-    set decay [expr {exp(-$low_sample / $tau_low)}]
-    set kicks {}
-    set steps {}
-    set previous 0.0
-    foreach row {step full} {
-        set residue [expr {[set held_low_$row] - $held_low_static - $g_low * ($readout_low_static - [set readout_${row}_share])}]
-        lappend kicks [expr {$residue / $decay - $previous}]
-        lappend steps [model::positive "the column's step at the share" [expr {[set readout_${row}_share] - [set readout_${row}_before]}]]
-        set previous [expr {$residue / $decay}]
-    }
-    lassign [model::kick $steps $kicks] kick_low kick_most
-    set lift [expr {$offset_ratio * ($vthr_level - $vrefs_level)}]
+    # the ramp row falls after the stage's reset, so C_S sees it as well as C_L
+    set lag_low [expr {$held_long_static + $g_low * ($readout_long_static - $readout_long_ramp)
+        + $g_high * ($readout_long_zero - $readout_long_ramp) - $held_long_ramp}]
+    set tau_low [model::positive TAU_LOW [expr {$lag_low / (($g_low + $g_high) * [model::positive "the low ramp" $readout_low_fall])}]]
+    set lift [expr {$offset_ratio * $vthr_level}]
 
     return [dict create \
         C_PD $c_pd \
@@ -88,6 +77,7 @@ proc model::parameters {blocks threshold wells} {
         I_DARK [expr {$c_pd * $pd_dark_fall}] \
         A_SF $a_sf \
         V_COL_RESET $column_reset \
+        V_CLAMP $clamp_level \
         V_REFS $vrefs_level \
         V_THR $vthr_level \
         C_O_RATIO $offset_ratio \
@@ -98,45 +88,10 @@ proc model::parameters {blocks threshold wells} {
         V_OFFSET_LOW [expr {$held_low_dark - $vrefs_level - $lift}] \
         TAU_HIGH $tau_high \
         TAU_LOW $tau_low \
-        KICK_LOW $kick_low \
-        V_KICK_LOW $kick_most \
         V_STAGE_TOP $held_low_top \
         V_CMP_OFFSET [expr {$threshold - $vthr_level}] \
         V_BUFFER_OFFSET [expr {$out_low_dark - $held_low_dark}] \
         V_BUFFER_TOP $out_top]
-}
-
-# small-step gain and largest value of a kick that saturates as V_MOST tanh(GAIN step / V_MOST), from
-# two steps and their kicks. Kicks in proportion give a limit far above both, and kicks that do not
-# grow are taken as saturated from the smaller step on.
-proc model::kick {steps kicks} {
-    lassign $steps small large
-    lassign $kicks first second
-    model::positive "the smaller step's kick" $first
-    model::positive "the larger step's kick" $second
-    if {!($large > $small)} {
-        error "the kick steps $steps do not rise"
-    }
-    set ratio [expr {$second / $first}]
-    set spread [expr {$large / $small}]
-    if {$ratio >= $spread} {
-        return [list [expr {$second / $large}] [expr {1e3 * $second}]]
-    }
-    if {$ratio <= 1.0} {
-        return [list [expr {3.0 * $second / $small}] $second]
-    }
-    set low 1e-6
-    set high 50.0
-    for {set trial 0} {$trial < 100} {incr trial} {
-        set x [expr {($low + $high) / 2.0}]
-        if {tanh($spread * $x) / tanh($x) > $ratio} {
-            set low $x
-        } else {
-            set high $x
-        }
-    }
-    set most [expr {$first / tanh($x)}]
-    return [list [expr {$x * $most / $small}] $most]
 }
 
 # the comparator's threshold from the log of model_threshold.sp

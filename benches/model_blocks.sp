@@ -54,57 +54,58 @@ csampling col 0 0.62p
 vpd_meter pd pd_source 0
 ipd pd_source 0 pwl(0 0 20u 0 20.002u {i_high} 30u {i_high} 30.002u {i_low} 40u {i_low} 40.002u 0)
 
-* readout half: the column line driven through the follower's output resistance at dark. Rows, with
-* gain set at clock 53 as the comparator would set it:
+* readout half: the column line driven through the follower's output resistance at dark. The column
+* moves only after az opens at clock 8, and stays where it is through the stage's reset at clocks 58 to
+* 60, so C_S's reference is the reset level and C_L's too. Rows, with gain set at clock 53 as the
+* comparator would set it:
 *   0 settle, gain 0
 *   1 dark, gain 0
 *   2 column fallen by column_fall before hh closes, gain 0
 *   3 column falling at high_slope through the high-gain sample, gain 0
 *   4, 5 dark, gain 1
 *   6, 7 column fallen by column_fall before hl closes, gain 1
-*   8, 9 column fallen further, by column_step and by column_clip, through the high-gain
-*     sample, and back to column_fall below its reset level as ovf opens, gain 1
-*   10 column fallen by low_span before a low-gain sample held 3.3 us with az open, gain 1
-*   11 column falling at low_slope by low_span through the same long sample, gain 1
-*   12 column at column_bottom, gain 1
-* The low-gain readings of rows 5 to 9 are each taken after a row with the same low-gain level, since
+*   8 column fallen by low_span before a low-gain sample held 3.3 us, gain 1
+*   9 column falling at low_slope by low_span through the same long sample, after the stage's reset, gain 1
+*   10 column at column_bottom, gain 1
+* The low-gain readings of rows 5 and 7 are each taken after a row with the same low-gain level, since
 * C_HL starts each sample from the previous row's level.
-vcolumn column_drive 0 pwl(0 {column_level} 20.6u {column_level} 24u {column_level - column_fall}
-+ 30.1u {column_level - column_fall} 30.2u {column_level} 30.6u {column_level} 36u {column_level - 5.4u * high_slope}
-+ 40.1u {column_level - 5.4u * high_slope} 40.2u {column_level} 60.6u {column_level} 64u {column_level - column_fall}
-+ 70.1u {column_level - column_fall} 70.2u {column_level} 70.6u {column_level} 74u {column_level - column_fall}
-+ 80.1u {column_level - column_fall} 80.2u {column_level} 80.6u {column_level} 84u {column_level - column_fall - column_step}
-+ 85.7u {column_level - column_fall - column_step} 85.75u {column_level - column_fall}
-+ 90.1u {column_level - column_fall} 90.2u {column_level} 90.6u {column_level} 94u {column_level - column_fall - column_clip}
-+ 95.7u {column_level - column_fall - column_clip} 95.75u {column_level - column_fall}
-+ 100.1u {column_level - column_fall} 100.2u {column_level} 100.6u {column_level} 104u {column_level - low_span}
-+ 110.1u {column_level - low_span} 110.2u {column_level} 115.7u {column_level} 119u {column_level - low_span}
-+ 120.1u {column_level - low_span} 120.2u {column_level} 120.6u {column_level} 121.6u {column_bottom} 130u {column_bottom})
+vcolumn column_drive 0 pwl(0 {column_level} 20.9u {column_level} 24u {column_level - column_fall}
++ 30.1u {column_level - column_fall} 30.2u {column_level} 30.9u {column_level} 36u {column_level - 5.1u * high_slope}
++ 40.1u {column_level - 5.1u * high_slope} 40.2u {column_level} 60.9u {column_level} 64u {column_level - column_fall}
++ 70.1u {column_level - column_fall} 70.2u {column_level} 70.9u {column_level} 74u {column_level - column_fall}
++ 80.1u {column_level - column_fall} 80.2u {column_level} 80.9u {column_level} 84u {column_level - low_span}
++ 90.1u {column_level - low_span} 90.2u {column_level} 96.2u {column_level} 99.5u {column_level - low_span}
++ 100.1u {column_level - low_span} 100.2u {column_level} 100.9u {column_level} 101.9u {column_bottom} 110u {column_bottom})
 rcolumn column_drive readout_col 22k
 creadout_column readout_col 0 1p
 vgain gain_drive 0 pwl(0 0 45.33u 0 45.332u {vdd})
 rgain gain_drive gain 1k
-vaz az_drive 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 6.2u 0 6.202u {vdd} 10.5u {vdd} 10.502u 0 16.2u 0 16.202u {vdd}
-+ 20.5u {vdd} 20.502u 0 26.2u 0 26.202u {vdd} 30.5u {vdd} 30.502u 0 36.2u 0 36.202u {vdd}
-+ 40.5u {vdd} 40.502u 0 46.2u 0 46.202u {vdd} 50.5u {vdd} 50.502u 0 56.2u 0 56.202u {vdd}
-+ 60.5u {vdd} 60.502u 0 66.2u 0 66.202u {vdd} 70.5u {vdd} 70.502u 0 76.2u 0 76.202u {vdd}
-+ 80.5u {vdd} 80.502u 0 86.2u 0 86.202u {vdd} 90.5u {vdd} 90.502u 0 96.2u 0 96.202u {vdd}
-+ 100.5u {vdd} 100.502u 0 109.1u 0 109.102u {vdd} 110.5u {vdd} 110.502u 0 119.1u 0 119.102u {vdd}
-+ 120.5u {vdd} 120.502u 0 126.2u 0 126.202u {vdd})
+vaz az_drive 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0 5.8u 0 5.802u {vdd} 6u {vdd} 6.002u 0 6.7u 0 6.702u {vdd}
++ 10.8u {vdd} 10.802u 0 15.8u 0 15.802u {vdd} 16u {vdd} 16.002u 0 16.7u 0 16.702u {vdd}
++ 20.8u {vdd} 20.802u 0 25.8u 0 25.802u {vdd} 26u {vdd} 26.002u 0 26.7u 0 26.702u {vdd}
++ 30.8u {vdd} 30.802u 0 35.8u 0 35.802u {vdd} 36u {vdd} 36.002u 0 36.7u 0 36.702u {vdd}
++ 40.8u {vdd} 40.802u 0 45.8u 0 45.802u {vdd} 46u {vdd} 46.002u 0 46.7u 0 46.702u {vdd}
++ 50.8u {vdd} 50.802u 0 55.8u 0 55.802u {vdd} 56u {vdd} 56.002u 0 56.7u 0 56.702u {vdd}
++ 60.8u {vdd} 60.802u 0 65.8u 0 65.802u {vdd} 66u {vdd} 66.002u 0 66.7u 0 66.702u {vdd}
++ 70.8u {vdd} 70.802u 0 75.8u 0 75.802u {vdd} 76u {vdd} 76.002u 0 76.7u 0 76.702u {vdd}
++ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86u {vdd} 86.002u 0 89.6u 0 89.602u {vdd}
++ 90.8u {vdd} 90.802u 0 95.8u 0 95.802u {vdd} 96u {vdd} 96.002u 0 99.6u 0 99.602u {vdd}
++ 100.8u {vdd} 100.802u 0 105.8u 0 105.802u {vdd} 106u {vdd} 106.002u 0 106.7u 0 106.702u {vdd})
 raz az_drive az 1k
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 rhh hh_drive hh 1k
-vhl hl_drive 0 pwl(0 0 5.7u 0 5.702u {vdd} 6.1u {vdd} 6.102u 0 15.7u 0 15.702u {vdd} 16.1u {vdd} 16.102u 0
-+ 25.7u 0 25.702u {vdd} 26.1u {vdd} 26.102u 0 35.7u 0 35.702u {vdd} 36.1u {vdd} 36.102u 0
-+ 45.7u 0 45.702u {vdd} 46.1u {vdd} 46.102u 0 55.7u 0 55.702u {vdd} 56.1u {vdd} 56.102u 0
-+ 65.7u 0 65.702u {vdd} 66.1u {vdd} 66.102u 0 75.7u 0 75.702u {vdd} 76.1u {vdd} 76.102u 0
-+ 85.7u 0 85.702u {vdd} 86.1u {vdd} 86.102u 0 95.7u 0 95.702u {vdd} 96.1u {vdd} 96.102u 0
-+ 105.7u 0 105.702u {vdd} 109u {vdd} 109.002u 0 115.7u 0 115.702u {vdd} 119u {vdd} 119.002u 0
-+ 125.7u 0 125.702u {vdd} 126.1u {vdd} 126.102u 0)
+vhl hl_drive 0 pwl(0 0 6.2u 0 6.202u {vdd} 6.6u {vdd} 6.602u 0 16.2u 0 16.202u {vdd} 16.6u {vdd} 16.602u 0
++ 26.2u 0 26.202u {vdd} 26.6u {vdd} 26.602u 0 36.2u 0 36.202u {vdd} 36.6u {vdd} 36.602u 0
++ 46.2u 0 46.202u {vdd} 46.6u {vdd} 46.602u 0 56.2u 0 56.202u {vdd} 56.6u {vdd} 56.602u 0
++ 66.2u 0 66.202u {vdd} 66.6u {vdd} 66.602u 0 76.2u 0 76.202u {vdd} 76.6u {vdd} 76.602u 0
++ 86.2u 0 86.202u {vdd} 89.5u {vdd} 89.502u 0 96.2u 0 96.202u {vdd} 99.5u {vdd} 99.502u 0
++ 106.2u 0 106.202u {vdd} 106.6u {vdd} 106.602u 0)
 rhl hl_drive hl 1k
-vlgo lgo_drive 0 pulse(0 {vdd} 5700n 2n 2n 4298n 10u)
+vlgo lgo_drive 0 pulse(0 {vdd} 6100n 2n 2n 3898n 10u)
 rlgo lgo_drive lgo 1k
-xstage vdda 0 readout_col vrefs vthr az hh hl lgo gain ib_ota mux stage_out stage
+vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5598n 10u)
+rlr lr_drive lr 1k
+xstage vdda 0 readout_col vrefs vthr az hh hl lgo lr gain ib_ota mux stage_out stage
 xbuffer vdda 0 mux out out ib_buf buffer
 cstage_out stage_out 0 20f
 cmux mux 0 20f
@@ -116,7 +117,7 @@ cload out 0 2p
 set num_threads=1
 save v(pd) v(ofd) v(col) v(vrefs) v(vthr) v(readout_col) v(stage_out) v(out) v(xstage.xsampler.held_high)
 + v(xstage.xsampler.held_low) i(vpd_meter)
-tran 1n 130u 0 5n
+tran 1n 110u 0 5n
 meas tran vrefs_level find v(vrefs) at=10u
 meas tran vthr_level find v(vthr) at=10u
 
@@ -156,21 +157,16 @@ meas tran held_low_dark find v(xstage.xsampler.held_low) at=59.5u
 meas tran out_low_dark find v(out) at=59.5u
 meas tran readout_low_static find v(readout_col) at=76.1u
 meas tran held_low_static find v(xstage.xsampler.held_low) at=79.5u
-meas tran readout_step_before find v(readout_col) at=85.69u
-meas tran readout_step_share find v(readout_col) at=86.1u
-meas tran held_low_step find v(xstage.xsampler.held_low) at=89.5u
-meas tran readout_full_before find v(readout_col) at=95.69u
-meas tran readout_full_share find v(readout_col) at=96.1u
-meas tran held_low_full find v(xstage.xsampler.held_low) at=99.5u
-meas tran readout_long_static find v(readout_col) at=109u
-meas tran held_long_static find v(xstage.xsampler.held_low) at=109.5u
-meas tran readout_long_ramp find v(readout_col) at=119u
-meas tran readout_long_before find v(readout_col) at=118u
-meas tran held_long_ramp find v(xstage.xsampler.held_low) at=119.5u
+meas tran readout_long_static find v(readout_col) at=89.4u
+meas tran held_long_static find v(xstage.xsampler.held_low) at=89.8u
+meas tran readout_long_zero find v(readout_col) at=95.95u
+meas tran readout_long_ramp find v(readout_col) at=99.5u
+meas tran readout_long_before find v(readout_col) at=98.5u
+meas tran held_long_ramp find v(xstage.xsampler.held_low) at=99.8u
 let readout_high_fall = (readout_high_before - readout_high_ramp) / 1u
 let readout_low_fall = (readout_long_before - readout_long_ramp) / 1u
 print readout_high_fall readout_low_fall
-meas tran held_low_top find v(xstage.xsampler.held_low) at=129.5u
-meas tran out_top find v(out) at=129.5u
+meas tran held_low_top find v(xstage.xsampler.held_low) at=109.5u
+meas tran out_top find v(out) at=109.5u
 .endc
 .end

@@ -20,8 +20,8 @@ module model_tb;
         .V_OF_RESET(V_OF_RESET), .V_OVF_STEP(V_OVF_STEP), .I_DARK(I_DARK), .A_SF(A_SF),
         .V_COL_RESET(V_COL_RESET), .V_CLAMP(V_CLAMP), .V_REFS(V_REFS), .V_THR(V_THR), .C_O_RATIO(C_O_RATIO),
         .G_HIGH(G_HIGH), .G_LOW(G_LOW), .V_OFFSET_HIGH(V_OFFSET_HIGH), .V_HOLD_STEP_HIGH(V_HOLD_STEP_HIGH),
-        .V_OFFSET_LOW(V_OFFSET_LOW), .TAU_HIGH(TAU_HIGH), .TAU_LOW(TAU_LOW), .KICK_LOW(KICK_LOW),
-        .V_KICK_LOW(V_KICK_LOW), .V_STAGE_TOP(V_STAGE_TOP), .V_CMP_OFFSET(V_CMP_OFFSET),
+        .V_OFFSET_LOW(V_OFFSET_LOW), .TAU_HIGH(TAU_HIGH), .TAU_LOW(TAU_LOW), 
+         .V_STAGE_TOP(V_STAGE_TOP), .V_CMP_OFFSET(V_CMP_OFFSET),
         .V_BUFFER_OFFSET(V_BUFFER_OFFSET), .V_BUFFER_TOP(V_BUFFER_TOP)
     ) dut (
         .clk(clk), .rst(rst), .ovf(ovf), .az(az), .hh(hh), .hl(hl), .lgo(lgo), .lr(lr), .clamp(clamp), .cmp(cmp),

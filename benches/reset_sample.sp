@@ -2,13 +2,13 @@ reset sample: a charge step after RST opens, the dark reading, and black sun at 
 
 .include ../spice/column.sp
 
-* the largest low-gain well over tt, ss_cold and ff_hot, so that the photodiode discharges fastest
-* between RST opening and the reference sample
-.param well_low = 132f
-.param i_mid = {0.5 * well_low / 5.5u}
-.param i_sat = {1.5 * well_low / 5.5u}
-.param i_hundred = {100 * well_low / 5.5u}
-.param i_thousand = {1000 * well_low / 5.5u}
+* the largest low-gain well over tt, ss_cold and ff_hot (154 fC at ss_cold in row_cycle's full_well run),
+* so that the photodiode discharges fastest between RST opening and the reference sample
+.param well_low = 154f
+.param i_mid = {0.5 * well_low / 6.0u}
+.param i_sat = {1.5 * well_low / 6.0u}
+.param i_hundred = {100 * well_low / 6.0u}
+.param i_thousand = {1000 * well_low / 6.0u}
 .param vrst_level = 1.5 vovb_level = 1.50 vrefs_level = 0.40 vthr_level = 0.60 clamp_level = 1.16
 
 * supplies

@@ -5,9 +5,9 @@ row cycle of the whole column: dark, dim, mid, saturating and the design-review 
 * photocurrents from the full wells at the corner being run, which benches/row_cycle.tcl measures
 * with full_well.sp and writes over these design values
 .param well_high = 5.91f well_low = 114.2f
-.param i_dim = {0.05 * well_high / 5.0u}
-.param i_mid = {0.5 * well_low / 5.5u}
-.param i_sat = {1.5 * well_low / 5.5u}
+.param i_dim = {0.05 * well_high / 4.8u}
+.param i_mid = {0.5 * well_low / 6.0u}
+.param i_sat = {1.5 * well_low / 6.0u}
 .param vrst_level = 1.5 vovb_level = 1.50 vrefs_level = 0.40 vthr_level = 0.60 clamp_level = 1.16
 
 * the second row is dark in the whole run; the search for the switch-over current sets it alone

@@ -26,8 +26,6 @@ module column_model #(
     parameter real V_OFFSET_LOW,
     parameter real TAU_HIGH,
     parameter real TAU_LOW,
-    parameter real KICK_LOW,
-    parameter real V_KICK_LOW,
     parameter real V_STAGE_TOP,
 
     // comparator and buffer
@@ -81,7 +79,7 @@ module column_model #(
     stage_model #(
         .V_REFS(V_REFS), .V_THR(V_THR), .C_O_RATIO(C_O_RATIO), .G_HIGH(G_HIGH), .G_LOW(G_LOW),
         .V_OFFSET_HIGH(V_OFFSET_HIGH), .V_HOLD_STEP_HIGH(V_HOLD_STEP_HIGH), .V_OFFSET_LOW(V_OFFSET_LOW),
-        .TAU_HIGH(TAU_HIGH), .TAU_LOW(TAU_LOW), .KICK_LOW(KICK_LOW), .V_KICK_LOW(V_KICK_LOW),
+        .TAU_HIGH(TAU_HIGH), .TAU_LOW(TAU_LOW),
         .V_STAGE_TOP(V_STAGE_TOP), .T_CLOCK(T_CLOCK)
     ) stage (
         .clk(clk), .az(az_period), .hh(hh_period), .hl(hl_period), .lgo(lgo_period), .lr(lr_period),

@@ -13,8 +13,6 @@ module stage_model #(
     parameter real V_OFFSET_LOW,      // held low-gain level at dark, less V_REFS and the lift (V)
     parameter real TAU_HIGH,          // time constant with C_HH on the output (s)
     parameter real TAU_LOW,           // time constant with C_HL on the output (s)
-    parameter real KICK_LOW,          // output kick per volt of a small step of C_L's plate as HL closes
-    parameter real V_KICK_LOW,        // largest kick (V)
     parameter real V_STAGE_TOP,       // highest output (V)
     parameter real T_CLOCK            // (s)
 ) (
@@ -66,10 +64,7 @@ module stage_model #(
     // The phases are those of the period that the pixel closed at the rising edge before.
     always @(negedge clk) begin
         // events at the start of the period: a hold that opens keeps the output, and a hold that
-        // closes pulls the output to its capacitor's old level. C_L's plate returns to the column as
-        // HL closes, its step kicks the summing node, and the stage recovers from the kick more
-        // slowly than from a small step, so its output starts the low-gain sample above C_HL's old
-        // level by a kick that grows with the step and saturates as the OTA slews.
+        // closes pulls the output to its capacitor's old level, from which the stage recovers.
         if (!hh && hh_before)
             held_high = stage + V_HOLD_STEP_HIGH;
         if (!hl && hl_before)
@@ -77,7 +72,7 @@ module stage_model #(
         if (hh && !hh_before)
             stage = held_high;
         if (hl && !hl_before)
-            stage = held_low + V_KICK_LOW * $tanh(KICK_LOW * (reference_low - column_start) / V_KICK_LOW);
+            stage = held_low;
         level <= stage;
 
         // the period itself; C_L's plate holds the column from the period in which lr falls

@@ -26,7 +26,6 @@ case model_parameters_known {
           && [near [dict get $parameters V_RST_STEP] 0.0995 1e-9] && [near [dict get $parameters V_OVF_STEP] 0.0022525 1e-9]
           && [near [dict get $parameters G_HIGH] 0.99 1e-9] && [near [dict get $parameters TAU_HIGH] 100e-9 1e-12]
           && [near [dict get $parameters G_LOW] 1.0 1e-9] && [near [dict get $parameters TAU_LOW] 80e-9 1e-12]
-          && [near [dict get $parameters KICK_LOW] 2.0 1e-6] && [near [dict get $parameters V_KICK_LOW] 0.3 1e-6]
           && [near [dict get $parameters V_OFFSET_HIGH] 0.001 1e-9] && [near [dict get $parameters V_HOLD_STEP_HIGH] 0.001 1e-9]
           && [near [dict get $parameters V_OFFSET_LOW] -0.002 1e-9] && [near [dict get $parameters V_CMP_OFFSET] 0.002 1e-9]
           && [near [dict get $parameters V_BUFFER_OFFSET] 0.0003 1e-9] && [near [dict get $parameters Q_WELL_HIGH] 6e-15 1e-21]}
@@ -41,26 +40,6 @@ case model_parameters_missing_fails {
 }
 case model_parameters_garbled_fails {
     raises {model::parameters [model_blocks {charge_low nan}] 0.652 $model_wells}
-}
-
-# kick of the column's step at the share
-case model_kick_known {
-    lassign [model::kick {0.1 0.3} [list [expr {0.2 * tanh(0.5)}] [expr {0.2 * tanh(1.5)}]]] gain most
-    expr {[near $gain 1.0 1e-6] && [near $most 0.2 1e-6]}
-}
-case model_kick_proportional {
-    lassign [model::kick {0.1 0.3} {0.1 0.3}] gain most
-    expr {[near $gain 1.0 1e-9] && $most > 100}
-}
-case model_kick_swapped_fails {
-    raises {model::kick {0.3 0.1} {0.1 0.2}}
-}
-case model_kick_saturated {
-    lassign [model::kick {0.1 0.3} {0.21 0.2}] gain most
-    expr {[near $most 0.2 1e-9] && [near [expr {$most * tanh($gain * 0.1 / $most)}] 0.2 0.002]}
-}
-case model_kick_negative_fails {
-    raises {model::kick {0.1 0.3} {0.2 -0.1}}
 }
 
 # threshold log
@@ -131,7 +110,7 @@ case model_switch_none_fails {
 case model_sweep_known {
     set currents [model::sweep_currents 0.6e-9 110e-15]
     expr {[llength $currents] == 11 && [lindex $currents 0] == 0.0 && [near [lindex $currents 3] 0.51e-9 1e-18]
-          && [near [lindex $currents end] 200e-9 1e-15]}
+          && [near [lindex $currents end] [expr {10 * 110e-15 / 6.0e-6}] 1e-15]}
 }
 case model_sweep_overlap_fails {
     raises {model::sweep_currents 5e-9 110e-15}
@@ -156,7 +135,7 @@ case model_dynamic_range_no_noise_fails {
 # stage's reset, and a flood ends at the buffer's top
 set model_ideal [dict create C_PD 10e-15 C_OF 390e-15 Q_WELL_HIGH 6e-15 V_RESET 1.5 V_RST_STEP 0.1 V_OF_RESET 1.5 \
     V_OVF_STEP 0.0 I_DARK 0.0 A_SF 1.0 V_COL_RESET 1.3 V_CLAMP 1.2 V_REFS 0.4 V_THR 0.65 C_O_RATIO 0.4 G_HIGH 1.0 G_LOW 1.0 \
-    V_OFFSET_HIGH 0.0 V_HOLD_STEP_HIGH 0.0 V_OFFSET_LOW 0.0 TAU_HIGH 1e-12 TAU_LOW 1e-12 KICK_LOW 0.0 V_KICK_LOW 1.0 V_STAGE_TOP 1.8 \
+    V_OFFSET_HIGH 0.0 V_HOLD_STEP_HIGH 0.0 V_OFFSET_LOW 0.0 TAU_HIGH 1e-12 TAU_LOW 1e-12 V_STAGE_TOP 1.8 \
     V_CMP_OFFSET 0.0 V_BUFFER_OFFSET 0.0 V_BUFFER_TOP 1.5]
 case model_ideal_known {
     set points [model::run_model [model_folder ideal] sweep $model_ideal {0.0 0.2e-9 2e-9 400e-9}]
