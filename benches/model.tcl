@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] full_well.tcl]
+source [file join [file dirname [info script]] reset_sample.tcl]
 
 namespace eval model {
     variable benches [file dirname [file normalize [info script]]]
@@ -264,21 +265,44 @@ proc model::compare {model transistors} {
         worst_na [expr {$worst_current * 1e9}] gain_mismatches $mismatches]
 }
 
-# low-gain well over the noise floor: read noise and reset kTC in power, both in electrons through
-# the high-gain conversion gain
-proc model::dynamic_range {well_low read_noise c_pd conversion temperature} {
+# low-gain well over the noise floor: read noise and the part of the photodiode's reset kTC that the
+# reference after RST leaves (rejection, the reading's move over a step on the photodiode) in power, both
+# in electrons through the high-gain conversion gain
+proc model::dynamic_range {well_low read_noise c_pd conversion temperature rejection} {
     variable electron
     variable boltzmann
     model::positive "the low-gain well" $well_low
     model::positive "the read noise" $read_noise
     model::positive C_PD $c_pd
     model::positive "the conversion gain" $conversion
+    if {![string is double -strict $rejection] || abs($rejection) > 1.5} {
+        error "the reset rejection came out as $rejection"
+    }
     set read_e [expr {$read_noise / $conversion / $electron}]
     set reset_e [expr {sqrt($boltzmann * ($temperature + 273.15) * $c_pd) / $electron}]
-    set floor_e [expr {hypot($read_e, $reset_e)}]
+    set left_e [expr {abs($rejection) * $reset_e}]
+    set floor_e [expr {hypot($read_e, $left_e)}]
     set well_e [expr {$well_low / $electron}]
-    return [dict create read_noise_e $read_e reset_ktc_e $reset_e noise_floor_e $floor_e \
+    return [dict create read_noise_e $read_e reset_ktc_e $reset_e reset_left_e $left_e noise_floor_e $floor_e \
         well_low_e $well_e dynamic_range_db [expr {20.0 * log10($well_e / $floor_e)}]]
+}
+
+# reset_sample.sp at this corner up to the row with the charge step: the high-gain reading's move over
+# the step on the photodiode
+proc model::reset_rejection {folder} {
+    variable benches
+    set template [file join $benches reset_sample.sp]
+    set handle [open $template]
+    set text [read $handle]
+    close $handle
+    set start [string first "* black sun:" $text]
+    set end [string first ".endc" $text $start]
+    if {$start < 0 || $end < 0} {
+        error "$template has no black-sun block before .endc"
+    }
+    set deck [measure::corner_deck $template $folder spice/column.sp \
+        [list "tran 1n 70u 0 5n" "tran 1n 30u 0 5n" [string range $text $start [expr {$end - 1}]] ""]]
+    return [dict get [reset_sample::rejection [measure::log_values_text [measure::ngspice $deck]]] step_rejection]
 }
 
 # read_noise.sp at this corner, with the pixel, comparator and trim array from their schematics, and
@@ -374,8 +398,10 @@ proc model::run {folder threshold temperature} {
     set c_pd [dict get $parameters C_PD]
     set conversion [expr {[dict get $parameters G_HIGH] * [dict get $parameters A_SF] / $c_pd}]
     lappend figures read_noise_uv [expr {$read_noise * 1e6}] conversion_uv_per_e [expr {$conversion * $electron * 1e6}]
-    set range [model::dynamic_range $well_low $read_noise $c_pd $conversion $temperature]
-    foreach name {read_noise_e reset_ktc_e noise_floor_e well_low_e dynamic_range_db} {
+    set rejection [model::reset_rejection [file join $folder reset]]
+    lappend figures reset_rejection $rejection
+    set range [model::dynamic_range $well_low $read_noise $c_pd $conversion $temperature $rejection]
+    foreach name {read_noise_e reset_ktc_e reset_left_e noise_floor_e well_low_e dynamic_range_db} {
         lappend figures $name [dict get $range $name]
     }
     return $figures

@@ -119,14 +119,26 @@ case model_sweep_overlap_fails {
 # dynamic range: 713,000 electrons over 45 electrons of read noise and the kTC of 11 fF at 27 C
 case model_dynamic_range_known {
     set electron 1.602176634e-19
-    set result [model::dynamic_range [expr {713000 * $electron}] [expr {45 * $electron * 1e13}] 11e-15 1e13 27]
+    set result [model::dynamic_range [expr {713000 * $electron}] [expr {45 * $electron * 1e13}] 11e-15 1e13 27 1.0]
     set ktc [expr {sqrt(1.380649e-23 * 300.15 * 11e-15) / $electron}]
     expr {[near [dict get $result read_noise_e] 45.0 1e-9] && [near [dict get $result reset_ktc_e] $ktc 1e-9]
           && [near [dict get $result dynamic_range_db] [expr {20 * log10(713000 / hypot(45, $ktc))}] 1e-9]
           && [near [dict get $result dynamic_range_db] 81.0 0.5]}
 }
 case model_dynamic_range_no_noise_fails {
-    raises {model::dynamic_range 1e-13 0.0 11e-15 1e13 27}
+    raises {model::dynamic_range 1e-13 0.0 11e-15 1e13 27 1.0}
+}
+# a tenth of the reset kTC left, whichever sign the rejection has
+case model_dynamic_range_rejection {
+    set electron 1.602176634e-19
+    set ktc [expr {sqrt(1.380649e-23 * 300.15 * 11e-15) / $electron}]
+    set plus [model::dynamic_range [expr {713000 * $electron}] [expr {45 * $electron * 1e13}] 11e-15 1e13 27 0.1]
+    set minus [model::dynamic_range [expr {713000 * $electron}] [expr {45 * $electron * 1e13}] 11e-15 1e13 27 -0.1]
+    expr {[near [dict get $plus reset_left_e] [expr {0.1 * $ktc}] 1e-9] && [near [dict get $minus noise_floor_e] [dict get $plus noise_floor_e] 1e-12]
+          && [near [dict get $plus dynamic_range_db] [expr {20 * log10(713000 / hypot(45, 0.1 * $ktc))}] 1e-9]}
+}
+case model_dynamic_range_garbled_rejection_fails {
+    raises {model::dynamic_range 1e-13 1e-4 11e-15 1e13 27 nan}
 }
 
 # the model itself with ideal blocks: dark reads vrefs, since the reference after RST holds its step too,
