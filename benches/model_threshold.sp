@@ -4,7 +4,7 @@ model threshold: stage output at which the comparator sets gain, mid code, on it
 .include decision.neighbours.sp
 
 .param col_reset = 1.266
-.param level = 1.016
+.param level = 1.066
 
 vvdda vdda 0 {vdd}
 vvddpix vddpix 0 {vddpix}
