@@ -1,4 +1,4 @@
-both full wells at out: high-gain knee with gain held at 0, low-gain well where out reaches 0.90 V
+Both full wells at out: high-gain knee with gain held at 0, low-gain well where out reaches 0.90 V
 
 .include ../spice/column.sp
 
@@ -18,116 +18,101 @@ vrst rst_drive 0 pulse(0 {vddpix} 0 2n 2n 598n 10u)
 vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
 vaz az_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
 
-* knee column: a dark row sets gain to 0, and in the second row the comparator stays idle while hh
-* closes after auto-zero and stays closed, so out follows the high-gain slope through the knee
-vknee_cmp knee_cmp_drive 0 pwl(0 0 5.3u 0 5.302u {vdd} 5.8u {vdd} 5.802u 0)
-vknee_hh knee_hh_drive 0 pwl(0 0 4.4u 0 4.402u {vdd} 5.6u {vdd} 5.602u 0 10.64u 0 10.642u {vdd})
-vknee_meter knee_pd knee_source 0
-iknee knee_source 0 pwl(0 0 10u 0 10.002u {i_knee})
-xknee vddpix vdda 0 knee_rst knee_sel knee_ovf knee_vrst knee_pd knee_az knee_hh knee_hl knee_lgo knee_cmp knee_cal
-+ knee_trim4 knee_trim3 knee_trim2 knee_trim1 knee_trim0 knee_spare knee_vrefs knee_vthr knee_out knee_gain knee_bias_ok column
-cknee knee_out 0 2p
-rknee_rst rst_drive knee_rst 1k
-rknee_sel sel_drive knee_sel 1k
-rknee_ovf ovf_drive knee_ovf 1k
-rknee_vrst vrst_drive knee_vrst 1k
-rknee_az az_drive knee_az 1k
-rknee_hh knee_hh_drive knee_hh 1k
-rknee_hl drive_low knee_hl 1k
-rknee_lgo drive_low knee_lgo 1k
-rknee_cmp knee_cmp_drive knee_cmp 1k
-rknee_cal drive_low knee_cal 1k
-rknee_trim4 drive_high knee_trim4 1k
-rknee_trim3 drive_low knee_trim3 1k
-rknee_trim2 drive_low knee_trim2 1k
-rknee_trim1 drive_low knee_trim1 1k
-rknee_trim0 drive_low knee_trim0 1k
-rknee_spare drive_low knee_spare 1k
-rknee_vrefs vrefs_drive knee_vrefs 1k
-rknee_vthr vthr_drive knee_vthr 1k
+* one column, row by row:
+*   0    dark, strobed with hl and lgo idle, which sets gain to 0
+*   1    knee: the comparator stays idle and hh closes after auto-zero and stays closed to the end of
+*        the row, so out follows the high-gain slope through the knee
+*   2    dark at the normal row timing, which the ladder follows as it would a first row
+*   3-13 low-gain ladder at the normal row timing, ovf at vovb through integration, photocurrents from
+*        a sixteenth to twice the design well, dense near it, so a capacitor far off its size still
+*        gives a well
+* The knee and the ladder share one column rather than run side by side, which takes the run from
+* 240 to 140 us of column.
+vhh hh_drive 0 pwl(0 0 4.4u 0 4.402u {vdd} 5.6u {vdd} 5.602u 0 10.64u 0 10.642u {vdd} 20u {vdd} 20.002u 0
++ 24.4u 0 24.402u {vdd} 25.6u {vdd} 25.602u 0 30.002u 0) r=20.002u
+vcmp cmp_drive 0 pwl(0 0 5.3u 0 5.302u {vdd} 5.8u {vdd} 5.802u 0 20u 0
++ 25.3u 0 25.302u {vdd} 25.8u {vdd} 25.802u 0 30u 0) r=20u
+vhl hl_drive 0 pwl(0 0 20u 0 25.7u 0 25.702u {vdd} 26.1u {vdd} 26.102u 0 30u 0) r=20u
+vlgo lgo_drive 0 pwl(0 0 20.002u 0 25.7u 0 25.702u {vdd} 30u {vdd} 30.002u 0) r=20.002u
+vphoto photo 0 pwl(0 0 10u 0 10.002u {i_knee * 1e9} 20u {i_knee * 1e9} 20.002u 0 30u 0
++ 30.002u {0.06 * i_low * 1e9} 40u {0.06 * i_low * 1e9} 40.002u {0.1 * i_low * 1e9} 50u {0.1 * i_low * 1e9}
++ 50.002u {0.16 * i_low * 1e9} 60u {0.16 * i_low * 1e9} 60.002u {0.25 * i_low * 1e9} 70u {0.25 * i_low * 1e9}
++ 70.002u {0.4 * i_low * 1e9} 80u {0.4 * i_low * 1e9} 80.002u {0.6 * i_low * 1e9} 90u {0.6 * i_low * 1e9}
++ 90.002u {0.8 * i_low * 1e9} 100u {0.8 * i_low * 1e9} 100.002u {1.0 * i_low * 1e9} 110u {1.0 * i_low * 1e9}
++ 110.002u {1.3 * i_low * 1e9} 120u {1.3 * i_low * 1e9} 120.002u {1.6 * i_low * 1e9} 130u {1.6 * i_low * 1e9}
++ 130.002u {2.0 * i_low * 1e9} 140u {2.0 * i_low * 1e9})
 
-* low-gain column: normal row timing, ovf at vovb through integration, a ladder of photocurrents
-* from a sixteenth to twice the design well, dense near it, so a capacitor far off its size still gives a well
-vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
-vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)
-vhl hl_drive 0 pulse(0 {vdd} 5700n 2n 2n 398n 10u)
-vlgo lgo_drive 0 pulse(0 {vdd} 5700n 2n 2n 4298n 10u)
-vlow_meter low_pd low_source 0
-vlow_photo low_photo 0 pwl(0 0 10u 0 10.002u {0.06 * i_low * 1e9} 20u {0.06 * i_low * 1e9} 20.002u {0.1 * i_low * 1e9}
-+ 30u {0.1 * i_low * 1e9} 30.002u {0.16 * i_low * 1e9} 40u {0.16 * i_low * 1e9} 40.002u {0.25 * i_low * 1e9} 50u {0.25 * i_low * 1e9}
-+ 50.002u {0.4 * i_low * 1e9} 60u {0.4 * i_low * 1e9} 60.002u {0.6 * i_low * 1e9} 70u {0.6 * i_low * 1e9} 70.002u {0.8 * i_low * 1e9}
-+ 80u {0.8 * i_low * 1e9} 80.002u {1.0 * i_low * 1e9} 90u {1.0 * i_low * 1e9} 90.002u {1.3 * i_low * 1e9} 100u {1.3 * i_low * 1e9}
-+ 100.002u {1.6 * i_low * 1e9} 110u {1.6 * i_low * 1e9} 110.002u {2.0 * i_low * 1e9} 120u {2.0 * i_low * 1e9})
-* photocurrent in nA on low_photo, drawn from the photodiode until it nears ground, where the kit's
+* photocurrent in nA on photo, drawn from the photodiode until it nears ground, where the kit's
 * photodiode model stops the time step; a well far below its design value takes it there
-blow low_source 0 i = v(low_photo) * 1e-9 * 0.5 * (1 + tanh((v(low_source) - 0.1) / 0.025))
-xlow vddpix vdda 0 low_rst low_sel low_ovf low_vrst low_pd low_az low_hh low_hl low_lgo low_cmp low_cal
-+ low_trim4 low_trim3 low_trim2 low_trim1 low_trim0 low_spare low_vrefs low_vthr low_out low_gain low_bias_ok column
-clow low_out 0 2p
-rlow_rst rst_drive low_rst 1k
-rlow_sel sel_drive low_sel 1k
-rlow_ovf ovf_drive low_ovf 1k
-rlow_vrst vrst_drive low_vrst 1k
-rlow_az az_drive low_az 1k
-rlow_hh hh_drive low_hh 1k
-rlow_hl hl_drive low_hl 1k
-rlow_lgo lgo_drive low_lgo 1k
-rlow_cmp cmp_drive low_cmp 1k
-rlow_cal drive_low low_cal 1k
-rlow_trim4 drive_high low_trim4 1k
-rlow_trim3 drive_low low_trim3 1k
-rlow_trim2 drive_low low_trim2 1k
-rlow_trim1 drive_low low_trim1 1k
-rlow_trim0 drive_low low_trim0 1k
-rlow_spare drive_low low_spare 1k
-rlow_vrefs vrefs_drive low_vrefs 1k
-rlow_vthr vthr_drive low_vthr 1k
+vmeter pd source 0
+bphoto source 0 i = v(photo) * 1e-9 * 0.5 * (1 + tanh((v(source) - 0.1) / 0.025))
+xcolumn vddpix vdda 0 rst sel ovf vrst pd az hh hl lgo cmp cal
++ trim4 trim3 trim2 trim1 trim0 spare vrefs vthr out gain bias_ok column
+cload out 0 2p
+rrst rst_drive rst 1k
+rsel sel_drive sel 1k
+rovf ovf_drive ovf 1k
+rvrst vrst_drive vrst 1k
+raz az_drive az 1k
+rhh hh_drive hh 1k
+rhl hl_drive hl 1k
+rlgo lgo_drive lgo 1k
+rcmp cmp_drive cmp 1k
+rcal drive_low cal 1k
+rtrim4 drive_high trim4 1k
+rtrim3 drive_low trim3 1k
+rtrim2 drive_low trim2 1k
+rtrim1 drive_low trim1 1k
+rtrim0 drive_low trim0 1k
+rspare drive_low spare 1k
+rvrefs vrefs_drive vrefs 1k
+rvthr vthr_drive vthr 1k
 
 .control
 set num_threads=1
-save v(knee_out) v(knee_gain) v(low_out) v(low_gain) i(vknee_meter) i(vlow_meter)
-tran 1n 120u 0 5n
+save v(out) v(gain) i(vmeter)
+tran 1n 139.6u 0 5n
 
 * knee trace, and the photocurrent that made it
-wrdata knee.txt v(knee_out)
-meas tran knee_current avg i(vknee_meter) from=11u to=15u
-meas tran knee_gain_end find v(knee_gain) at=15.5u
+wrdata knee.txt v(out)
+meas tran knee_current avg i(vmeter) from=11u to=15u
+meas tran knee_gain_end find v(gain) at=15.5u
 
 * ladder readings and flags at clock 95
-meas tran ladder_1 find v(low_out) at=19.5u
-meas tran ladder_gain_1 find v(low_gain) at=19.5u
-meas tran ladder_2 find v(low_out) at=29.5u
-meas tran ladder_gain_2 find v(low_gain) at=29.5u
-meas tran ladder_3 find v(low_out) at=39.5u
-meas tran ladder_gain_3 find v(low_gain) at=39.5u
-meas tran ladder_4 find v(low_out) at=49.5u
-meas tran ladder_gain_4 find v(low_gain) at=49.5u
-meas tran ladder_5 find v(low_out) at=59.5u
-meas tran ladder_gain_5 find v(low_gain) at=59.5u
-meas tran ladder_6 find v(low_out) at=69.5u
-meas tran ladder_gain_6 find v(low_gain) at=69.5u
-meas tran ladder_7 find v(low_out) at=79.5u
-meas tran ladder_gain_7 find v(low_gain) at=79.5u
-meas tran ladder_8 find v(low_out) at=89.5u
-meas tran ladder_gain_8 find v(low_gain) at=89.5u
-meas tran ladder_9 find v(low_out) at=99.5u
-meas tran ladder_gain_9 find v(low_gain) at=99.5u
-meas tran ladder_10 find v(low_out) at=109.5u
-meas tran ladder_gain_10 find v(low_gain) at=109.5u
-meas tran ladder_11 find v(low_out) at=119.5u
-meas tran ladder_gain_11 find v(low_gain) at=119.5u
+meas tran ladder_1 find v(out) at=39.5u
+meas tran ladder_gain_1 find v(gain) at=39.5u
+meas tran ladder_2 find v(out) at=49.5u
+meas tran ladder_gain_2 find v(gain) at=49.5u
+meas tran ladder_3 find v(out) at=59.5u
+meas tran ladder_gain_3 find v(gain) at=59.5u
+meas tran ladder_4 find v(out) at=69.5u
+meas tran ladder_gain_4 find v(gain) at=69.5u
+meas tran ladder_5 find v(out) at=79.5u
+meas tran ladder_gain_5 find v(gain) at=79.5u
+meas tran ladder_6 find v(out) at=89.5u
+meas tran ladder_gain_6 find v(gain) at=89.5u
+meas tran ladder_7 find v(out) at=99.5u
+meas tran ladder_gain_7 find v(gain) at=99.5u
+meas tran ladder_8 find v(out) at=109.5u
+meas tran ladder_gain_8 find v(gain) at=109.5u
+meas tran ladder_9 find v(out) at=119.5u
+meas tran ladder_gain_9 find v(gain) at=119.5u
+meas tran ladder_10 find v(out) at=129.5u
+meas tran ladder_gain_10 find v(gain) at=129.5u
+meas tran ladder_11 find v(out) at=139.5u
+meas tran ladder_gain_11 find v(gain) at=139.5u
 
 * charge from reset to the low-gain hold
-meas tran charge_1 integ i(vlow_meter) from=10.6u to=16.1u
-meas tran charge_2 integ i(vlow_meter) from=20.6u to=26.1u
-meas tran charge_3 integ i(vlow_meter) from=30.6u to=36.1u
-meas tran charge_4 integ i(vlow_meter) from=40.6u to=46.1u
-meas tran charge_5 integ i(vlow_meter) from=50.6u to=56.1u
-meas tran charge_6 integ i(vlow_meter) from=60.6u to=66.1u
-meas tran charge_7 integ i(vlow_meter) from=70.6u to=76.1u
-meas tran charge_8 integ i(vlow_meter) from=80.6u to=86.1u
-meas tran charge_9 integ i(vlow_meter) from=90.6u to=96.1u
-meas tran charge_10 integ i(vlow_meter) from=100.6u to=106.1u
-meas tran charge_11 integ i(vlow_meter) from=110.6u to=116.1u
+meas tran charge_1 integ i(vmeter) from=30.6u to=36.1u
+meas tran charge_2 integ i(vmeter) from=40.6u to=46.1u
+meas tran charge_3 integ i(vmeter) from=50.6u to=56.1u
+meas tran charge_4 integ i(vmeter) from=60.6u to=66.1u
+meas tran charge_5 integ i(vmeter) from=70.6u to=76.1u
+meas tran charge_6 integ i(vmeter) from=80.6u to=86.1u
+meas tran charge_7 integ i(vmeter) from=90.6u to=96.1u
+meas tran charge_8 integ i(vmeter) from=100.6u to=106.1u
+meas tran charge_9 integ i(vmeter) from=110.6u to=116.1u
+meas tran charge_10 integ i(vmeter) from=120.6u to=126.1u
+meas tran charge_11 integ i(vmeter) from=130.6u to=136.1u
 .endc
 .end
