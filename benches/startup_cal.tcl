@@ -76,6 +76,7 @@ proc fail {message} {
 # VDDA ramps over 1 us from 10 ns, VDDPIX over 1 us from 11.01 us, as bias_startup's case with VDDA
 # first. A power-on reset on VDDA releases the logic at 2 us. The references and the bench's phase
 # sources stand at their levels from the start, az opens and the column ramps once VDDPIX is up.
+# The run ends 1 us after cal falls, or at end when it never does.
 set vddpix_up 12.01e-6
 set supplies "vdda vdda 0 pwl(0 0 10n 0 1.01u {vdd})
 vddpix vddpix 0 pwl(0 0 11.01u 0 12.01u {vddpix})"
@@ -95,7 +96,7 @@ vtiming timing_drive 0 0
 set num_threads=1
 set wr_singlescale
 save v(cal) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(spare) v(vdda) v(vddpix) v(bias_ok)
-tran 0.5n [format %.6g $end] 0 10n
+[search_until_held $end $half 1e-6]
 [logic_loop::held_lines]
 wrdata startup.txt v(vdda) v(vddpix) v(bias_ok) v(cal)
 .endc
