@@ -47,7 +47,6 @@ rcmp cmp_drive cmp 1k
 .control
 set num_threads=1
 set wr_singlescale
-save v(cin) v(cmp) v(gain) v(vdda) v(xcore.xcomparator.outa) v(xcore.xcomparator.outb)
 setplot const
 
 * bracket of 150 mV of stage output either side of vthr, about col_reset less 0.25 V
@@ -77,13 +76,14 @@ let miss = 0
 let tries = 0
 let firing = 0
 
-* bisection on the level under test, each trial preceded by a strobe 40 mV below it. The levels are
-* altered on the column's source, since the reset that alterparam needs reloads the kit's models and
-* costs about a second a trial.
+* bisection on the level under test, each trial preceded by a strobe 40 mV below it
 while trial lt 16
   let const.level = (bracket_low + bracket_up) / 2
   let const.first = level + 0.04
-  alter @vcol[pwl] = [ 0 $&reset_level 300e-9 $&reset_level 400e-9 $&first 1600e-9 $&first 1700e-9 $&level ]
+  alterparam level_first = $&first
+  alterparam level_second = $&level
+  reset
+  save v(cin) v(cmp) v(gain) v(vdda) v(xcore.xcomparator.outa) v(xcore.xcomparator.outb)
   tran 0.5n 3400n 0 10n
   let const.supply = v(vdda)[0]
   let const.seen = mean(v(cin) * (time gt 2880n) * (time lt 2898n)) / mean((time gt 2880n) * (time lt 2898n))
@@ -136,7 +136,10 @@ while firing lt 12
     else
       let const.first = level - 0.04
     end
-    alter @vcol[pwl] = [ 0 $&reset_level 300e-9 $&reset_level 400e-9 $&first 1600e-9 $&first 1700e-9 $&level ]
+    alterparam level_first = $&first
+    alterparam level_second = $&level
+    reset
+    save v(cin) v(cmp) v(gain) v(vdda) v(xcore.xcomparator.outa) v(xcore.xcomparator.outb)
     tran 0.5n 3400n 0 10n
     let const.seen = mean(v(cin) * (time gt 2880n) * (time lt 2898n)) / mean((time gt 2880n) * (time lt 2898n))
     let const.difference = seen - threshold

@@ -71,7 +71,10 @@ rvthr vthr_drive vthr 1k
 .control
 set num_threads=1
 save v(out) v(gain) i(vmeter)
-tran 1n 139.6u 0 5n
+
+* A 20 ns step limit moved the ladder readings by 0.04 mV at most and the high-gain well by 0.02 fC
+* against 5 ns at tt, within the 50 ns by which the knee is found, in 38% of the time.
+tran 1n 139.6u 0 20n
 
 * knee trace, and the photocurrent that made it
 wrdata knee.txt v(out)
