@@ -13,23 +13,23 @@ set deck [open [file join $dir trim.sp] w]
 puts $deck [threshold_deck_head "* comparator threshold and trim search in the column"]
 
 # threshold at the mid code and at both ends, spare low. The ends serve only the step, over 31 codes,
-# so their coarser bisection leaves it within 0.013 mV.
-foreach {code name span steps} {16 middle 0.1 12 0 bottom 0.1 9 31 top 0.1 9} {
+# so their coarser bisection leaves it within 0.025 mV.
+foreach {code name span steps} {16 middle 0.1 11 0 bottom 0.1 8 31 top 0.1 8} {
     puts $deck [set_code $code]
     puts $deck [threshold $name $span $steps]
 }
 
 # search with both inputs at vthr and the spare half step in
-puts $deck "[switch_source vcal 1]\n[switch_source vspare 1]"
+puts $deck "alterparam cal_on = 1\nalterparam spare_on = 1"
 puts $deck [set_code 0]
 puts $deck "let const.code = 0\nlet const.probe = $col_vthr"
 for {set bit 4} {$bit >= 0} {incr bit -1} {
-    puts $deck [switch_source vtrim$bit 1]
+    puts $deck "alterparam bit$bit = 1"
     puts $deck [decide]
-    puts $deck "if high > 0.5\n  let const.code = code + [expr {1 << $bit}]\nelse\n  [switch_source vtrim$bit 0]\nend"
+    puts $deck "if high > 0.5\n  let const.code = code + [expr {1 << $bit}]\nelse\n  alterparam bit$bit = 0\nend"
 }
-puts $deck "[switch_source vcal 0]\n[switch_source vspare 0]"
-puts $deck [threshold trimmed 0.0125 10]
+puts $deck "alterparam cal_on = 0\nalterparam spare_on = 0"
+puts $deck [threshold trimmed 0.0125 9]
 
 puts $deck "echo result middle \$&middle
 echo result bottom \$&bottom

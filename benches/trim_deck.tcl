@@ -11,13 +11,13 @@ set col_reset 1.266
 set col_vthr [expr {$col_reset - ($vthr - $vrefs)}]
 
 # one decision: fire cmp and read the latch 100 ns into the pulse, with exactly one latch output high.
-# The stage output is read over the 18 ns before the strobe. The column level is altered on its
-# source rather than by alterparam, because the reset that alterparam needs reloads the kit's models
-# and took as long as the transient itself.
+# The stage output is read over the 18 ns before the strobe.
 proc decide {} {
     global outa outb
-    return [string map [list OUTA $outa OUTB $outb POINTS [column_points {$&probe}]] {
-  alter @vcol[pwl] = [ POINTS ]
+    return [string map [list OUTA $outa OUTB $outb] {
+  alterparam level = $&probe
+  reset
+  save v(gain) v(vdda) v(cin) v(OUTA) v(OUTB)
   tran 0.5n 1400n 0 10n
   let const.supply = v(vdda)[0]
   let const.seen = mean(v(cin) * (time gt 1280n) * (time lt 1298n)) / mean((time gt 1280n) * (time lt 1298n))
@@ -40,23 +40,10 @@ proc decide {} {
 }]
 }
 
-# the column's source: at its reset level until the ramp at 0.3 us after start, at level from 0.4 us
-proc column_points {level {start 0}} {
-    global col_reset
-    set ramp [format %.6g [expr {$start + 300e-9}]]
-    set ramp_end [format %.6g [expr {$start + 400e-9}]]
-    return "0 $col_reset $ramp $col_reset $ramp_end $level"
-}
-
-# a bench source switched to vdd or to 0 between transients
-proc switch_source {name on} {
-    return "alter @$name\[dc\] = [expr {$on ? {$&vdd_level} : 0}]"
-}
-
 proc set_code {code} {
     set text ""
     for {set bit 0} {$bit < 5} {incr bit} {
-        append text "[switch_source vtrim$bit [expr {($code >> $bit) & 1}]]\n"
+        append text "alterparam bit$bit = [expr {($code >> $bit) & 1}]\n"
     }
     return $text
 }
@@ -89,7 +76,7 @@ proc neighbours_netlist {title {supplies ""} {start 0}} {
     if {$supplies eq ""} {
         set supplies "vdda vdda 0 {vdd}\nvddpix vddpix 0 {vddpix}"
     }
-    foreach {name time} {az_open 200e-9 az_shut 202e-9} {
+    foreach {name time} {az_open 200e-9 az_shut 202e-9 ramp 300e-9 ramp_end 400e-9} {
         set $name [format %.6g [expr {$start + $time}]]
     }
     return "$title
@@ -114,7 +101,7 @@ vaz az_drive 0 pwl(0 {vdd} $az_open {vdd} $az_shut 0)
 raz az_drive az 1k
 vhh hh_drive 0 {vdd}
 rhh hh_drive hh 1k
-vcol col_drive 0 pwl([column_points {{level}} $start])
+vcol col_drive 0 pwl(0 $col_reset $ramp $col_reset $ramp_end {level})
 rcol col_drive col 22k
 "
 }
@@ -123,7 +110,7 @@ rcol col_drive col 22k
 # variables, up to the first command. The strobe comes 0.9 us after the column's ramp, once the
 # stage has settled.
 proc threshold_deck_head {title} {
-    global col_vthr outa outb
+    global col_vthr
     set text "[neighbours_netlist $title]
 .param bit0 = 0 bit1 = 0 bit2 = 0 bit3 = 0 bit4 = 0 spare_on = 0 cal_on = 0
 vcmp cmp_drive 0 pwl(0 0 1300n 0 1302n {vdd})
@@ -143,9 +130,7 @@ rspare spare_drive spare 1k
     append text "
 .control
 set num_threads=1
-save v(gain) v(vdda) v(cin) v($outa) v($outb)
 setplot const
-let vdd_level = @vdda\[dc\]
 let supply = 0
 let trials = 0
 let undecided = 0
@@ -179,7 +164,7 @@ proc threshold_at_code {folder code title} {
     set handle [open $deck w]
     puts $handle [threshold_deck_head $title]
     puts $handle [set_code $code]
-    puts $handle [threshold trimmed 0.0125 10]
+    puts $handle [threshold trimmed 0.0125 9]
     puts $handle "echo result trimmed \$&trimmed
 echo result slope \$&slope
 echo result undecided \$&undecided
