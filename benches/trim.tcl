@@ -14,7 +14,7 @@ puts $deck [threshold_deck_head "* comparator threshold and trim search in the c
 
 # threshold at the mid code and at both ends, spare low. The ends serve only the step, over 31 codes,
 # so their coarser bisection leaves it within 0.025 mV.
-foreach {code name span steps} {16 middle 0.1 11 0 bottom 0.1 8 31 top 0.1 8} {
+foreach {code name span steps} {16 middle 0.1 12 0 bottom 0.1 8 31 top 0.1 8} {
     puts $deck [set_code $code]
     puts $deck [threshold $name $span $steps]
 }
