@@ -165,13 +165,27 @@ Benches
 -------
 
 Metastable latch at the operating point
-   The SR latch comes out of the operating point half way between the rails, and a single firing chattered and could leave ``gain`` at 1. The knee column of ``full_well`` runs a dark row first, so its latch is set before the knee row.
+   The SR latch comes out of the operating point half way between the rails, and a single firing chattered and could leave ``gain`` at 1. ``full_well`` runs a dark row before its knee row, so the latch is set by then.
 
 Switch-over rows missed the switch-over
    A switch-over current computed from the dark and dim readings put both rows on the low-gain side, because the comparator decides in place with its kickback and offset. ``row_cycle`` finds the current by bisection on a short run and places its rows a tenth below and above the bracket.
 
 Threshold resolution of the trim bench
    With ``reltol`` at 1e-4 the integration error alone moved a measured threshold by up to 6 mV at ff_hot, so a search could end one code off and show 7.2 mV after trim. ``trim`` runs at ``reltol`` 1e-5, which agreed within 0.1 mV with a run at 1e-6 and a 0.25 ns step.
+
+   Each trial of a bisection is a transient of 1.4 us, and ``trim`` spent 55 of them on a run. The thresholds at codes 0 and 31 serve only the step, which divides their difference by 31, so each is bisected in 8 trials over 0.2 V, which leaves it within 0.39 mV and the step within 0.025 mV. The mid code takes 12 trials (within 0.025 mV), and the trimmed threshold 9 trials over 25 mV (within 0.025 mV), the same bisection as in ``cal_replay`` and ``startup_cal``. A run now makes 42 trials.
+
+Step limit of the threshold decks
+   A scratch copy of the trim deck with a 40 ns step limit instead of 10 ns printed a slope of 0 and equal thresholds at codes 0 and 16, because no time point fell in the 18 ns before the strobe over which the stage output is averaged. The threshold decks keep their 10 ns limit.
+
+Reset between threshold trials
+   Without signoff's ``.spiceinit`` a ``reset`` of the trim deck took 1.2 s, as long as a trial's transient, and altering the column's source in place looked like it would halve the bench. Under that init (``ng_nomodcheck`` among it) a reset takes about 0.5 s, and eight trials took 14.1 to 14.8 s with the source altered against 13.4 s with ``alterparam`` and ``reset`` (scratch copies of the tt deck). The decks keep ``alterparam`` and ``reset``. Scratch decks are timed with ``SPICE_USERINIT_DIR`` set to the ``spice`` folder of a signoff run.
+
+Knee column run to the end of the ladder
+   ``full_well`` simulated its knee column beside the low-gain ladder for all 120 us, although the knee is taken by 15.5 us, and ``row_cycle`` and ``model`` run the same deck at every corner. The knee row and the ladder now share one column: a dark row, the knee row, a dark row at the normal timing, from which the ladder starts as from a first row, and the eleven ladder rows, 139.6 us in all. At tt the high-gain well came out the same and the low-gain well moved by 0.00004 fC. The step limit is 20 ns instead of 5 ns, which moved the ladder readings by 0.04 mV at most, the high-gain well by 0.020, 0.033 and 0.001 fC at tt, ss_cold and ff_hot (the knee is found to 50 ns, 0.1 fC), and full_well_ratio by -0.06, -0.05 and -0.005. The bench took 26 s at ss_cold and 30 s at ff_hot against 142 and 136 s before (``signoff sim signoff/column.toml full_well --corner CORNER``, each beside the former deck).
+
+Start-up run past the held code
+   ``startup_cal`` ran its start-up to 200 us so that a late ``bias_ok`` still gives a figure, while at tt the code was held by 82 us. The transient now pauses as ``cal`` rises and as it falls (``stop when``) and ends 1 us after the fall, which halved the bench at tt with the same codes, clocks and ``ok_us``. ``resume`` after a transient that has reached its end starts it again from 0, so a run in which ``cal`` never rose would have been simulated three times. The deck resumes only a transient that paused before its end.
 
 Benches under a capacitor off by ten
    With C_OF drawn at 4.4 x 4.4 um, the low-gain column of ``full_well`` drove the photodiode below ground after its low-gain sample, and ngspice stopped with a collapsed time step on ``low_pd`` near -0.1 V. A scratch deck with the kit's pw2nd_05v5 diode alone and an ideal 12 nA source held the node at exactly -0.1 V, and with the diode replaced by a capacitor the node went to -0.43 V without trouble, so the step collapses in the kit's diode model. Its sidewall built-in potential (php) is 0.2 V, so with the default coefficient of 0.5 the forward form of its depletion charge starts at 0.1 V, which may be the cause (not traced further). With C_O at a tenth, ``row_cycle``'s well step stopped because the low-gain ladder never reached 0.90 V. ``full_well`` now fades its ladder's photocurrent out as the photodiode nears ground, as ``row_cycle`` does, and its ladder starts at 0.06 of the design current, so that a well of a tenth still has two rows below 0.90 V. With C_OF at a tenth it gives a full-well ratio of 2.52 at tt against 18.95 without the fault (``signoff sim signoff/column.toml full_well --corner tt`` on a patched copy), and that case is the planted fault ``overflow_capacitor_tenth``.

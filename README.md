@@ -174,7 +174,7 @@ A search that loses `bias_ok` returns to code 16 with `cal` low and starts again
 
 `benches/cal_replay.tcl` runs the same RTL on the transistors. It compiles `rtl/cal_logic.sv` for Icarus and runs it inside ngspice through d_cosim, on the comparator of the extracted core with its real neighbours, so that every decision of the search comes from the transistor latch. The run starts from reset with `bias_ok` at 0.3 us and lasts until the code is held. The threshold at the code the logic left is then measured with the bisection of `trim`. The project's own rows replay_error (within 5 mV) and replay_clocks (at most 40) hold it at tt, ss_cold and ff_hot over five mismatch samples each.
 
-`benches/startup_cal.tcl` is the whole circuit's start-up with VDDA first, on the same core and neighbours: VDDA ramps over 1 us, VDDPIX over 1 us from 11 us, a power-on reset releases the logic at 2 us, and the logic's `bias_ok` is the bias block's own output. Every trim current comes from the VDDPIX bias, so a search that ran before the bias was up would keep every bit. The run lasts 200 us. The bench fails unless `bias_ok` rose once and stayed high and `cal` rose once, after it, and fell once, and then measures the threshold at the held code. The project's own rows startup_error (within 5 mV) and startup_clocks (at most 40, from the first clock edge after `bias_ok`) hold it at tt, ss_cold and ff_hot over two mismatch samples each. `row_cycle` also takes `bias_ok` from the column's bias block, which is high from the operating point on since its supplies are up, so its search follows the release of reset. `cal_replay` keeps a bench source on `bias_ok` at 0.3 us, so that its clocks count from a known edge.
+`benches/startup_cal.tcl` is the whole circuit's start-up with VDDA first, on the same core and neighbours: VDDA ramps over 1 us, VDDPIX over 1 us from 11 us, a power-on reset releases the logic at 2 us, and the logic's `bias_ok` is the bias block's own output. Every trim current comes from the VDDPIX bias, so a search that ran before the bias was up would keep every bit. The run ends 1 us after `cal` falls, and at 200 us when it never does. The bench fails unless `bias_ok` rose once and stayed high and `cal` rose once, after it, and fell once, and then measures the threshold at the held code. The project's own rows startup_error (within 5 mV) and startup_clocks (at most 40, from the first clock edge after `bias_ok`) hold it at tt, ss_cold and ff_hot over two mismatch samples each. `row_cycle` also takes `bias_ok` from the column's bias block, which is high from the operating point on since its supplies are up, so its search follows the release of reset. `cal_replay` keeps a bench source on `bias_ok` at 0.3 us, so that its clocks count from a known edge.
 
 The logic goes through the stock OpenROAD-flow-scripts on sky130hd (`flow/cal_flow.tcl`, with `flow/config.mk` and `flow/cal_logic.sdc`) on an 80 x 80 um die, with the ss 100 C 1.60 V and ff -40 C 1.95 V libraries as its slow and fast corners and 5% derates early and late. `rst_n`, `bias_ok` and `gain` are bounded by 10 ns to their first flip-flop and have no hold check. The script copies the sources beside the flow's outputs, under `build/flow`, or under the run's own folder in signoff, and reads the worst slacks from the flow's final metrics, the violations from the router's DRC report, and the unrouted nets from a count on the final database.
 
