@@ -12,12 +12,15 @@ source [file join $root benches trim_deck.tcl]
 set deck [open [file join $dir trim.sp] w]
 puts $deck [threshold_deck_head "* comparator threshold and trim search in the column"]
 
-# threshold at the mid code and at both ends, spare low. The ends serve only the step, over 31 codes,
-# so their coarser bisection leaves it within 0.025 mV.
-foreach {code name span steps} {16 middle 0.1 12 0 bottom 0.1 8 31 top 0.1 8} {
-    puts $deck [set_code $code]
-    puts $deck [threshold $name $span $steps]
-}
+# threshold at the mid code, then at both ends, spare low. The ends serve only the step, over 31
+# codes, so each is bisected in 6 trials between the levels that steps of 0.5 and 3.5 mV would give
+# from the mid code, which leaves the step within 0.025 mV.
+puts $deck [set_code 16]
+puts $deck [threshold middle 0.1 12]
+puts $deck [set_code 0]
+puts $deck [threshold bottom 0 6 {middle_level + 0.008} {middle_level + 0.056}]
+puts $deck [set_code 31]
+puts $deck [threshold top 0 6 {middle_level - 0.0525} {middle_level - 0.0075}]
 
 # search with both inputs at vthr and the spare half step in
 puts $deck "alterparam cal_on = 1\nalterparam spare_on = 1"

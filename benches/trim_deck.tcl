@@ -48,13 +48,18 @@ proc set_code {code} {
     return $text
 }
 
-# bisection on the column level for the stage output at which gain turns 1. The first two trials of
-# the first bisection give the stage's slope, and the threshold is the stage output at the last level.
-proc threshold {name span steps} {
+# bisection on the column level for the stage output at which gain turns 1, over span either side of
+# the level for vthr or between the levels that the control expressions low and up give. The first two
+# trials of the first bisection give the stage's slope, and the threshold is the stage output at the
+# last level. The bracket's middle is kept as NAME_level.
+proc threshold {name span steps {low ""} {up ""}} {
     global col_vthr
-    set low [expr {$col_vthr - $span}]
-    set up [expr {$col_vthr + $span}]
-    set text "let const.low = $low\nlet const.up = $up\nlet const.step = 0\nwhile step < $steps\n"
+    if {$low eq ""} {
+        set low [expr {$col_vthr - $span}]
+        set up [expr {$col_vthr + $span}]
+    }
+    set text "let const.low = $low\nlet const.up = $up\nlet const.bound_low = low\nlet const.bound_up = up\n"
+    append text "let const.step = 0\nwhile step < $steps\n"
     append text "  let const.probe = (low + up) / 2\n"
     append text [decide]
     append text "  if slope_known < 0.5\n    if step > 0.5\n"
@@ -63,8 +68,9 @@ proc threshold {name span steps} {
     append text "  if high > 0.5\n    let const.low = probe\n  else\n    let const.up = probe\n  end\n"
     append text "  let const.step = step + 1\nend\n"
     append text "let const.$name = seen + slope * ((low + up) / 2 - probe)\n"
-    append text "if low < [expr {$low + 1e-4}]\n  let const.outside = outside + 1\nend\n"
-    append text "if up > [expr {$up - 1e-4}]\n  let const.outside = outside + 1\nend\n"
+    append text "let const.${name}_level = (low + up) / 2\n"
+    append text "if low < bound_low + 1e-4\n  let const.outside = outside + 1\nend\n"
+    append text "if up > bound_up - 1e-4\n  let const.outside = outside + 1\nend\n"
     return $text
 }
 
@@ -141,6 +147,8 @@ let high = 0
 let seen = 0
 let low = 0
 let up = 0
+let bound_low = 0
+let bound_up = 0
 let step = 0
 let probe = $col_vthr
 let slope = 0
@@ -151,6 +159,10 @@ let middle = 0
 let bottom = 0
 let top = 0
 let trimmed = 0
+let middle_level = 0
+let bottom_level = 0
+let top_level = 0
+let trimmed_level = 0
 let code = 0
 "
     return $text

@@ -19,6 +19,10 @@ case trim_rounds_not_truncates {
     set values [run_trim rounding 7.9e-3 2e-3]
     expr {[near [dict get $values error_after_mv] 0.9 0.05] && [dict get $values code] == 12}
 }
+case trim_step_beyond_the_end_brackets_fails {
+    # a step of 4 mV puts code 0 64 mV below the mid code, outside the bracket of the ends
+    raises {run_trim wide_step 0 4e-3}
+}
 case trim_missing_netlist_fails {
     raises {run_trim missing 0 2e-3 no_such.spice}
 }
