@@ -173,7 +173,7 @@ Switch-over rows missed the switch-over
 Threshold resolution of the trim bench
    With ``reltol`` at 1e-4 the integration error alone moved a measured threshold by up to 6 mV at ff_hot, so a search could end one code off and show 7.2 mV after trim. ``trim`` runs at ``reltol`` 1e-5, which agreed within 0.1 mV with a run at 1e-6 and a 0.25 ns step.
 
-   Each trial of a bisection is a transient of 1.4 us, and ``trim`` spent 55 of them on a run. The thresholds at codes 0 and 31 serve only the step, which divides their difference by 31, so each is bisected in 8 trials over 0.2 V, which leaves it within 0.39 mV and the step within 0.025 mV. The mid code takes 12 trials (within 0.025 mV), and the trimmed threshold 9 trials over 25 mV (within 0.025 mV), the same bisection as in ``cal_replay`` and ``startup_cal``. A run now makes 42 trials.
+   Each trial of a bisection is a transient of 1.4 us, and ``trim`` spent 55 of them on a run. The thresholds at codes 0 and 31 serve only the step, which divides their difference by 31. Each is bisected in 6 trials between the column levels that steps of 0.5 and 3.5 mV would give from the mid code's level, which leaves it within 0.38 mV and the step within 0.025 mV, and a step outside that range fails the run. The mid code takes 12 trials over 0.2 V (within 0.025 mV), and the trimmed threshold 9 trials over 25 mV (within 0.025 mV), the same bisection as in ``cal_replay`` and ``startup_cal``. A run makes 38 trials. Over two samples the step moved by 0.006 mV at tt and 0.0003 mV at ss_cold and the thresholds by 0.018 mV at most, and the runs took 131 s against 187 s at tt and 144 s against 209 s at ss_cold (``signoff sim signoff/column.toml trim --corner CORNER --samples 2``, each beside the former bench).
 
 Step limit of the threshold decks
    A scratch copy of the trim deck with a 40 ns step limit instead of 10 ns printed a slope of 0 and equal thresholds at codes 0 and 16, because no time point fell in the 18 ns before the strobe over which the stage output is averaged. The threshold decks keep their 10 ns limit.
