@@ -49,11 +49,11 @@ set num_threads=1
 set wr_singlescale
 setplot const
 
-* bracket of 150 mV of stage output either side of vthr, about col_reset less 0.25 V
+* bracket of 150 mV of stage output either side of vthr, about col_reset less 0.20 V
 let reset_level = 1.266
 let span = 0.15
-let lowest = reset_level - 0.25 - span
-let highest = reset_level - 0.25 + span
+let lowest = reset_level - 0.20 - span
+let highest = reset_level - 0.20 + span
 let supply = 0
 let level = 0
 let first = 0

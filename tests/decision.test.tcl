@@ -10,7 +10,7 @@ proc decision_case {name changes {drop {}}} {
     file delete -force $folder
     file mkdir $folder
     set log [open [file join $folder run.log] w]
-    foreach line {"result supply 1.8" "result slope -0.998" "result threshold 0.6512" "result undecided 0" "result outside 0"} {
+    foreach line {"result supply 1.8" "result slope -0.998" "result threshold 0.6012" "result undecided 0" "result outside 0"} {
         if {[lindex $line 1] ni $drop} {
             puts $log $line
         }
