@@ -9,6 +9,7 @@ namespace eval model {
     # exposures of the row cycle: from az opening to hh opening, and from rst falling to hl opening
     variable high_exposure 4.8e-6
     variable low_exposure 6.0e-6
+    variable low_sample 0.4e-6
     # C_O over C_F by design; the rest of the lift is part of the low-gain offset
     variable offset_ratio 0.375
     # gate level of the column clamp in the row cycle
@@ -35,13 +36,13 @@ proc model::within {name value low high} {
 proc model::parameters {blocks threshold wells} {
     variable offset_ratio
     variable clamp_level
+    variable low_sample
     set names {
         vrefs_level vthr_level column_reset pd_reset pd_dark_end pd_dark_fall pd_dark_start pd_dark_before
         ofd_dark_before pd_dark_shared charge_high pd_high_end column_dark_end column_high_end charge_low
         pd_low_shared pd_dark_low readout_reset track_high_dark held_high_dark readout_high_static
         held_high_static readout_high_ramp held_high_ramp readout_high_fall held_low_dark out_low_dark
-        readout_low_static held_low_static readout_long_static held_long_static readout_long_zero
-        readout_long_ramp held_long_ramp readout_low_fall held_low_top out_top
+        readout_low_static held_low_static held_low_first pd_low_before held_low_top out_top
     }
     foreach name $names value [measure::require $blocks {*}$names] {
         set $name $value
@@ -54,23 +55,25 @@ proc model::parameters {blocks threshold wells} {
     set c_shared [expr {$charge_low / [model::positive "the low-gain row's fall of pd" [expr {$pd_dark_low - $pd_low_shared}]]}]
     set c_of [model::positive C_OF [expr {$c_shared - $c_pd}]]
     set shared [expr {($c_pd * $pd_dark_before + $c_of * $ofd_dark_before) / $c_shared}]
-    set well_high [model::positive "the high-gain well" [expr {[dict get $wells high_fc] * 1e-15}]]
 
     # stage
     set g_high [model::within G_HIGH [expr {($held_high_static - $held_high_dark) / ($readout_reset - $readout_high_static)}] 0.8 1.2]
     set lag_high [expr {$held_high_dark + $g_high * ($readout_reset - $readout_high_ramp) - $held_high_ramp}]
     set tau_high [model::positive TAU_HIGH [expr {$lag_high / ($g_high * [model::positive "the high ramp" $readout_high_fall])}]]
     set g_low [model::within G_LOW [expr {($held_low_static - $held_low_dark) / ($readout_reset - $readout_low_static)}] 0.8 1.2]
-    # the ramp row falls after the stage's reset, so C_S sees it as well as C_L
-    set lag_low [expr {$held_long_static + $g_low * ($readout_long_static - $readout_long_ramp)
-        + $g_high * ($readout_long_zero - $readout_long_ramp) - $held_long_ramp}]
-    set tau_low [model::positive TAU_LOW [expr {$lag_low / (($g_low + $g_high) * [model::positive "the low ramp" $readout_low_fall])}]]
+    # C_HL starts each low-gain sample from the previous row's level, and the step from the dark row to
+    # the first lit row decays over the sample towards the level of the second
+    set left [expr {($held_low_static - $held_low_first) / ($held_low_static - $held_low_dark)}]
+    if {!($left > 0.0 && $left < 1.0)} {
+        error "the low-gain sample left [expr {$left * 100}] % of its step, not a part between 0 and 100 %"
+    }
+    set tau_low [expr {-$low_sample / log($left)}]
     set lift [expr {$offset_ratio * $vthr_level}]
 
     return [dict create \
         C_PD $c_pd \
         C_OF $c_of \
-        Q_WELL_HIGH $well_high \
+        V_BARRIER $pd_low_before \
         V_RESET $pd_reset \
         V_RST_STEP [expr {$pd_reset - $pd_dark_start}] \
         V_OF_RESET $ofd_dark_before \
@@ -343,10 +346,8 @@ proc model::run {folder threshold temperature} {
     lappend figures well_high_fc [dict get $wells high_fc] well_low_fc [dict get $wells low_fc]
 
     # pixel, stage and buffer
-    set swing [expr {[dict get $wells high_fc] * [dict get $wells high_uv_per_fc] * 1e-6}]
-    set line ".param well_high = 5.91f well_low = 114.2f high_swing = 0.42"
-    set measured [format ".param well_high = %.6gf well_low = %.6gf high_swing = %.4f" \
-        [dict get $wells high_fc] [dict get $wells low_fc] $swing]
+    set line ".param well_high = 5.91f well_low = 114.2f"
+    set measured [format ".param well_high = %.6gf well_low = %.6gf" [dict get $wells high_fc] [dict get $wells low_fc]]
     set deck [measure::corner_deck [file join $benches model_blocks.sp] [file join $folder blocks] spice/stage.sp \
         [list $line $measured]]
     set blocks [measure::log_values_text [measure::ngspice $deck]]

@@ -2,17 +2,16 @@ model parameters from the blocks: pixel and column source at the row timing, sta
 
 .include ../spice/stage.sp
 
-* photocurrents from the full wells at the corner being run, and the high-gain swing at out to the
-* knee, which benches/model.tcl measures with full_well.sp and writes over these design values
-.param well_high = 5.91f well_low = 114.2f high_swing = 0.42
+* photocurrents from the full wells at the corner being run, which benches/model.tcl measures with
+* full_well.sp and writes over these design values
+.param well_high = 5.91f well_low = 114.2f
 .param i_high = {0.45 * well_high / 5.0u}
 .param i_low = {0.5 * well_low / 5.5u}
 .param vrst_level = 1.5 vovb_level = 1.50 vrefs_level = 0.40 vthr_level = 0.60
 
-* column line of the stage: reset level, fall in the lit rows, further falls through the high-gain
-* sample, the slopes of the ramp rows and the fall through the long low-gain sample
-.param column_level = 1.25 column_fall = 0.2 column_step = 0.1 column_clip = {high_swing} column_bottom = 0
-.param high_slope = 40k low_slope = 50k low_span = 0.165
+* column line of the stage: reset level, fall in the lit rows and slope of the ramp row
+.param column_level = 1.25 column_fall = 0.2 column_bottom = 0
+.param high_slope = 40k
 
 * supplies and references
 vvddpix vddpix 0 {vddpix}
@@ -64,18 +63,14 @@ ipd pd_source 0 pwl(0 0 20u 0 20.002u {i_high} 30u {i_high} 30.002u {i_low} 40u 
 *   3 column falling at high_slope through the high-gain sample, gain 0
 *   4, 5 dark, gain 1
 *   6, 7 column fallen by column_fall before hl closes, gain 1
-*   8 column fallen by low_span before a low-gain sample held 3.3 us, gain 1
-*   9 column falling at low_slope by low_span through the same long sample, after the stage's reset, gain 1
-*   10 column at column_bottom, gain 1
+*   8 column at column_bottom, gain 1
 * The low-gain readings of rows 5 and 7 are each taken after a row with the same low-gain level, since
-* C_HL starts each sample from the previous row's level.
+* C_HL starts each sample from the previous row's level, and row 6 gives the step from the dark level.
 vcolumn column_drive 0 pwl(0 {column_level} 20.9u {column_level} 24u {column_level - column_fall}
 + 30.1u {column_level - column_fall} 30.2u {column_level} 30.9u {column_level} 36u {column_level - 5.1u * high_slope}
 + 40.1u {column_level - 5.1u * high_slope} 40.2u {column_level} 60.9u {column_level} 64u {column_level - column_fall}
 + 70.1u {column_level - column_fall} 70.2u {column_level} 70.9u {column_level} 74u {column_level - column_fall}
-+ 80.1u {column_level - column_fall} 80.2u {column_level} 80.9u {column_level} 84u {column_level - low_span}
-+ 90.1u {column_level - low_span} 90.2u {column_level} 96.2u {column_level} 99.5u {column_level - low_span}
-+ 100.1u {column_level - low_span} 100.2u {column_level} 100.9u {column_level} 101.9u {column_bottom} 110u {column_bottom})
++ 80.1u {column_level - column_fall} 80.2u {column_level} 80.9u {column_level} 81.9u {column_bottom} 90u {column_bottom})
 rcolumn column_drive readout_col 22k
 creadout_column readout_col 0 1p
 vgain gain_drive 0 pwl(0 0 45.33u 0 45.332u {vdd})
@@ -88,9 +83,7 @@ vaz az_drive 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0 5.8u 0 5.802u {vdd} 6u {vdd} 6.00
 + 50.8u {vdd} 50.802u 0 55.8u 0 55.802u {vdd} 56u {vdd} 56.002u 0 56.7u 0 56.702u {vdd}
 + 60.8u {vdd} 60.802u 0 65.8u 0 65.802u {vdd} 66u {vdd} 66.002u 0 66.7u 0 66.702u {vdd}
 + 70.8u {vdd} 70.802u 0 75.8u 0 75.802u {vdd} 76u {vdd} 76.002u 0 76.7u 0 76.702u {vdd}
-+ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86u {vdd} 86.002u 0 89.6u 0 89.602u {vdd}
-+ 90.8u {vdd} 90.802u 0 95.8u 0 95.802u {vdd} 96u {vdd} 96.002u 0 99.6u 0 99.602u {vdd}
-+ 100.8u {vdd} 100.802u 0 105.8u 0 105.802u {vdd} 106u {vdd} 106.002u 0 106.7u 0 106.702u {vdd})
++ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86u {vdd} 86.002u 0 86.7u 0 86.702u {vdd})
 raz az_drive az 1k
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 rhh hh_drive hh 1k
@@ -98,8 +91,7 @@ vhl hl_drive 0 pwl(0 0 6.2u 0 6.202u {vdd} 6.6u {vdd} 6.602u 0 16.2u 0 16.202u {
 + 26.2u 0 26.202u {vdd} 26.6u {vdd} 26.602u 0 36.2u 0 36.202u {vdd} 36.6u {vdd} 36.602u 0
 + 46.2u 0 46.202u {vdd} 46.6u {vdd} 46.602u 0 56.2u 0 56.202u {vdd} 56.6u {vdd} 56.602u 0
 + 66.2u 0 66.202u {vdd} 66.6u {vdd} 66.602u 0 76.2u 0 76.202u {vdd} 76.6u {vdd} 76.602u 0
-+ 86.2u 0 86.202u {vdd} 89.5u {vdd} 89.502u 0 96.2u 0 96.202u {vdd} 99.5u {vdd} 99.502u 0
-+ 106.2u 0 106.202u {vdd} 106.6u {vdd} 106.602u 0)
++ 86.2u 0 86.202u {vdd} 86.6u {vdd} 86.602u 0)
 rhl hl_drive hl 1k
 vlgo lgo_drive 0 pulse(0 {vdd} 6100n 2n 2n 3898n 10u)
 rlgo lgo_drive lgo 1k
@@ -117,7 +109,7 @@ cload out 0 2p
 set num_threads=1
 save v(pd) v(ofd) v(col) v(vrefs) v(vthr) v(readout_col) v(stage_out) v(out) v(xstage.xsampler.held_high)
 + v(xstage.xsampler.held_low) i(vpd_meter)
-tran 1n 110u 0 5n
+tran 1n 90u 0 5n
 meas tran vrefs_level find v(vrefs) at=10u
 meas tran vthr_level find v(vthr) at=10u
 
@@ -141,6 +133,7 @@ meas tran pd_high_end find v(pd) at=25.6u
 meas tran column_high_end find v(col) at=25.6u
 meas tran charge_low integ i(vpd_meter) from=30.6u to=36.1u
 meas tran pd_low_shared find v(pd) at=36.1u
+meas tran pd_low_before find v(pd) at=35.69u
 meas tran pd_dark_low find v(pd) at=16.1u
 
 * readout: the stage output before the strobe, the held levels at clock 95, and the column's fall
@@ -157,16 +150,10 @@ meas tran held_low_dark find v(xstage.xsampler.held_low) at=59.5u
 meas tran out_low_dark find v(out) at=59.5u
 meas tran readout_low_static find v(readout_col) at=76.1u
 meas tran held_low_static find v(xstage.xsampler.held_low) at=79.5u
-meas tran readout_long_static find v(readout_col) at=89.4u
-meas tran held_long_static find v(xstage.xsampler.held_low) at=89.8u
-meas tran readout_long_zero find v(readout_col) at=95.95u
-meas tran readout_long_ramp find v(readout_col) at=99.5u
-meas tran readout_long_before find v(readout_col) at=98.5u
-meas tran held_long_ramp find v(xstage.xsampler.held_low) at=99.8u
+meas tran held_low_first find v(xstage.xsampler.held_low) at=69.5u
 let readout_high_fall = (readout_high_before - readout_high_ramp) / 1u
-let readout_low_fall = (readout_long_before - readout_long_ramp) / 1u
-print readout_high_fall readout_low_fall
-meas tran held_low_top find v(xstage.xsampler.held_low) at=109.5u
-meas tran out_top find v(out) at=109.5u
+print readout_high_fall
+meas tran held_low_top find v(xstage.xsampler.held_low) at=89.5u
+meas tran out_top find v(out) at=89.5u
 .endc
 .end

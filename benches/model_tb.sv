@@ -16,7 +16,7 @@ module model_tb;
     integer row = 0;
 
     column_model #(
-        .C_PD(C_PD), .C_OF(C_OF), .Q_WELL_HIGH(Q_WELL_HIGH), .V_RESET(V_RESET), .V_RST_STEP(V_RST_STEP),
+        .C_PD(C_PD), .C_OF(C_OF), .V_BARRIER(V_BARRIER), .V_RESET(V_RESET), .V_RST_STEP(V_RST_STEP),
         .V_OF_RESET(V_OF_RESET), .V_OVF_STEP(V_OVF_STEP), .I_DARK(I_DARK), .A_SF(A_SF),
         .V_COL_RESET(V_COL_RESET), .V_CLAMP(V_CLAMP), .V_REFS(V_REFS), .V_THR(V_THR), .C_O_RATIO(C_O_RATIO),
         .G_HIGH(G_HIGH), .G_LOW(G_LOW), .V_OFFSET_HIGH(V_OFFSET_HIGH), .V_HOLD_STEP_HIGH(V_HOLD_STEP_HIGH),

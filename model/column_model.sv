@@ -5,7 +5,7 @@ module column_model #(
     // pixel
     parameter real C_PD,
     parameter real C_OF,
-    parameter real Q_WELL_HIGH,
+    parameter real V_BARRIER,
     parameter real V_RESET,
     parameter real V_RST_STEP,
     parameter real V_OF_RESET,
@@ -68,7 +68,7 @@ module column_model #(
         {az_period, hh_period, hl_period, lgo_period, lr_period, cmp_period} <= {az, hh, hl, lgo, lr, cmp};
 
     pixel_model #(
-        .C_PD(C_PD), .C_OF(C_OF), .Q_WELL_HIGH(Q_WELL_HIGH), .V_RESET(V_RESET), .V_RST_STEP(V_RST_STEP),
+        .C_PD(C_PD), .C_OF(C_OF), .V_BARRIER(V_BARRIER), .V_RESET(V_RESET), .V_RST_STEP(V_RST_STEP),
         .V_OF_RESET(V_OF_RESET), .V_OVF_STEP(V_OVF_STEP), .I_DARK(I_DARK), .A_SF(A_SF),
         .V_COL_RESET(V_COL_RESET), .V_CLAMP(V_CLAMP), .T_CLOCK(T_CLOCK)
     ) pixel (

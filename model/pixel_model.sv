@@ -4,8 +4,8 @@
 module pixel_model #(
     parameter real C_PD,          // photodiode node with the follower gate and wiring (F)
     parameter real C_OF,          // overflow node (F)
-    parameter real Q_WELL_HIGH,   // high-gain full well (C)
     parameter real V_RESET,       // photodiode while RST is on (V)
+    parameter real V_BARRIER,     // photodiode once it spills over OVF at the barrier level (V)
     parameter real V_RST_STEP,    // fall of the photodiode as RST turns off (V)
     parameter real V_OF_RESET,    // overflow node once OVF has fallen to the barrier (V)
     parameter real V_OVF_STEP,    // rise of the shared node as OVF opens (V)
@@ -24,7 +24,6 @@ module pixel_model #(
     output real  column_end
 );
     localparam real V_START = V_RESET - V_RST_STEP;
-    localparam real V_BARRIER = V_START - Q_WELL_HIGH / C_PD;
     localparam real C_SHARED = C_PD + C_OF;
 
     real photodiode = V_RESET;
