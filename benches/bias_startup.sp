@@ -3,7 +3,7 @@ bias start-up from 0 V and bias_ok, both supply orders and three ramp times
 .include ../spice/stage.sp
 
 * one column per case, built from its blocks with a meter on the column line, each with its own supplies
-.subckt case vss tpix=0 tva=0 tramp=1u tend=2.5m
+.subckt case vss tpix=0 tva=0 tramp=1u tend=2.2m
 vpix vddpix vss pwl(0 0 {tpix+10n} 0 {tpix+10n+tramp} {vddpix})
 va vdda vss pwl(0 0 {tva+10n} 0 {tva+10n+tramp} {vdd})
 vreset vrstd vss pwl(0 0 {tpix+10n} 0 {tpix+10n+tramp} 1.5)
@@ -75,7 +75,7 @@ save v.xvddpix_first_1us.vcolumn#branch v.xvddpix_first_1us.vbias#branch v.xvddp
 + xvdda_first_10us.vddpix xvdda_first_10us.vdda xvdda_first_10us.bias_ok
 + xvddpix_first_1ms.vddpix xvddpix_first_1ms.vdda xvddpix_first_1ms.bias_ok
 + xvdda_first_1ms.vddpix xvdda_first_1ms.vdda xvdda_first_1ms.bias_ok
-tran 1u 2.5m uic
+tran 1u 2.2m uic
 
 * values at the last time point, in uA
 let last = length(time) - 1
