@@ -84,7 +84,7 @@ set num_threads=1
 * on-resistance of the pixel switches and of the bias block's fully-on supply-good pull-downs,
 * for a device that the kit gives negative or nan noise
 op
-print @m.xpixel.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xm2.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xm4.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm82.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm98.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm109.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm117.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm125.msky130_fd_pr__nfet_g5v0d10v5[gds] > switches.txt
+print @m.xpixel.xm1.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xm2.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xpixel.xm4.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm82.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm98.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm109.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm117.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm125.msky130_fd_pr__nfet_g5v0d10v5[gds] @m.xbias.xm141.msky130_fd_pr__nfet_g5v0d10v5[gds] > switches.txt
 
 * Double sampling 5 us apart cancels what is slower, so every phase is integrated from 30 kHz.
 

@@ -10,9 +10,9 @@ set offset 0.6696e-12
 set column_line 1e-12
 
 # on-resistance of the pixel switches, and of the bias block's pull-downs that sit fully on once the
-# supplies are up (the detectors' and the delay's outputs, the start-up sense and the level shifter).
-# Each drives only gates, so none reaches the column but through gate capacitance, and the column
-# line's kT/C bounds them from above.
+# supplies are up (the detectors' and the delay's outputs, the start-up and reference senses and
+# the level shifter). Each drives only gates, so none reaches the column but through gate
+# capacitance, and the column line's kT/C bounds them from above.
 set on_resistance {}
 dict for {name value} [measure::noise_devices [file join $folder switches.txt] {\[gds\]}] {
     dict set on_resistance $name [expr {1.0 / $value}]
