@@ -30,6 +30,7 @@ set crossings {
 set benches {
     full_well     pixel                     0
     bias_startup  {bias and column source}  0
+    bias_reference {bias reference and detectors} 0
     ota_loop      {stage OTA}               0
     sampler       sampler                   0
     buffer_step   buffer                    0
