@@ -79,7 +79,7 @@ The full list of what is not met or not built yet is `signoff/pending`, which CI
 |---|---|---|---|
 | pixel | xschem/pixel.sch | VDDPIX | 3 x 3 um pw2nd_05v5 photodiode, RST, OVF and SEL nfet_g5v0d10v5, nfet_03v3_nvt follower, C_OF 14 x 14 um |
 | column_source | xschem/column_source.sch | VDDPIX | cascoded nfet_g5v0d10v5 sink, 4 uA, its bias through a 460 kOhm and 3.9 pF filter |
-| bias | xschem/bias.sch | VDDPIX | beta multiplier with res_high_po and a start-up branch, cascode bias, sinks for the VDDA blocks; supply detectors for VDDPIX and VDDA, a delay and a thick-oxide level shifter to VDDA for `bias_ok` |
+| bias | xschem/bias.sch | VDDPIX | beta multiplier with res_high_po and a start-up branch, cascode bias, sinks for the VDDA blocks; a bandgap of the vertical PNP with its own start-up, comparator supply detectors for VDDPIX and VDDA with hysteresis, a delay and a thick-oxide level shifter to VDDA for `bias_ok` |
 | ota | xschem/ota.sch | VDDA | folded cascode, pfet_01v8_lvt pair, 20 uA |
 | sampler | xschem/sampler.sch | VDDA | C_S = C_F = 0.62 pF, C_O 0.67 pF, C_HH 1.47 pF, C_HL 1 pF, LVT transmission gates |
 | buffer | xschem/buffer.sch | VDDA | two-stage Miller op-amp, nfet_03v3_nvt pair, 1.6 pF Miller capacitor, 18 uA |
