@@ -51,42 +51,39 @@ ccolumn col vss 1p
 cload out vss 2p
 .ends case
 
-* the second supply starts 10 us after the first has settled
-xvddpix_first_1us 0 case tpix=0 tva=11u tramp=1u
-xvdda_first_1us 0 case tpix=11u tva=0 tramp=1u
-xvddpix_first_10us 0 case tpix=0 tva=20u tramp=10u
-xvdda_first_10us 0 case tpix=20u tva=0 tramp=10u
-xvddpix_first_1ms 0 case tpix=0 tva=1.01m tramp=1m
-xvdda_first_1ms 0 case tpix=1.01m tva=0 tramp=1m
+* one case at a time, each ended once its figures are taken; the second supply starts 10 us after
+* the first has settled
+xcase 0 case
 
 .control
 set num_threads=1
 set wr_singlescale
-save v.xvddpix_first_1us.vcolumn#branch v.xvddpix_first_1us.vbias#branch v.xvddpix_first_1us.vbias_vdda#branch v.xvddpix_first_1us.vota#branch v.xvddpix_first_1us.vbuf#branch v.xvddpix_first_1us.vcore#branch
-+ v.xvdda_first_1us.vcolumn#branch v.xvdda_first_1us.vbias#branch v.xvdda_first_1us.vbias_vdda#branch v.xvdda_first_1us.vota#branch v.xvdda_first_1us.vbuf#branch v.xvdda_first_1us.vcore#branch
-+ v.xvddpix_first_10us.vcolumn#branch v.xvddpix_first_10us.vbias#branch v.xvddpix_first_10us.vbias_vdda#branch v.xvddpix_first_10us.vota#branch v.xvddpix_first_10us.vbuf#branch v.xvddpix_first_10us.vcore#branch
-+ v.xvdda_first_10us.vcolumn#branch v.xvdda_first_10us.vbias#branch v.xvdda_first_10us.vbias_vdda#branch v.xvdda_first_10us.vota#branch v.xvdda_first_10us.vbuf#branch v.xvdda_first_10us.vcore#branch
-+ v.xvddpix_first_1ms.vcolumn#branch v.xvddpix_first_1ms.vbias#branch v.xvddpix_first_1ms.vbias_vdda#branch v.xvddpix_first_1ms.vota#branch v.xvddpix_first_1ms.vbuf#branch v.xvddpix_first_1ms.vcore#branch
-+ v.xvdda_first_1ms.vcolumn#branch v.xvdda_first_1ms.vbias#branch v.xvdda_first_1ms.vbias_vdda#branch v.xvdda_first_1ms.vota#branch v.xvdda_first_1ms.vbuf#branch v.xvdda_first_1ms.vcore#branch
-+ xvddpix_first_1us.col xvdda_first_1us.col xvddpix_first_10us.col xvdda_first_10us.col xvddpix_first_1ms.col xvdda_first_1ms.col
-+ xvddpix_first_1us.vddpix xvddpix_first_1us.vdda xvddpix_first_1us.bias_ok
-+ xvdda_first_1us.vddpix xvdda_first_1us.vdda xvdda_first_1us.bias_ok
-+ xvddpix_first_10us.vddpix xvddpix_first_10us.vdda xvddpix_first_10us.bias_ok
-+ xvdda_first_10us.vddpix xvdda_first_10us.vdda xvdda_first_10us.bias_ok
-+ xvddpix_first_1ms.vddpix xvddpix_first_1ms.vdda xvddpix_first_1ms.bias_ok
-+ xvdda_first_1ms.vddpix xvdda_first_1ms.vdda xvdda_first_1ms.bias_ok
-tran 1u 2.2m uic
 
-* values at the last time point, in uA
-let last = length(time) - 1
+* case parameters: supply delays and ramp, and the end, 190 us or more past the latest the rows allow
+set tpix = ( 0 11u 0 20u 0 1.01m )
+set tva = ( 11u 0 20u 0 1.01m 0 )
+set tramp = ( 1u 1u 10u 10u 1m 1m )
+set tend = ( 400u 400u 400u 400u 2.2m 2.2m )
+let index = 1
 foreach case vddpix_first_1us vdda_first_1us vddpix_first_10us vdda_first_10us vddpix_first_1ms vdda_first_1ms
-  let column = v.x{$case}.vcolumn#branch[last] * 1e6
-  let own = v.x{$case}.vbias#branch[last] * 1e6
-  let own_vdda = v.x{$case}.vbias_vdda#branch[last] * 1e6
-  let ota = v.x{$case}.vota#branch[last] * 1e6
-  let buf = v.x{$case}.vbuf#branch[last] * 1e6
-  let core = v.x{$case}.vcore#branch[last] * 1e6
-  let level = x{$case}.col[last]
+  alterparam case tpix=$tpix[$&index]
+  alterparam case tva=$tva[$&index]
+  alterparam case tramp=$tramp[$&index]
+  alterparam case tend=$tend[$&index]
+  reset
+  save v.xcase.vcolumn#branch v.xcase.vbias#branch v.xcase.vbias_vdda#branch v.xcase.vota#branch v.xcase.vbuf#branch v.xcase.vcore#branch
+  + xcase.col xcase.vddpix xcase.vdda xcase.bias_ok
+  tran 1u $tend[$&index] uic
+
+  * values at the last time point, in uA
+  let last = length(time) - 1
+  let column = v.xcase.vcolumn#branch[last] * 1e6
+  let own = v.xcase.vbias#branch[last] * 1e6
+  let own_vdda = v.xcase.vbias_vdda#branch[last] * 1e6
+  let ota = v.xcase.vota#branch[last] * 1e6
+  let buf = v.xcase.vbuf#branch[last] * 1e6
+  let core = v.xcase.vcore#branch[last] * 1e6
+  let level = xcase.col[last]
   echo column_ua_$case = $&column
   echo bias_ua_$case = $&own
   echo bias_vdda_ua_$case = $&own_vdda
@@ -96,7 +93,9 @@ foreach case vddpix_first_1us vdda_first_1us vddpix_first_10us vdda_first_10us v
   echo column_v_$case = $&level
 
   * supplies, bias_ok and the column current for benches/bias_startup.tcl
-  wrdata ok_{$case}.txt x{$case}.vddpix x{$case}.vdda x{$case}.bias_ok v.x{$case}.vcolumn#branch
+  wrdata ok_{$case}.txt xcase.vddpix xcase.vdda xcase.bias_ok v.xcase.vcolumn#branch
+  destroy all
+  let index = index + 1
 end
 .endc
 .end
