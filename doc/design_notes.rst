@@ -105,7 +105,9 @@ bias_ok high with a starved bandgap
    ``signoff sim signoff/column.toml bias_startup --corner ss_cold`` missed bias_ok_low, since bias_ok rose while VDDPIX was at 1.51 V on the slow ramp with VDDA first. Below about 2.2 V at ss_cold the bandgap lacks headroom and bg sits at 0.5 to 0.8 V, under the VDDPIX tap, so every comparator read its supply as up, and the start-up sense on bg_n had already released. A thick nfet on bg now holds bg_low high, and with it ready low and the delay cleared, until bg passes the nfet's threshold. DC sweeps of the bias block from 1.3 to 2.4 V at ss and ff, -20 and 85 C, kept ready low at every step of 0.1 V. At ff, -20 C and at ss_cold, bg_low releases within the same step as the VDDPIX comparator turns right, so a VDDPIX held near 2.0 V could leave a short window in which both read up. A ramp crosses it within a few microseconds and the comparator then clears the delay again, but a supply that stays there is not covered.
 
 bias_startup slow at ff_hot
-   ``signoff sim signoff/column.toml bias_startup`` took 191 s at tt and 170 s at ss_cold and met its four rows at both, with the longest rise 59.8 and 70.9 us. At ff_hot it had not ended after 24 minutes and was stopped. Scratch decks of single cases at ff_hot took 6 to 15 s each, except VDDA first with the 1 ms ramps, which took 94 s and 5,136 time points, about 1,000 per 100 us while VDDA ramped and VDDPIX was still off. In that window the midpoints of the two-pfet pull-ups from vbp (bg_kick1, bg_low1 and the comparators' output stages) float between two devices that are off and flip by some 10 uV from step to step, which holds the time step down. The pull-ups need a defined path at their midpoints, for example a body on the midpoint or a single device, and the thresholds must then be checked again.
+   ``signoff sim signoff/column.toml bias_startup`` took 191 s at tt and 170 s at ss_cold and met its four rows at both, with the longest rise 59.8 and 70.9 us. At ff_hot it had not ended after 24 minutes and was stopped. Scratch decks of single cases at ff_hot took 6 to 15 s each, except VDDA first with the 1 ms ramps, which took 94 s and 5,136 time points, about 1,000 per 100 us while VDDA ramped and VDDPIX was still off. In that window the midpoints of the two-pfet pull-ups from vbp (bg_kick1, pixel_pull1 and delay_pull1 most of all) sat between two devices that were off, near 0 V, and flipped by some 10 uV from step to step, which held the time step down.
+
+   A native nfet with its gate on vdda now ties each midpoint of the five pull-ups that hold a flag high (bg_kick, bg_low, pixel_bad, vdda_bad and delay_busy) to vddpix. It conducts while VDDA is up and VDDPIX is below VDDA, and it is off by about 0.9 V or more once VDDPIX passes its threshold, so the thresholds, delays and the block's current did not move (3.757 uA from VDDPIX at tt, before and after). Only flags that mean not up are strengthened while it conducts, and ready keeps its own pull-up. The case that took 94 s took 7.5 s. The bench also runs each case alone, since one case with small steps set the step of all six, and ends the fast ramps at 400 us, 270 us or more after the latest bias_ok that bias_ok_rise allows. The buffer current it prints for those cases, which is no row, fell by about 3 uA at ff_hot with the shorter settle. ``signoff sim signoff/column.toml bias_startup`` then took 24, 26 and 22 s at tt, ss_cold and ff_hot and met its rows, with the longest rise 60.3, 71.0 and 49.8 us, and 51.7 us at ff_hot with VDDPIX at 3.0 V (``--at vdd=1.98 --at vddpix=3.0 --at temp=85``). ``bias_reference`` gave the same thresholds within 1 mV at the three corners, and ``read_noise`` 454 uV at tt.
 
 Stage and buffer
 ----------------
