@@ -59,7 +59,7 @@ xcase 0 case
 set num_threads=1
 set wr_singlescale
 
-* case parameters: supply delays and ramp, and the end, 190 us or more past the latest the rows allow
+* supply delays, ramps and ends; the fast ramps end about 270 us after the latest bias_ok that bias_ok_rise allows
 set tpix = ( 0 11u 0 20u 0 1.01m )
 set tva = ( 11u 0 20u 0 1.01m 0 )
 set tramp = ( 1u 1u 10u 10u 1m 1m )

@@ -107,7 +107,7 @@ bias_ok high with a starved bandgap
 bias_startup slow at ff_hot
    ``signoff sim signoff/column.toml bias_startup`` took 191 s at tt and 170 s at ss_cold and met its four rows at both, with the longest rise 59.8 and 70.9 us. At ff_hot it had not ended after 24 minutes and was stopped. Scratch decks of single cases at ff_hot took 6 to 15 s each, except VDDA first with the 1 ms ramps, which took 94 s and 5,136 time points, about 1,000 per 100 us while VDDA ramped and VDDPIX was still off. In that window the midpoints of the two-pfet pull-ups from vbp (bg_kick1, pixel_pull1 and delay_pull1 most of all) sat between two devices that were off, near 0 V, and flipped by some 10 uV from step to step, which held the time step down.
 
-   A native nfet with its gate on vdda now ties each midpoint of the five pull-ups that hold a flag high (bg_kick, bg_low, pixel_bad, vdda_bad and delay_busy) to vddpix. It conducts while VDDA is up and VDDPIX is below VDDA, and it is off by about 0.9 V or more once VDDPIX passes its threshold, so the thresholds, delays and the block's current did not move (3.757 uA from VDDPIX at tt, before and after). Only flags that mean not up are strengthened while it conducts, and ready keeps its own pull-up. The case that took 94 s took 7.5 s. The bench also runs each case alone, since one case with small steps set the step of all six, and ends the fast ramps at 400 us, 270 us or more after the latest bias_ok that bias_ok_rise allows. The buffer current it prints for those cases, which is no row, fell by about 3 uA at ff_hot with the shorter settle. ``signoff sim signoff/column.toml bias_startup`` then took 24, 26 and 22 s at tt, ss_cold and ff_hot and met its rows, with the longest rise 60.3, 71.0 and 49.8 us, and 51.7 us at ff_hot with VDDPIX at 3.0 V (``--at vdd=1.98 --at vddpix=3.0 --at temp=85``). ``bias_reference`` gave the same thresholds within 1 mV at the three corners, and ``read_noise`` 454 uV at tt.
+   A native nfet with its gate on vdda now ties each midpoint of the five pull-ups that hold a flag high (bg_kick, bg_low, pixel_bad, vdda_bad and delay_busy) to vddpix. It conducts while VDDA is up and VDDPIX is below VDDA, and it is off by about 0.9 V or more once VDDPIX passes its threshold, so the thresholds, delays and the block's current did not move (3.757 uA from VDDPIX at tt, before and after). Only flags that mean not up are strengthened while it conducts, and ready keeps its own pull-up. The case that took 94 s took 7.5 s. The bench also runs each case alone, since one case with small steps set the step of all six, and ends the fast ramps at 400 us, about 270 us after the latest bias_ok that bias_ok_rise allows. The buffer current it prints for those cases, which is no row, fell by about 3 uA at ff_hot with the shorter settle. ``signoff sim signoff/column.toml bias_startup`` then took 24, 26 and 22 s at tt, ss_cold and ff_hot and met its rows, with the longest rise 60.3, 71.0 and 49.8 us, and 51.7 us at ff_hot with VDDPIX at 3.0 V (``--at vdd=1.98 --at vddpix=3.0 --at temp=85``). ``bias_reference`` gave the same thresholds within 1 mV at the three corners, and ``read_noise`` 454 uV at tt.
 
 Stage and buffer
 ----------------
