@@ -55,7 +55,7 @@ ipd pd_source 0 pwl(0 0 20u 0 20.002u {i_high} 30u {i_high} 30.002u {i_low} 40u 
 
 * readout half: the column line driven through the follower's output resistance at dark. The column
 * moves only after az opens at clock 8, and stays where it is through the stage's reset at clocks 58 to
-* 60, so C_S's reference is the reset level and C_L's too. Rows, with gain set at clock 53 as the
+* 61, so C_S's reference is the reset level and C_L's too. Rows, with gain set at clock 53 as the
 * comparator would set it:
 *   0 settle, gain 0
 *   1 dark, gain 0
@@ -75,27 +75,27 @@ rcolumn column_drive readout_col 22k
 creadout_column readout_col 0 1p
 vgain gain_drive 0 pwl(0 0 45.33u 0 45.332u {vdd})
 rgain gain_drive gain 1k
-vaz az_drive 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0 5.8u 0 5.802u {vdd} 6u {vdd} 6.002u 0 6.7u 0 6.702u {vdd}
-+ 10.8u {vdd} 10.802u 0 15.8u 0 15.802u {vdd} 16u {vdd} 16.002u 0 16.7u 0 16.702u {vdd}
-+ 20.8u {vdd} 20.802u 0 25.8u 0 25.802u {vdd} 26u {vdd} 26.002u 0 26.7u 0 26.702u {vdd}
-+ 30.8u {vdd} 30.802u 0 35.8u 0 35.802u {vdd} 36u {vdd} 36.002u 0 36.7u 0 36.702u {vdd}
-+ 40.8u {vdd} 40.802u 0 45.8u 0 45.802u {vdd} 46u {vdd} 46.002u 0 46.7u 0 46.702u {vdd}
-+ 50.8u {vdd} 50.802u 0 55.8u 0 55.802u {vdd} 56u {vdd} 56.002u 0 56.7u 0 56.702u {vdd}
-+ 60.8u {vdd} 60.802u 0 65.8u 0 65.802u {vdd} 66u {vdd} 66.002u 0 66.7u 0 66.702u {vdd}
-+ 70.8u {vdd} 70.802u 0 75.8u 0 75.802u {vdd} 76u {vdd} 76.002u 0 76.7u 0 76.702u {vdd}
-+ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86u {vdd} 86.002u 0 86.7u 0 86.702u {vdd})
+vaz az_drive 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0 5.8u 0 5.802u {vdd} 6.1u {vdd} 6.102u 0 6.8u 0 6.802u {vdd}
++ 10.8u {vdd} 10.802u 0 15.8u 0 15.802u {vdd} 16.1u {vdd} 16.102u 0 16.8u 0 16.802u {vdd}
++ 20.8u {vdd} 20.802u 0 25.8u 0 25.802u {vdd} 26.1u {vdd} 26.102u 0 26.8u 0 26.802u {vdd}
++ 30.8u {vdd} 30.802u 0 35.8u 0 35.802u {vdd} 36.1u {vdd} 36.102u 0 36.8u 0 36.802u {vdd}
++ 40.8u {vdd} 40.802u 0 45.8u 0 45.802u {vdd} 46.1u {vdd} 46.102u 0 46.8u 0 46.802u {vdd}
++ 50.8u {vdd} 50.802u 0 55.8u 0 55.802u {vdd} 56.1u {vdd} 56.102u 0 56.8u 0 56.802u {vdd}
++ 60.8u {vdd} 60.802u 0 65.8u 0 65.802u {vdd} 66.1u {vdd} 66.102u 0 66.8u 0 66.802u {vdd}
++ 70.8u {vdd} 70.802u 0 75.8u 0 75.802u {vdd} 76.1u {vdd} 76.102u 0 76.8u 0 76.802u {vdd}
++ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86.1u {vdd} 86.102u 0 86.8u 0 86.802u {vdd})
 raz az_drive az 1k
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 rhh hh_drive hh 1k
-vhl hl_drive 0 pwl(0 0 6.2u 0 6.202u {vdd} 6.6u {vdd} 6.602u 0 16.2u 0 16.202u {vdd} 16.6u {vdd} 16.602u 0
-+ 26.2u 0 26.202u {vdd} 26.6u {vdd} 26.602u 0 36.2u 0 36.202u {vdd} 36.6u {vdd} 36.602u 0
-+ 46.2u 0 46.202u {vdd} 46.6u {vdd} 46.602u 0 56.2u 0 56.202u {vdd} 56.6u {vdd} 56.602u 0
-+ 66.2u 0 66.202u {vdd} 66.6u {vdd} 66.602u 0 76.2u 0 76.202u {vdd} 76.6u {vdd} 76.602u 0
-+ 86.2u 0 86.202u {vdd} 86.6u {vdd} 86.602u 0)
+vhl hl_drive 0 pwl(0 0 6.3u 0 6.302u {vdd} 6.7u {vdd} 6.702u 0 16.3u 0 16.302u {vdd} 16.7u {vdd} 16.702u 0
++ 26.3u 0 26.302u {vdd} 26.7u {vdd} 26.702u 0 36.3u 0 36.302u {vdd} 36.7u {vdd} 36.702u 0
++ 46.3u 0 46.302u {vdd} 46.7u {vdd} 46.702u 0 56.3u 0 56.302u {vdd} 56.7u {vdd} 56.702u 0
++ 66.3u 0 66.302u {vdd} 66.7u {vdd} 66.702u 0 76.3u 0 76.302u {vdd} 76.7u {vdd} 76.702u 0
++ 86.3u 0 86.302u {vdd} 86.7u {vdd} 86.702u 0)
 rhl hl_drive hl 1k
-vlgo lgo_drive 0 pulse(0 {vdd} 6100n 2n 2n 3898n 10u)
+vlgo lgo_drive 0 pulse(0 {vdd} 6200n 2n 2n 3798n 10u)
 rlgo lgo_drive lgo 1k
-vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5598n 10u)
+vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
 rlr lr_drive lr 1k
 xstage vdda 0 readout_col vrefs vthr az hh hl lgo lr gain ib_ota mux stage_out stage
 xbuffer vdda 0 mux out out ib_buf buffer

@@ -33,12 +33,12 @@ module model_tb;
         rst <= at < 6;
         ovf <= at < 4 || at >= 57;
         clamp <= at < 9;
-        az <= at < 8 || (at >= 58 && at < 60) || at >= 67;
-        lr <= at < 5 || at >= 61;
+        az <= at < 8 || (at >= 58 && at < 61) || at >= 68;
+        lr <= at < 5 || at >= 62;
         hh <= at >= 44 && at < 56;
         cmp <= at >= 53 && at < 58;
-        hl <= at >= 62 && at < 66;
-        lgo <= at >= 61;
+        hl <= at >= 63 && at < 67;
+        lgo <= at >= 62;
     endtask
 
     always #50 clk = ~clk;

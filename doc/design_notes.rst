@@ -155,16 +155,16 @@ Reference after RST opens
    The first cut held the stage's reference while RST still held the photodiode, so the photodiode's reset kTC and RST's feedthrough stayed in every high-gain reading. The reference is now held on C_S when ``az`` opens at clock 8, two clocks after RST opens. With ``az`` at clock 7 a 0.25 fC step drawn from the photodiode 20 ns after RST opened still moved the high-gain reading by 0.21 of its step on the photodiode at tt (scratch copies of ``reset_sample.sp``), because the column settles from RST's feedthrough with a time constant of about 35 ns, set by the follower's transconductance at 4 uA and the 1.7 pF of the column line. At clock 8 the column has settled.
 
 Low-gain reading with the reference after RST
-   With one reference held after RST opened, the mid row read 0.634 V at tt against 0.624 V at dark, and ``full_well``'s ladder never reached 0.90 V (``signoff sim signoff/column.toml full_well --corner tt`` at the first try). The photocharge collected between RST opening and the reference sits on the photodiode alone and lowers the reference by Q / C_PD, while the low-gain reading measures the charge over C_PD + C_OF, so that charge was weighed about 36 times too heavily. At the mid current and 0.2 us it outweighed the whole low-gain signal. A second input capacitor C_L of 0.62 pF now holds the column while RST still holds the photodiode (``lr`` low from clock 5), its plate floating until the low-gain sample. The stage is reset between the samples (``az`` closed from clock 58 to 60) and C_L's plate is switched back to the column at clock 61, so the low-gain reading is referred to the reset level, whatever the light, and the high-gain reading to the level after RST opened.
+   With one reference held after RST opened, the mid row read 0.634 V at tt against 0.624 V at dark, and ``full_well``'s ladder never reached 0.90 V (``signoff sim signoff/column.toml full_well --corner tt`` at the first try). The photocharge collected between RST opening and the reference sits on the photodiode alone and lowers the reference by Q / C_PD, while the low-gain reading measures the charge over C_PD + C_OF, so that charge was weighed about 36 times too heavily. At the mid current and 0.2 us it outweighed the whole low-gain signal. A second input capacitor C_L of 0.62 pF now holds the column while RST still holds the photodiode (``lr`` low from clock 5), its plate floating until the low-gain sample. The stage is reset between the samples (``az`` closed from clock 58 to 61) and C_L's plate is switched back to the column at clock 62, so the low-gain reading is referred to the reset level, whatever the light, and the high-gain reading to the level after RST opened.
 
 Column clamp against the dark reference
    The black-sun clamp is a copy of the pixel's follower and row select on the column line, whose gate is driven to ``clamp_level`` from clock 0 to 9. Close to the dark level it shares the column current and weakens the step rejection. At tt, with ``az`` at clock 8, the step moved the high-gain reading by 0.013 of its step without the clamp, 0.022 with the clamp at 1.16 V and 0.087 at 1.24 V, and at ff_hot by 0.043 at 1.16 V and 0.16 at 1.24 V (scratch copies of ``reset_sample.sp``). The clamp level is 1.16 V, and the barrier ``vovb`` fell from 1.65 to 1.50 V, so that a photodiode discharged to the clamp before the reference still reads well above V_THR at the barrier. V_THR is 0.60 V, since the high-gain dark reading is now within a few millivolts of ``vrefs``.
 
 Stage reset between the samples
-   With ``az`` closed for two clocks around the sharing, the mid row at ss_cold read 0.565 V on low gain against 0.613 V at dark (``signoff sim signoff/column.toml reset_sample --corner ss_cold``). The column's step of about 0.6 V as OVF opens reached the summing node, and the OTA had not brought it back to ``vrefs`` when ``az`` opened, which left 38 mV on the node and about 90 mV at the output. OVF now opens at clock 57 with ``az`` still open, and ``az`` is closed from clock 58 to 60 after the column has settled. The mid row then read 0.741 V at ss_cold.
+   With ``az`` closed for two clocks around the sharing, the mid row at ss_cold read 0.565 V on low gain against 0.613 V at dark (``signoff sim signoff/column.toml reset_sample --corner ss_cold``). The column's step of about 0.6 V as OVF opens reached the summing node, and the OTA had not brought it back to ``vrefs`` when ``az`` opened, which left 38 mV on the node and about 90 mV at the output. OVF now opens at clock 57 with ``az`` still open, and ``az`` is closed from clock 58 to 61 after the column has settled. The mid row then read 0.741 V at ss_cold. A reset of two clocks, tried to gain a clock for the low-gain sample, left the summing node 5 mV above ``vrefs`` at ss_cold after the column's step at the share, and the model's agreement at ss_cold fell to 3.2% (``signoff sim signoff/column.toml model --corner ss_cold``), the transistors reading 10 to 16 mV low over the whole low-gain range.
 
 Low-gain sample slewing from the reset level
-   With C_L's plate, the lift and HL all switched at clock 62, the OTA had to carry C_HL from the reset level through the whole low-gain reading within the 0.4 us of HL. At ss_cold a row at ten times saturation read 0.948 V in ``row_cycle`` and 293 nA read 1.097 V against the buffer's top of 1.16 V (``signoff sim signoff/column.toml row_cycle --corner ss_cold`` and a scratch copy of ``reset_sample.sp``). C_L's plate and the lift now switch at clock 61, a clock before HL closes, so C_HL only moves from its previous level as in the first cut, and the saturating row of ``reset_sample`` at ss_cold rose from 0.963 to 0.993 V.
+   With C_L's plate, the lift and HL all switched at clock 62, the OTA had to carry C_HL from the reset level through the whole low-gain reading within the 0.4 us of HL. At ss_cold a row at ten times saturation read 0.948 V in ``row_cycle`` and 293 nA read 1.097 V against the buffer's top of 1.16 V (``signoff sim signoff/column.toml row_cycle --corner ss_cold`` and a scratch copy of ``reset_sample.sp``). C_L's plate and the lift now switch at clock 62, a clock before HL closes at 63, so C_HL only moves from its previous level as in the first cut, and the saturating row of ``reset_sample`` at ss_cold rose from 0.963 to 0.993 V.
 
 First row of a bench from its operating point
    In the first row of ``reset_sample.sp`` the column at clock 5 stood 30 mV below its settled reset level at ss_cold, because the operating point at time zero is not the state of a running row cycle. The low-gain dark reading was 45 mV low. The bench runs a settling row first, as ``row_cycle`` does.
