@@ -10,6 +10,8 @@ namespace eval model {
     variable high_exposure 4.8e-6
     variable low_exposure 6.1e-6
     variable low_sample 0.4e-6
+    # the ramp row's fall, from the stage's reset to the end of the low-gain sample
+    variable ramp_time 0.6e-6
     # C_O over C_F by design; the rest of the lift is part of the low-gain offset
     variable offset_ratio 0.375
     # gate level of the column clamp in the row cycle
@@ -37,12 +39,14 @@ proc model::parameters {blocks threshold wells} {
     variable offset_ratio
     variable clamp_level
     variable low_sample
+    variable ramp_time
     set names {
         vrefs_level vthr_level column_reset pd_reset pd_dark_end pd_dark_fall pd_dark_start pd_dark_before
         ofd_dark_before pd_dark_shared charge_high pd_high_end column_dark_end column_high_end charge_low
         pd_low_shared pd_dark_low readout_reset track_high_dark held_high_dark readout_high_static
         held_high_static readout_high_ramp held_high_ramp readout_high_fall held_low_dark out_low_dark
-        readout_low_static held_low_static held_low_first pd_low_before held_low_top out_top
+        readout_low_static held_low_static held_low_first pd_low_before readout_ramp_start readout_ramp_end
+        held_low_ramp held_low_top out_top
     }
     foreach name $names value [measure::require $blocks {*}$names] {
         set $name $value
@@ -68,6 +72,11 @@ proc model::parameters {blocks threshold wells} {
         error "the low-gain sample left [expr {$left * 100}] % of its step, not a part between 0 and 100 %"
     }
     set tau_low [expr {-$low_sample / log($left)}]
+    # photocharge collected after the stage's reset reaches the low-gain reading through C_S as well as C_L;
+    # the ramp row gives their sum, less the lag of a ramp over the sample
+    set ramp [model::positive "the ramp row's fall" [expr {$readout_ramp_start - $readout_ramp_end}]]
+    set g_sum [expr {($held_low_ramp - $held_low_static) / ($ramp * (1.0 - $tau_low / $ramp_time))}]
+    set g_drift [model::within G_DRIFT [expr {$g_sum - $g_low}] 0.0 1.5]
     set lift [expr {$offset_ratio * $vthr_level}]
 
     return [dict create \
@@ -87,6 +96,7 @@ proc model::parameters {blocks threshold wells} {
         C_O_RATIO $offset_ratio \
         G_HIGH $g_high \
         G_LOW $g_low \
+        G_DRIFT $g_drift \
         V_OFFSET_HIGH [expr {$track_high_dark - $vrefs_level}] \
         V_HOLD_STEP_HIGH [expr {$held_high_dark - $track_high_dark}] \
         V_OFFSET_LOW [expr {$held_low_dark - $vrefs_level - $lift}] \

@@ -9,9 +9,9 @@ model parameters from the blocks: pixel and column source at the row timing, sta
 .param i_low = {0.5 * well_low / 5.5u}
 .param vrst_level = 1.5 vovb_level = 1.50 vrefs_level = 0.40 vthr_level = 0.60
 
-* column line of the stage: reset level, fall in the lit rows and slope of the ramp row
+* column line of the stage: reset level, fall in the lit rows and slopes of the ramp rows
 .param column_level = 1.25 column_fall = 0.2 column_bottom = 0
-.param high_slope = 40k
+.param high_slope = 40k low_slope = 100k
 
 * supplies and references
 vvddpix vddpix 0 {vddpix}
@@ -63,14 +63,21 @@ ipd pd_source 0 pwl(0 0 20u 0 20.002u {i_high} 30u {i_high} 30.002u {i_low} 40u 
 *   3 column falling at high_slope through the high-gain sample, gain 0
 *   4, 5 dark, gain 1
 *   6, 7 column fallen by column_fall before hl closes, gain 1
-*   8 column at column_bottom, gain 1
-* The low-gain readings of rows 5 and 7 are each taken after a row with the same low-gain level, since
-* C_HL starts each sample from the previous row's level, and row 6 gives the step from the dark level.
+*   8, 9 column fallen by column_fall, then falling at low_slope from the stage's reset to the end of
+*     the low-gain sample, gain 1
+*   10, 11 column at column_bottom, gain 1
+* The low-gain readings of rows 5, 7, 9 and 11 are each taken after a row with the same low-gain level,
+* since C_HL starts each sample from the previous row's level, and row 6 gives the step from the dark level.
 vcolumn column_drive 0 pwl(0 {column_level} 20.9u {column_level} 24u {column_level - column_fall}
 + 30.1u {column_level - column_fall} 30.2u {column_level} 30.9u {column_level} 36u {column_level - 5.1u * high_slope}
 + 40.1u {column_level - 5.1u * high_slope} 40.2u {column_level} 60.9u {column_level} 64u {column_level - column_fall}
 + 70.1u {column_level - column_fall} 70.2u {column_level} 70.9u {column_level} 74u {column_level - column_fall}
-+ 80.1u {column_level - column_fall} 80.2u {column_level} 80.9u {column_level} 81.9u {column_bottom} 90u {column_bottom})
++ 80.1u {column_level - column_fall} 80.2u {column_level} 80.9u {column_level} 84u {column_level - column_fall}
++ 86.1u {column_level - column_fall} 86.7u {column_level - column_fall - 0.6u * low_slope}
++ 90.1u {column_level - column_fall - 0.6u * low_slope} 90.2u {column_level} 90.9u {column_level} 94u {column_level - column_fall}
++ 96.1u {column_level - column_fall} 96.7u {column_level - column_fall - 0.6u * low_slope}
++ 100.1u {column_level - column_fall - 0.6u * low_slope} 100.2u {column_level} 100.9u {column_level} 101.9u {column_bottom}
++ 120u {column_bottom})
 rcolumn column_drive readout_col 22k
 creadout_column readout_col 0 1p
 vgain gain_drive 0 pwl(0 0 45.33u 0 45.332u {vdd})
@@ -83,7 +90,10 @@ vaz az_drive 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0 5.8u 0 5.802u {vdd} 6.1u {vdd} 6.
 + 50.8u {vdd} 50.802u 0 55.8u 0 55.802u {vdd} 56.1u {vdd} 56.102u 0 56.8u 0 56.802u {vdd}
 + 60.8u {vdd} 60.802u 0 65.8u 0 65.802u {vdd} 66.1u {vdd} 66.102u 0 66.8u 0 66.802u {vdd}
 + 70.8u {vdd} 70.802u 0 75.8u 0 75.802u {vdd} 76.1u {vdd} 76.102u 0 76.8u 0 76.802u {vdd}
-+ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86.1u {vdd} 86.102u 0 86.8u 0 86.802u {vdd})
++ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86.1u {vdd} 86.102u 0 86.8u 0 86.802u {vdd}
++ 90.8u {vdd} 90.802u 0 95.8u 0 95.802u {vdd} 96.1u {vdd} 96.102u 0 96.8u 0 96.802u {vdd}
++ 100.8u {vdd} 100.802u 0 105.8u 0 105.802u {vdd} 106.1u {vdd} 106.102u 0 106.8u 0 106.802u {vdd}
++ 110.8u {vdd} 110.802u 0 115.8u 0 115.802u {vdd} 116.1u {vdd} 116.102u 0 116.8u 0 116.802u {vdd})
 raz az_drive az 1k
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 rhh hh_drive hh 1k
@@ -91,7 +101,8 @@ vhl hl_drive 0 pwl(0 0 6.3u 0 6.302u {vdd} 6.7u {vdd} 6.702u 0 16.3u 0 16.302u {
 + 26.3u 0 26.302u {vdd} 26.7u {vdd} 26.702u 0 36.3u 0 36.302u {vdd} 36.7u {vdd} 36.702u 0
 + 46.3u 0 46.302u {vdd} 46.7u {vdd} 46.702u 0 56.3u 0 56.302u {vdd} 56.7u {vdd} 56.702u 0
 + 66.3u 0 66.302u {vdd} 66.7u {vdd} 66.702u 0 76.3u 0 76.302u {vdd} 76.7u {vdd} 76.702u 0
-+ 86.3u 0 86.302u {vdd} 86.7u {vdd} 86.702u 0)
++ 86.3u 0 86.302u {vdd} 86.7u {vdd} 86.702u 0 96.3u 0 96.302u {vdd} 96.7u {vdd} 96.702u 0
++ 106.3u 0 106.302u {vdd} 106.7u {vdd} 106.702u 0 116.3u 0 116.302u {vdd} 116.7u {vdd} 116.702u 0)
 rhl hl_drive hl 1k
 vlgo lgo_drive 0 pulse(0 {vdd} 6200n 2n 2n 3798n 10u)
 rlgo lgo_drive lgo 1k
@@ -109,7 +120,7 @@ cload out 0 2p
 set num_threads=1
 save v(pd) v(ofd) v(col) v(vrefs) v(vthr) v(readout_col) v(stage_out) v(out) v(xstage.xsampler.held_high)
 + v(xstage.xsampler.held_low) i(vpd_meter)
-tran 1n 90u 0 5n
+tran 1n 120u 0 5n
 meas tran vrefs_level find v(vrefs) at=10u
 meas tran vthr_level find v(vthr) at=10u
 
@@ -153,7 +164,10 @@ meas tran held_low_static find v(xstage.xsampler.held_low) at=79.5u
 meas tran held_low_first find v(xstage.xsampler.held_low) at=69.5u
 let readout_high_fall = (readout_high_before - readout_high_ramp) / 1u
 print readout_high_fall
-meas tran held_low_top find v(xstage.xsampler.held_low) at=89.5u
-meas tran out_top find v(out) at=89.5u
+meas tran readout_ramp_start find v(readout_col) at=96.1u
+meas tran readout_ramp_end find v(readout_col) at=96.7u
+meas tran held_low_ramp find v(xstage.xsampler.held_low) at=99.5u
+meas tran held_low_top find v(xstage.xsampler.held_low) at=119.5u
+meas tran out_top find v(out) at=119.5u
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had only the specification and the plan and who worked concrete cases through it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 8 come from the first review, whose fixes were in the plan before any circuit was drawn. Rows 9 to 12 come from the second review. Rows 13 to 21 come from a reading of the first cut's netlists, waveforms and sign-off run, and of the plans for the drawn core and the model.
+The plan was reviewed twice before design work, by readers who had only the specification and the plan and who worked concrete cases through it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 8 come from the first review, whose fixes were in the plan before any circuit was drawn. Rows 9 to 12 come from the second review. Rows 13 to 21 come from a reading of the first cut's netlists, waveforms and sign-off run, and of the plans for the drawn core and the model. Rows 25 to 31 come from the review of the drawn core, the model and the logic, and from the review of the work that followed it; row 29 was found while that work was built.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,33 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - A row's gain can flip on an unrelated change of the circuit or of the simulator
      - Each latch output reaches the SR latch through a NAND with ``cmp``, so the flag is written only while the strobe is high and is closed one inverter ahead of the reset. A flip-flop on the strobe's falling edge would set the flag after HH opens.
      - ``gain_latch`` at every corner on the extracted core, five strobes of both signs at step limits of 5, 2 and 0.5 ns (row ``gain_latch``), and ``decision`` for the comparator's own rows
+   * - 26
+     - The supply detectors of ``bias_ok`` took their thresholds from MOS thresholds, which spread by 160 mV on VDDA over process and temperature. At ss, -20 C with the passives low they tripped at 3.071 V and 1.629 V, above both ranges, so ``bias_ok`` never rose and the start-up search never ran; at ss, 85 C with low supplies it rose 1.5 ms late. A window of 1.45 to 1.60 V on VDDA would also have let a slow ramp at ss_cold cross it more than 100 us before 1.62 V.
+     - The column does not work at an allowed operating point
+     - Both thresholds come from a bandgap of the vertical PNP on VDDPIX with its own start-up, through comparators with hysteresis, and the delay from a capacitor charged by the bandgap's current, so that neither follows the MOS thresholds or the bias current.
+     - ``bias_reference`` at every corner: the rising thresholds (rows ``vddpix_threshold``, 2.85 to 2.95 V, and ``vdda_threshold``, 1.55 to 1.60 V) with their delays, and the reference's start-up in both supply orders (row ``reference_start``); ``bias_startup`` and ``startup_cal`` at every crossing of ``make crossings``
+   * - 27
+     - AZ opened at clock 5 while RST held the photodiode, so the photodiode's reset kTC (about 44 electrons) and RST's feedthrough stayed in every high-gain reading. The feedthrough lifted the dark reading 67 mV above ``vrefs`` on the extracted core.
+     - Halves the noise budget and wastes a quarter of the high-gain range
+     - C_S holds the column at clock 8, two clocks after RST opens and once the column has settled, so the high-gain reading subtracts the photodiode's own reset level. V_THR moves to 0.60 V with the dark level.
+     - ``reset_sample`` at every corner on the extracted core: a 0.25 fC step drawn from the photodiode 10 ns after RST opens (row ``reset_step_rejection``, at most a tenth of its step on the photodiode) and the dark reading at ``out`` (row ``dark_offset``, within 20 mV of ``vrefs``)
+   * - 28
+     - With the reference held after RST opens, the photodiode discharges before it is held. At ff_hot the mid row lost enough in one clock to read below V_THR at high gain, and brighter light reads dark (black sun). Moving V_THR with the dark level would also have folded the knee, since the low-gain start dropped by the feedthrough.
+     - Breaks the monotonic output and the gain selection at every corner
+     - A replica of the pixel's follower and row select clamps the column line while the reference is held, at a gate level of 1.16 V, the barrier ``vovb`` is 1.50 V, and C_O steps from V_THR to vss with 0.23 pF, so that the low-gain start sits about 20 mV above V_THR.
+     - ``reset_sample`` at every corner: the mid and saturating currents and 100 and 1000 times the low-gain well read low gain (row ``black_sun_select``) and the last two read full scale (row ``black_sun_full_scale``); ``row_cycle``'s ``switch_rise``, ``gain_select`` and ``saturation_select``
+   * - 29
+     - With one reference held after RST opens, the photocharge collected before it sits on the photodiode alone and is weighed by 1 / C_PD in the low-gain reading instead of 1 / (C_PD + C_OF). The mid row read 0.634 V against 0.624 V at dark, and ``full_well``'s ladder never reached full scale.
+     - The low-gain reading is lost, with it the full-well ratio and the model's agreement
+     - A second input capacitor C_L holds the column while RST still holds the photodiode, floats through the high-gain sample, and returns to the column for the low-gain sample after the stage has been reset between the samples.
+     - ``reset_sample`` reads the mid and saturating rows on low gain at every corner; ``full_well``, ``row_cycle`` and ``model`` at every corner
+   * - 30
+     - The clean-clone run of CI took about 34 minutes on 8 cores against the 30-minute aim, bound by compute: the trim search's threshold sweeps, the decision bench, the row cycle's full-well run and the start-up case that ran on after its figure.
+     - The next work could not fit
+     - Thresholds by bisection with fewer trials, runs ended once their figure is taken, the full wells on one column at a 20 ns step, ``bias_startup`` case by case, and the longest benches first in ``signoff/column.toml``.
+     - The time that ``.ci/run`` prints on a clean clone
+   * - 31
+     - On a clean clone ``make sim``, the first command of the README, stopped on every row with "there is no file build/layout/core.gds", because ``row_cycle`` simulates the extracted core and only ``make test`` drew it; ``make model`` had the same gap.
+     - The IP's main job does not run on a fresh machine
+     - ``make sim``, ``make model`` and ``make crossings`` draw the core first.
+     - ``make sim`` on a clean clone with an empty HOME

@@ -21,6 +21,7 @@ module column_model #(
     parameter real C_O_RATIO,
     parameter real G_HIGH,
     parameter real G_LOW,
+    parameter real G_DRIFT,
     parameter real V_OFFSET_HIGH,
     parameter real V_HOLD_STEP_HIGH,
     parameter real V_OFFSET_LOW,
@@ -77,7 +78,7 @@ module column_model #(
     );
 
     stage_model #(
-        .V_REFS(V_REFS), .V_THR(V_THR), .C_O_RATIO(C_O_RATIO), .G_HIGH(G_HIGH), .G_LOW(G_LOW),
+        .V_REFS(V_REFS), .V_THR(V_THR), .C_O_RATIO(C_O_RATIO), .G_HIGH(G_HIGH), .G_LOW(G_LOW), .G_DRIFT(G_DRIFT),
         .V_OFFSET_HIGH(V_OFFSET_HIGH), .V_HOLD_STEP_HIGH(V_HOLD_STEP_HIGH), .V_OFFSET_LOW(V_OFFSET_LOW),
         .TAU_HIGH(TAU_HIGH), .TAU_LOW(TAU_LOW),
         .V_STAGE_TOP(V_STAGE_TOP), .T_CLOCK(T_CLOCK)

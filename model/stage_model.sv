@@ -8,6 +8,7 @@ module stage_model #(
     parameter real C_O_RATIO,         // C_O over C_F; the plate steps from V_THR to vss
     parameter real G_HIGH,            // stage gain during the high-gain sample
     parameter real G_LOW,             // stage gain from C_L during the low-gain sample
+    parameter real G_DRIFT,           // gain from C_S for the column's fall after the stage's reset
     parameter real V_OFFSET_HIGH,     // output at dark before the strobe, less V_REFS (V)
     parameter real V_HOLD_STEP_HIGH,  // held high-gain level less the output before the strobe (V)
     parameter real V_OFFSET_LOW,      // held low-gain level at dark, less V_REFS and the lift (V)
@@ -48,7 +49,7 @@ module stage_model #(
         real value;
         if (lift)
             value = V_REFS + C_O_RATIO * V_THR + V_OFFSET_LOW + G_LOW * (reference_low - column)
-                + G_HIGH * (reference - column);
+                + G_DRIFT * (reference - column);
         else
             value = V_REFS + V_OFFSET_HIGH + G_HIGH * (reference - column);
         return value < V_STAGE_TOP ? value : V_STAGE_TOP;

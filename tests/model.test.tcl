@@ -28,7 +28,7 @@ case model_parameters_known {
           && [near [dict get $parameters G_LOW] 1.0 1e-9] && [near [dict get $parameters TAU_LOW] 80e-9 1e-12]
           && [near [dict get $parameters V_OFFSET_HIGH] 0.001 1e-9] && [near [dict get $parameters V_HOLD_STEP_HIGH] 0.001 1e-9]
           && [near [dict get $parameters V_OFFSET_LOW] -0.002 1e-9] && [near [dict get $parameters V_CMP_OFFSET] 0.002 1e-9]
-          && [near [dict get $parameters V_BUFFER_OFFSET] 0.0003 1e-9] && [near [dict get $parameters V_BARRIER] 0.83 1e-9]}
+          && [near [dict get $parameters V_BUFFER_OFFSET] 0.0003 1e-9] && [near [dict get $parameters V_BARRIER] 0.83 1e-9] && [near [dict get $parameters G_DRIFT] 0.9 1e-6]}
 }
 case model_parameters_swapped_rows_fail {
     raises {model::parameters [model_blocks {pd_dark_end 1.2 pd_high_end 1.4}] 0.652 $model_wells}
@@ -44,6 +44,9 @@ case model_parameters_step_overshoot_fails {
 }
 case model_parameters_step_backwards_fails {
     raises {model::parameters [model_blocks {held_low_first 0.64}] 0.652 $model_wells}
+}
+case model_parameters_ramp_upward_fails {
+    raises {model::parameters [model_blocks {readout_ramp_end 1.06}] 0.652 $model_wells}
 }
 case model_parameters_garbled_fails {
     raises {model::parameters [model_blocks {charge_low nan}] 0.652 $model_wells}
@@ -153,7 +156,7 @@ case model_dynamic_range_garbled_rejection_fails {
 # onto 400 fF against C_L's reset level above the lift of 0.26 V, with 3 mV of drift on C_S after the
 # stage's reset, and a flood ends at the buffer's top
 set model_ideal [dict create C_PD 10e-15 C_OF 390e-15 V_BARRIER 0.8 V_RESET 1.5 V_RST_STEP 0.1 V_OF_RESET 1.5 \
-    V_OVF_STEP 0.0 I_DARK 0.0 A_SF 1.0 V_COL_RESET 1.3 V_CLAMP 1.2 V_REFS 0.4 V_THR 0.65 C_O_RATIO 0.4 G_HIGH 1.0 G_LOW 1.0 \
+    V_OVF_STEP 0.0 I_DARK 0.0 A_SF 1.0 V_COL_RESET 1.3 V_CLAMP 1.2 V_REFS 0.4 V_THR 0.65 C_O_RATIO 0.4 G_HIGH 1.0 G_LOW 1.0 G_DRIFT 1.0 \
     V_OFFSET_HIGH 0.0 V_HOLD_STEP_HIGH 0.0 V_OFFSET_LOW 0.0 TAU_HIGH 1e-12 TAU_LOW 1e-12 V_STAGE_TOP 1.8 \
     V_CMP_OFFSET 0.0 V_BUFFER_OFFSET 0.0 V_BUFFER_TOP 1.5]
 case model_ideal_known {
