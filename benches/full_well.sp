@@ -16,7 +16,7 @@ vlow drive_low 0 0
 vhigh drive_high 0 {vdd}
 vrst rst_drive 0 pulse(0 {vddpix} 0 2n 2n 598n 10u)
 vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
-vaz az_drive 0 pwl(0 {vdd} 800n {vdd} 802n 0 5800n 0 5802n {vdd} 6100n {vdd} 6102n 0 6800n 0 6802n {vdd} 10u {vdd}) r=0
+vaz az_drive 0 pwl(0 {vdd} 800n {vdd} 802n 0 5800n 0 5802n {vdd} 6100n {vdd} 6102n 0 6900n 0 6902n {vdd} 10u {vdd}) r=0
 vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
 vclamp clamp_drive 0 pulse(0 {clamp_level} 0 2n 2n 898n 10u)
 
@@ -35,7 +35,7 @@ vhh hh_drive 0 pwl(0 0 4.4u 0 4.402u {vdd} 5.6u {vdd} 5.602u 0 10.84u 0 10.842u 
 + 24.4u 0 24.402u {vdd} 25.6u {vdd} 25.602u 0 30.002u 0) r=20.002u
 vcmp cmp_drive 0 pwl(0 0 5.3u 0 5.302u {vdd} 5.8u {vdd} 5.802u 0 20u 0
 + 25.3u 0 25.302u {vdd} 25.8u {vdd} 25.802u 0 30u 0) r=20u
-vhl hl_drive 0 pwl(0 0 20u 0 26.3u 0 26.302u {vdd} 26.7u {vdd} 26.702u 0 30u 0) r=20u
+vhl hl_drive 0 pwl(0 0 20u 0 26.3u 0 26.302u {vdd} 26.8u {vdd} 26.802u 0 30u 0) r=20u
 vlgo lgo_drive 0 pwl(0 0 20.002u 0 26.2u 0 26.202u {vdd} 30u {vdd} 30.002u 0) r=20.002u
 vphoto photo 0 pwl(0 0 10u 0 10.002u {i_knee * 1e9} 20u {i_knee * 1e9} 20.002u 0 30u 0
 + 30.002u {0.06 * i_low * 1e9} 40u {0.06 * i_low * 1e9} 40.002u {0.1 * i_low * 1e9} 50u {0.1 * i_low * 1e9}
@@ -111,16 +111,16 @@ meas tran ladder_11 find v(out) at=139.5u
 meas tran ladder_gain_11 find v(gain) at=139.5u
 
 * charge from RST opening to the low-gain hold, all of which the low-gain reading sees against C_L's reset level
-meas tran charge_1 integ i(vmeter) from=30.6u to=36.7u
-meas tran charge_2 integ i(vmeter) from=40.6u to=46.7u
-meas tran charge_3 integ i(vmeter) from=50.6u to=56.7u
-meas tran charge_4 integ i(vmeter) from=60.6u to=66.7u
-meas tran charge_5 integ i(vmeter) from=70.6u to=76.7u
-meas tran charge_6 integ i(vmeter) from=80.6u to=86.7u
-meas tran charge_7 integ i(vmeter) from=90.6u to=96.7u
-meas tran charge_8 integ i(vmeter) from=100.6u to=106.7u
-meas tran charge_9 integ i(vmeter) from=110.6u to=116.7u
-meas tran charge_10 integ i(vmeter) from=120.6u to=126.7u
-meas tran charge_11 integ i(vmeter) from=130.6u to=136.7u
+meas tran charge_1 integ i(vmeter) from=30.6u to=36.8u
+meas tran charge_2 integ i(vmeter) from=40.6u to=46.8u
+meas tran charge_3 integ i(vmeter) from=50.6u to=56.8u
+meas tran charge_4 integ i(vmeter) from=60.6u to=66.8u
+meas tran charge_5 integ i(vmeter) from=70.6u to=76.8u
+meas tran charge_6 integ i(vmeter) from=80.6u to=86.8u
+meas tran charge_7 integ i(vmeter) from=90.6u to=96.8u
+meas tran charge_8 integ i(vmeter) from=100.6u to=106.8u
+meas tran charge_9 integ i(vmeter) from=110.6u to=116.8u
+meas tran charge_10 integ i(vmeter) from=120.6u to=126.8u
+meas tran charge_11 integ i(vmeter) from=130.6u to=136.8u
 .endc
 .end

@@ -8,10 +8,10 @@ namespace eval model {
     variable full_scale 0.5
     # exposures of the row cycle: from az opening to hh opening, and from rst falling to hl opening
     variable high_exposure 4.8e-6
-    variable low_exposure 6.1e-6
-    variable low_sample 0.4e-6
+    variable low_exposure 6.2e-6
+    variable low_sample 0.5e-6
     # the ramp row's fall, from the stage's reset to the end of the low-gain sample
-    variable ramp_time 0.6e-6
+    variable ramp_time 0.7e-6
     # C_O over C_F by design; the rest of the lift is part of the low-gain offset
     variable offset_ratio 0.375
     # gate level of the column clamp in the row cycle

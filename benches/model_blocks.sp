@@ -73,36 +73,36 @@ vcolumn column_drive 0 pwl(0 {column_level} 20.9u {column_level} 24u {column_lev
 + 40.1u {column_level - 5.1u * high_slope} 40.2u {column_level} 60.9u {column_level} 64u {column_level - column_fall}
 + 70.1u {column_level - column_fall} 70.2u {column_level} 70.9u {column_level} 74u {column_level - column_fall}
 + 80.1u {column_level - column_fall} 80.2u {column_level} 80.9u {column_level} 84u {column_level - column_fall}
-+ 86.1u {column_level - column_fall} 86.7u {column_level - column_fall - 0.6u * low_slope}
-+ 90.1u {column_level - column_fall - 0.6u * low_slope} 90.2u {column_level} 90.9u {column_level} 94u {column_level - column_fall}
-+ 96.1u {column_level - column_fall} 96.7u {column_level - column_fall - 0.6u * low_slope}
-+ 100.1u {column_level - column_fall - 0.6u * low_slope} 100.2u {column_level} 100.9u {column_level} 101.9u {column_bottom}
++ 86.1u {column_level - column_fall} 86.8u {column_level - column_fall - 0.7u * low_slope}
++ 90.1u {column_level - column_fall - 0.7u * low_slope} 90.2u {column_level} 90.9u {column_level} 94u {column_level - column_fall}
++ 96.1u {column_level - column_fall} 96.8u {column_level - column_fall - 0.7u * low_slope}
++ 100.1u {column_level - column_fall - 0.7u * low_slope} 100.2u {column_level} 100.9u {column_level} 101.9u {column_bottom}
 + 120u {column_bottom})
 rcolumn column_drive readout_col 22k
 creadout_column readout_col 0 1p
 vgain gain_drive 0 pwl(0 0 45.33u 0 45.332u {vdd})
 rgain gain_drive gain 1k
-vaz az_drive 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0 5.8u 0 5.802u {vdd} 6.1u {vdd} 6.102u 0 6.8u 0 6.802u {vdd}
-+ 10.8u {vdd} 10.802u 0 15.8u 0 15.802u {vdd} 16.1u {vdd} 16.102u 0 16.8u 0 16.802u {vdd}
-+ 20.8u {vdd} 20.802u 0 25.8u 0 25.802u {vdd} 26.1u {vdd} 26.102u 0 26.8u 0 26.802u {vdd}
-+ 30.8u {vdd} 30.802u 0 35.8u 0 35.802u {vdd} 36.1u {vdd} 36.102u 0 36.8u 0 36.802u {vdd}
-+ 40.8u {vdd} 40.802u 0 45.8u 0 45.802u {vdd} 46.1u {vdd} 46.102u 0 46.8u 0 46.802u {vdd}
-+ 50.8u {vdd} 50.802u 0 55.8u 0 55.802u {vdd} 56.1u {vdd} 56.102u 0 56.8u 0 56.802u {vdd}
-+ 60.8u {vdd} 60.802u 0 65.8u 0 65.802u {vdd} 66.1u {vdd} 66.102u 0 66.8u 0 66.802u {vdd}
-+ 70.8u {vdd} 70.802u 0 75.8u 0 75.802u {vdd} 76.1u {vdd} 76.102u 0 76.8u 0 76.802u {vdd}
-+ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86.1u {vdd} 86.102u 0 86.8u 0 86.802u {vdd}
-+ 90.8u {vdd} 90.802u 0 95.8u 0 95.802u {vdd} 96.1u {vdd} 96.102u 0 96.8u 0 96.802u {vdd}
-+ 100.8u {vdd} 100.802u 0 105.8u 0 105.802u {vdd} 106.1u {vdd} 106.102u 0 106.8u 0 106.802u {vdd}
-+ 110.8u {vdd} 110.802u 0 115.8u 0 115.802u {vdd} 116.1u {vdd} 116.102u 0 116.8u 0 116.802u {vdd})
+vaz az_drive 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0 5.8u 0 5.802u {vdd} 6.1u {vdd} 6.102u 0 6.9u 0 6.902u {vdd}
++ 10.8u {vdd} 10.802u 0 15.8u 0 15.802u {vdd} 16.1u {vdd} 16.102u 0 16.9u 0 16.902u {vdd}
++ 20.8u {vdd} 20.802u 0 25.8u 0 25.802u {vdd} 26.1u {vdd} 26.102u 0 26.9u 0 26.902u {vdd}
++ 30.8u {vdd} 30.802u 0 35.8u 0 35.802u {vdd} 36.1u {vdd} 36.102u 0 36.9u 0 36.902u {vdd}
++ 40.8u {vdd} 40.802u 0 45.8u 0 45.802u {vdd} 46.1u {vdd} 46.102u 0 46.9u 0 46.902u {vdd}
++ 50.8u {vdd} 50.802u 0 55.8u 0 55.802u {vdd} 56.1u {vdd} 56.102u 0 56.9u 0 56.902u {vdd}
++ 60.8u {vdd} 60.802u 0 65.8u 0 65.802u {vdd} 66.1u {vdd} 66.102u 0 66.9u 0 66.902u {vdd}
++ 70.8u {vdd} 70.802u 0 75.8u 0 75.802u {vdd} 76.1u {vdd} 76.102u 0 76.9u 0 76.902u {vdd}
++ 80.8u {vdd} 80.802u 0 85.8u 0 85.802u {vdd} 86.1u {vdd} 86.102u 0 86.9u 0 86.902u {vdd}
++ 90.8u {vdd} 90.802u 0 95.8u 0 95.802u {vdd} 96.1u {vdd} 96.102u 0 96.9u 0 96.902u {vdd}
++ 100.8u {vdd} 100.802u 0 105.8u 0 105.802u {vdd} 106.1u {vdd} 106.102u 0 106.9u 0 106.902u {vdd}
++ 110.8u {vdd} 110.802u 0 115.8u 0 115.802u {vdd} 116.1u {vdd} 116.102u 0 116.9u 0 116.902u {vdd})
 raz az_drive az 1k
 vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 rhh hh_drive hh 1k
-vhl hl_drive 0 pwl(0 0 6.3u 0 6.302u {vdd} 6.7u {vdd} 6.702u 0 16.3u 0 16.302u {vdd} 16.7u {vdd} 16.702u 0
-+ 26.3u 0 26.302u {vdd} 26.7u {vdd} 26.702u 0 36.3u 0 36.302u {vdd} 36.7u {vdd} 36.702u 0
-+ 46.3u 0 46.302u {vdd} 46.7u {vdd} 46.702u 0 56.3u 0 56.302u {vdd} 56.7u {vdd} 56.702u 0
-+ 66.3u 0 66.302u {vdd} 66.7u {vdd} 66.702u 0 76.3u 0 76.302u {vdd} 76.7u {vdd} 76.702u 0
-+ 86.3u 0 86.302u {vdd} 86.7u {vdd} 86.702u 0 96.3u 0 96.302u {vdd} 96.7u {vdd} 96.702u 0
-+ 106.3u 0 106.302u {vdd} 106.7u {vdd} 106.702u 0 116.3u 0 116.302u {vdd} 116.7u {vdd} 116.702u 0)
+vhl hl_drive 0 pwl(0 0 6.3u 0 6.302u {vdd} 6.8u {vdd} 6.802u 0 16.3u 0 16.302u {vdd} 16.8u {vdd} 16.802u 0
++ 26.3u 0 26.302u {vdd} 26.8u {vdd} 26.802u 0 36.3u 0 36.302u {vdd} 36.8u {vdd} 36.802u 0
++ 46.3u 0 46.302u {vdd} 46.8u {vdd} 46.802u 0 56.3u 0 56.302u {vdd} 56.8u {vdd} 56.802u 0
++ 66.3u 0 66.302u {vdd} 66.8u {vdd} 66.802u 0 76.3u 0 76.302u {vdd} 76.8u {vdd} 76.802u 0
++ 86.3u 0 86.302u {vdd} 86.8u {vdd} 86.802u 0 96.3u 0 96.302u {vdd} 96.8u {vdd} 96.802u 0
++ 106.3u 0 106.302u {vdd} 106.8u {vdd} 106.802u 0 116.3u 0 116.302u {vdd} 116.8u {vdd} 116.802u 0)
 rhl hl_drive hl 1k
 vlgo lgo_drive 0 pulse(0 {vdd} 6200n 2n 2n 3798n 10u)
 rlgo lgo_drive lgo 1k
@@ -165,7 +165,7 @@ meas tran held_low_first find v(xstage.xsampler.held_low) at=69.5u
 let readout_high_fall = (readout_high_before - readout_high_ramp) / 1u
 print readout_high_fall
 meas tran readout_ramp_start find v(readout_col) at=96.1u
-meas tran readout_ramp_end find v(readout_col) at=96.7u
+meas tran readout_ramp_end find v(readout_col) at=96.8u
 meas tran held_low_ramp find v(xstage.xsampler.held_low) at=99.5u
 meas tran held_low_top find v(xstage.xsampler.held_low) at=119.5u
 meas tran out_top find v(out) at=119.5u

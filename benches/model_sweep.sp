@@ -28,7 +28,7 @@ vovf ovf_drive 0 pulse({vddpix} {vovb_level} 400n 2n 2n 5298n 10u)
 rovf ovf_drive ovf 1k
 
 * column phases
-vaz az_drive 0 pwl(0 {vdd} 800n {vdd} 802n 0 5800n 0 5802n {vdd} 6100n {vdd} 6102n 0 6800n 0 6802n {vdd} 10u {vdd}) r=0
+vaz az_drive 0 pwl(0 {vdd} 800n {vdd} 802n 0 5800n 0 5802n {vdd} 6100n {vdd} 6102n 0 6900n 0 6902n {vdd} 10u {vdd}) r=0
 vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
 raz az_drive az 1k
 rlr lr_drive lr 1k
@@ -39,7 +39,7 @@ vhh hh_drive 0 pulse(0 {vdd} 4400n 2n 2n 1198n 10u)
 rhh hh_drive hh 1k
 vcmp cmp_drive 0 pulse(0 {vdd} 5300n 2n 2n 498n 10u)
 rcmp cmp_drive cmp 1k
-vhl hl_drive 0 pulse(0 {vdd} 6300n 2n 2n 398n 10u)
+vhl hl_drive 0 pulse(0 {vdd} 6300n 2n 2n 498n 10u)
 rhl hl_drive hl 1k
 vlgo lgo_drive 0 pulse(0 {vdd} 6200n 2n 2n 3798n 10u)
 rlgo lgo_drive lgo 1k

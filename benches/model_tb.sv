@@ -33,11 +33,11 @@ module model_tb;
         rst <= at < 6;
         ovf <= at < 4 || at >= 57;
         clamp <= at < 9;
-        az <= at < 8 || (at >= 58 && at < 61) || at >= 68;
+        az <= at < 8 || (at >= 58 && at < 61) || at >= 69;
         lr <= at < 5 || at >= 62;
         hh <= at >= 44 && at < 56;
         cmp <= at >= 53 && at < 58;
-        hl <= at >= 63 && at < 67;
+        hl <= at >= 63 && at < 68;
         lgo <= at >= 62;
     endtask
 

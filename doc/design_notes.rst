@@ -166,6 +166,9 @@ Stage reset between the samples
 Low-gain sample slewing from the reset level
    With C_L's plate, the lift and HL all switched at clock 62, the OTA had to carry C_HL from the reset level through the whole low-gain reading within the 0.4 us of HL. At ss_cold a row at ten times saturation read 0.948 V in ``row_cycle`` and 293 nA read 1.097 V against the buffer's top of 1.16 V (``signoff sim signoff/column.toml row_cycle --corner ss_cold`` and a scratch copy of ``reset_sample.sp``). C_L's plate and the lift now switch at clock 62, a clock before HL closes at 63, so C_HL only moves from its previous level as in the first cut, and the saturating row of ``reset_sample`` at ss_cold rose from 0.963 to 0.993 V.
 
+Low-gain hold after a saturating row
+   With HL closed from clock 63 to 67, the dark low-gain reading after a saturating row moved by 5.10 mV at ss_cold against the project's own 5 mV (``signoff sim signoff/column.toml row_cycle --corner ss_cold``), because C_HL starts from the saturated level and settles with a time constant of about 100 ns there. HL now stays closed for five clocks, to clock 68, and ``az`` closes at 69.
+
 First row of a bench from its operating point
    In the first row of ``reset_sample.sp`` the column at clock 5 stood 30 mV below its settled reset level at ss_cold, because the operating point at time zero is not the state of a running row cycle. The low-gain dark reading was 45 mV low. The bench runs a settling row first, as ``row_cycle`` does.
 

@@ -120,7 +120,7 @@ case model_switch_none_fails {
 case model_sweep_known {
     set currents [model::sweep_currents 0.6e-9 110e-15]
     expr {[llength $currents] == 11 && [lindex $currents 0] == 0.0 && [near [lindex $currents 3] 0.51e-9 1e-18]
-          && [near [lindex $currents end] [expr {10 * 110e-15 / 6.1e-6}] 1e-15]}
+          && [near [lindex $currents end] [expr {10 * 110e-15 / 6.2e-6}] 1e-15]}
 }
 case model_sweep_overlap_fails {
     raises {model::sweep_currents 5e-9 110e-15}
@@ -152,8 +152,8 @@ case model_dynamic_range_garbled_rejection_fails {
 }
 
 # the model itself with ideal blocks: dark reads vrefs, since the reference after RST holds its step too,
-# 0.96 fC from clock 8 to 56 reads 96 mV on high gain, 12.2 fC from clock 6 to 67 with the RST step shares
-# onto 400 fF against C_L's reset level above the lift of 0.26 V, with 3 mV of drift on C_S after the
+# 0.96 fC from clock 8 to 56 reads 96 mV on high gain, 12.4 fC from clock 6 to 68 with the RST step shares
+# onto 400 fF against C_L's reset level above the lift of 0.26 V, with 3.5 mV of drift on C_S after the
 # stage's reset, and a flood ends at the buffer's top
 set model_ideal [dict create C_PD 10e-15 C_OF 390e-15 V_BARRIER 0.8 V_RESET 1.5 V_RST_STEP 0.1 V_OF_RESET 1.5 \
     V_OVF_STEP 0.0 I_DARK 0.0 A_SF 1.0 V_COL_RESET 1.3 V_CLAMP 1.2 V_REFS 0.4 V_THR 0.65 C_O_RATIO 0.4 G_HIGH 1.0 G_LOW 1.0 G_DRIFT 1.0 \
@@ -162,7 +162,7 @@ set model_ideal [dict create C_PD 10e-15 C_OF 390e-15 V_BARRIER 0.8 V_RESET 1.5 
 case model_ideal_known {
     set points [model::run_model [model_folder ideal] sweep $model_ideal {0.0 0.2e-9 2e-9 400e-9}]
     expr {[near [lindex $points 0 1] 0.4 1e-6] && [lindex $points 0 2] == 0 && [near [lindex $points 1 1] 0.496 1e-6]
-          && [lindex $points 1 2] == 0 && [near [lindex $points 2 1] 0.696 1e-6] && [lindex $points 2 2] == 1
+          && [lindex $points 1 2] == 0 && [near [lindex $points 2 1] 0.697 1e-6] && [lindex $points 2 2] == 1
           && [near [lindex $points 3 1] 1.5 1e-12]}
 }
 case model_missing_parameter_fails {

@@ -123,7 +123,7 @@ The threshold is the stage output at which `gain` turns 1 at a strobe.
 
 ## Row cycle
 
-One row is 100 clocks of 10 MHz. The photodiode integrates from clock 6, when RST opens. The high-gain reading counts the charge from its reference at clock 8 to the high-gain hold at clock 56 (4.8 us), and the low-gain reading the charge from clock 6 to the low-gain hold at clock 67 (6.1 us).
+One row is 100 clocks of 10 MHz. The photodiode integrates from clock 6, when RST opens. The high-gain reading counts the charge from its reference at clock 8 to the high-gain hold at clock 56 (4.8 us), and the low-gain reading the charge from clock 6 to the low-gain hold at clock 68 (6.2 us).
 
 | Clock | Event |
 |---|---|
@@ -141,9 +141,9 @@ One row is 100 clocks of 10 MHz. The photodiode integrates from clock 6, when RS
 | 61 | az opens |
 | 62 | lr high (C_L plate back to the column), lgo high (C_O plate to vss) |
 | 63 | hl closes |
-| 67 | hl opens, low-gain sample |
-| 68 | az closes until clock 8 of the next row |
-| 77 to the next 44 | out valid, the mux follows `gain` |
+| 68 | hl opens, low-gain sample |
+| 69 | az closes until clock 8 of the next row |
+| 78 to the next 44 | out valid, the mux follows `gain` |
 
 The high-gain reading is referred to the photodiode after RST opened, so its reset kTC and RST's feedthrough cancel. The low-gain reading is referred to the reset level on C_L, because the charge collected before clock 8 sits on the photodiode alone and would be weighed by 1 / C_PD rather than 1 / (C_PD + C_OF). The clamp holds the column, and with it the high-gain reference, near the reset level when bright light discharges the photodiode before clock 8. The reasons for these clocks are in doc/design_notes.rst.
 
