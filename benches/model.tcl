@@ -68,10 +68,12 @@ proc model::parameters {blocks threshold wells} {
     # C_HL starts each low-gain sample from the previous row's level, and the step from the dark row to
     # the first lit row decays over the sample towards the level of the second
     set left [expr {($held_low_static - $held_low_first) / ($held_low_static - $held_low_dark)}]
-    if {!($left > 0.0 && $left < 1.0)} {
+    if {!($left > -0.05 && $left < 1.0)} {
         error "the low-gain sample left [expr {$left * 100}] % of its step, not a part between 0 and 100 %"
     }
-    set tau_low [expr {-$low_sample / log($left)}]
+    # a step settled to within 0.2%, the resolution of the two rows, gives the longest time constant
+    # that settles it so far
+    set tau_low [expr {-$low_sample / log(max($left, 0.002))}]
     # photocharge collected after the stage's reset reaches the low-gain reading through C_S as well as C_L;
     # the ramp row gives their sum, less the lag of a ramp over the sample
     set ramp [model::positive "the ramp row's fall" [expr {$readout_ramp_start - $readout_ramp_end}]]

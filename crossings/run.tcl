@@ -39,6 +39,8 @@ set benches {
     trim_dac      {trim array}              2
     read_noise    {column noise}            0
     startup_cal   {whole circuit, VDDA first} 2
+    reset_sample  {reference after RST and black sun} 0
+    gain_latch    {gain latch} 0
 }
 
 # one job a line for xargs, each with its own folder, log and exit code

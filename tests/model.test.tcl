@@ -40,7 +40,11 @@ case model_parameters_missing_fails {
 }
 # a first lit row held beyond the second, or short of the dark row, gives no time constant
 case model_parameters_step_overshoot_fails {
-    raises {model::parameters [model_blocks {held_low_first 0.85}] 0.652 $model_wells}
+    raises {model::parameters [model_blocks {held_low_first 0.855}] 0.652 $model_wells}
+}
+case model_parameters_step_settled {
+    set parameters [model::parameters [model_blocks {held_low_first 0.84175}] 0.652 $model_wells]
+    near [dict get $parameters TAU_LOW] [expr {0.5e-6 / log(500.0)}] 1e-15
 }
 case model_parameters_step_backwards_fails {
     raises {model::parameters [model_blocks {held_low_first 0.64}] 0.652 $model_wells}
