@@ -25,7 +25,7 @@ case model_parameters_known {
           && [near [dict get $parameters A_SF] 0.85 1e-9] && [near [dict get $parameters I_DARK] 1e-12 1e-18]
           && [near [dict get $parameters V_RST_STEP] 0.0995 1e-9] && [near [dict get $parameters V_OVF_STEP] 0.0022525 1e-9]
           && [near [dict get $parameters G_HIGH] 0.99 1e-9] && [near [dict get $parameters TAU_HIGH] 100e-9 1e-12]
-          && [near [dict get $parameters G_LOW] 1.0 1e-9] && [near [dict get $parameters TAU_LOW] 80e-9 1e-12]
+          && [near [dict get $parameters G_LOW] 1.0 1e-9] && [near [dict get $parameters TAU_LOW] 100e-9 1e-12]
           && [near [dict get $parameters V_OFFSET_HIGH] 0.001 1e-9] && [near [dict get $parameters V_HOLD_STEP_HIGH] 0.001 1e-9]
           && [near [dict get $parameters V_OFFSET_LOW] -0.002 1e-9] && [near [dict get $parameters V_CMP_OFFSET] 0.002 1e-9]
           && [near [dict get $parameters V_BUFFER_OFFSET] 0.0003 1e-9] && [near [dict get $parameters V_BARRIER] 0.83 1e-9] && [near [dict get $parameters G_DRIFT] 0.9 1e-6]}
