@@ -77,7 +77,7 @@ vcolumn column_drive 0 pwl(0 {column_level} 20.9u {column_level} 24u {column_lev
 + 90.1u {column_level - column_fall - 0.7u * low_slope} 90.2u {column_level} 90.9u {column_level} 94u {column_level - column_fall}
 + 96.1u {column_level - column_fall} 96.8u {column_level - column_fall - 0.7u * low_slope}
 + 100.1u {column_level - column_fall - 0.7u * low_slope} 100.2u {column_level} 100.9u {column_level} 101.9u {column_bottom}
-+ 120u {column_bottom})
++ 110.1u {column_bottom} 110.2u {column_level} 110.9u {column_level} 111.9u {column_bottom} 120u {column_bottom})
 rcolumn column_drive readout_col 22k
 creadout_column readout_col 0 1p
 vgain gain_drive 0 pwl(0 0 45.33u 0 45.332u {vdd})
