@@ -21,7 +21,8 @@ vlr lr_drive 0 pulse({vdd} 0 500n 2n 2n 5698n 10u)
 vclamp clamp_drive 0 pulse(0 {clamp_level} 0 2n 2n 898n 10u)
 
 * one column, row by row:
-*   0    dark, strobed with hl and lgo idle, which sets gain to 0
+*   0    dark, strobed at clock 90 while az holds the stage at vrefs, which sets gain to 0 whatever
+*        state the run starts from; hl and lgo idle
 *   1    knee: the comparator stays idle and hh closes after auto-zero and stays closed to the end of
 *        the row, so out follows the high-gain slope through the knee, up to the stage's reset at clock 58.
 *        3 nA fills the 11 fC that the barrier holds at ss_cold within the knee window
@@ -33,7 +34,7 @@ vclamp clamp_drive 0 pulse(0 {clamp_level} 0 2n 2n 898n 10u)
 * 240 to 140 us of column.
 vhh hh_drive 0 pwl(0 0 4.4u 0 4.402u {vdd} 5.6u {vdd} 5.602u 0 10.84u 0 10.842u {vdd} 20u {vdd} 20.002u 0
 + 24.4u 0 24.402u {vdd} 25.6u {vdd} 25.602u 0 30.002u 0) r=20.002u
-vcmp cmp_drive 0 pwl(0 0 5.3u 0 5.302u {vdd} 5.8u {vdd} 5.802u 0 20u 0
+vcmp cmp_drive 0 pwl(0 0 9u 0 9.002u {vdd} 9.5u {vdd} 9.502u 0 20u 0
 + 25.3u 0 25.302u {vdd} 25.8u {vdd} 25.802u 0 30u 0) r=20u
 vhl hl_drive 0 pwl(0 0 20u 0 26.3u 0 26.302u {vdd} 26.8u {vdd} 26.802u 0 30u 0) r=20u
 vlgo lgo_drive 0 pwl(0 0 20.002u 0 26.2u 0 26.202u {vdd} 30u {vdd} 30.002u 0) r=20.002u

@@ -8,7 +8,7 @@ Every figure below names its run and its netlist. Run S6 is `.ci/run` on a clean
 Operation
 ---------
 
-One row takes 100 clocks of 10 MHz. The photodiode and C_OF are reset to 1.5 V, the reset level is held on the stage's sampling capacitor, and the photodiode integrates for 5.0 us with OVF at the barrier level of 1.65 V. Charge beyond the barrier spills into C_OF. The comparator decides on the high-gain reading against V_THR = 0.65 V at clock 53, the high-gain reading is held at clock 56, OVF then opens fully and the low-gain reading is held at clock 61, lifted by the offset capacitor to start just above V_THR. The output is valid from clock 72 to clock 44 of the next row. The README lists the clock of each phase and the column's ports.
+One row takes 100 clocks of 10 MHz. The photodiode and C_OF are reset to 1.5 V. While RST still holds the photodiode, a second input capacitor C_L holds the reset level for the low-gain reading. RST opens at clock 6, and at clock 8 the stage's sampling capacitor holds the level after RST opened, so the high-gain reading is free of the photodiode's reset kTC and RST's feedthrough, while a clamp on the column line keeps that reference near the reset level in very bright light. The photodiode integrates with OVF at the barrier level of 1.50 V, and charge beyond the barrier spills into C_OF. The comparator decides on the high-gain reading against V_THR = 0.60 V at clock 53, the high-gain reading is held at clock 56, OVF then opens fully, the stage is reset, and the low-gain reading against C_L's reset level is held at clock 68, lifted by the offset capacitor to start just above V_THR. The output is valid from clock 78 to clock 44 of the next row. The README lists the clock of each phase and the column's ports.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -25,12 +25,16 @@ One row takes 100 clocks of 10 MHz. The photodiode and C_OF are reset to 1.5 V, 
    * - rst, sel, ovf
      - VDDPIX
      - in
-     - row lines, 0 or VDDPIX (ovf 1.65 V during integration)
+     - row lines, 0 or VDDPIX (ovf 1.50 V during integration)
    * - vrst
      - VDDPIX
      - in
      - reset level, 1.5 V
-   * - az, hh, hl, lgo, cmp
+   * - clamp
+     - VDDPIX
+     - in
+     - column clamp against black sun, 1.16 V from clock 0 to 9
+   * - az, hh, hl, lgo, lr, cmp
      - VDDA
      - in
      - column phases and the comparator's strobe
@@ -41,7 +45,7 @@ One row takes 100 clocks of 10 MHz. The photodiode and C_OF are reset to 1.5 V, 
    * - vrefs, vthr
      - VDDA
      - in
-     - dark level 0.40 V, threshold 0.65 V
+     - dark level 0.40 V, threshold 0.60 V
    * - out
      - VDDA
      - out

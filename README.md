@@ -97,7 +97,7 @@ The core is drawn by `layout/core.tcl`, one Magic script that places the kit's o
 
 ![Layout of the core](doc/layout_core.png)
 
-The picture was drawn from the GDS that `make layout` wrote at commit 7cccccd, the last change of `layout/core.tcl`, by `$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png`. The photodiode is covered by the generator's contact array and metal, which the electrical model of the pixel does not see. An optical pixel needs a diode contacted at its edge only.
+The picture was drawn from the GDS that `make layout` wrote at commit 4d5c918, the last change of `layout/core.tcl`, by `$PYTHON_EXE tools/layout_png.py build/layout/core.gds doc/layout_core.png`. The photodiode is covered by the generator's contact array and metal, which the electrical model of the pixel does not see. An optical pixel needs a diode contacted at its edge only.
 
 ## Ports of the column
 
