@@ -10,7 +10,7 @@ Column too high at dark
    With a 1/0.5 um native follower the column sat at 1.52 V, because the native device's V_GS at 4 uA is slightly negative, and SEL could no longer pass it. A 0.6/0.6 um follower puts the column at 1.21 to 1.27 V. The level moves steeply between L = 0.5 and 0.6 um.
 
 Barrier too close to the reset level
-   With ``vovb`` at 1.9 V the photodiode swing to the barrier was only 0.38 V at tt. At 1.75 V the swing was about 0.50 V at tt, but at ff_hot the high-gain reading clipped at 0.636 V, below V_THR, so rows between about 0.6 and 1.4 nA read a flat 0.636 V on high gain and the switch-over moved to 1.4 nA. The barrier level is 1.65 V, which in the sign-off run put the high-gain full well at 5.9 fC at tt, 8.5 fC at ss_cold and 3.6 fC at ff_hot, and the clip above V_THR at every corner. The barrier's V_T does not follow the hard reset, so the full-well ratio falls to 15.2 at ss_cold.
+   With ``vovb`` at 1.9 V the photodiode swing to the barrier was only 0.38 V at tt. At 1.75 V the swing was about 0.50 V at tt, but at ff_hot the high-gain reading clipped at 0.636 V, below V_THR, so rows between about 0.6 and 1.4 nA read a flat 0.636 V on high gain and the switch-over moved to 1.4 nA. A barrier level of 1.65 V put the high-gain full well at 5.9 fC at tt, 8.5 fC at ss_cold and 3.6 fC at ff_hot, and the clip above V_THR at every corner. The barrier's V_T does not follow the hard reset, so the full-well ratio falls lowest at ss_cold. The barrier is now 1.50 V, for the margin that the column clamp needs (see "Column clamp against the dark reference").
 
 Start-up branch drew too much
    One 0.42/20 um pull-up drew 1.6 uA. Four in series drew 0.39 uA (the kit's models stop at L = 20 um). With the bias_ok circuit the block drew 3.05 uA of its own at tt against its 3 uA, so the branch has six in series, which draw 0.26 uA and bring the block to 2.92 uA, 2.89 uA of it from VDDPIX (scratch deck of the bias block at its operating point).
