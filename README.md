@@ -12,64 +12,73 @@ The photodiode and C_OF are hard-reset to `vrst` through RST and a fully open OV
 
 ## Results
 
-All figures are from one run, S6: `.ci/run` on a clean clone of commit 493dbc9, 2026-12-25, which ran the measurement tests (158 passed, 0 failed), `signoff run signoff/column.toml` and `signoff run signoff/core.toml` in 1925 s on 8 cores. Both ended SIGNOFF PASS. The core (pixel, comparator and trim array) was simulated from its extracted layout in every bench of the column except `read_noise`, which the specification defines on the schematic. Every other block is simulated from its schematic, and the calibration logic from its RTL in Icarus, inside ngspice through d_cosim where it acts on the transistors. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over the fixed-seed mismatch samples where the row has them (20 for the trim rows, 5 for the decision and replay rows, 2 for the start-up rows). The limits are the specification's, except the rows marked as the project's own.
+All figures are from one run, S8: `.ci/run` on a clean clone of commit 95b695c, 2026-12-26, which ran the measurement tests (197 passed, 0 failed), `signoff run signoff/column.toml` and `signoff run signoff/core.toml`, and took 1564 s on 8 cores. Both ended SIGNOFF PASS. The core (pixel, comparator and trim array) was simulated from its extracted layout in every bench of the column except `read_noise`, which the specification defines on the schematic. Every other block is simulated from its schematic, and the calibration logic from its RTL in Icarus, inside ngspice through d_cosim where it acts on the transistors. "Worst" is the worst value over the corners tt, ss_cold and ff_hot, and over the fixed-seed mismatch samples where the row has them (20 for the trim rows, 5 for the decision and replay rows, 2 for the start-up rows). The limits are the specification's, except the rows marked as the project's own.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| row_cycle_typical, smallest rise dim to mid to saturating at tt | at least 10 mV | 228.4 mV | tt | extracted core, logic in the loop |
-| row_cycle, the same at every corner | at least 10 mV | 217.1 mV | ss_cold | extracted core, logic in the loop |
+| row_cycle_typical, smallest rise dim to mid to saturating at tt | at least 10 mV | 273.2 mV | tt | extracted core, logic in the loop |
+| row_cycle, the same at every corner | at least 10 mV | 271.3 mV | ss_cold | extracted core, logic in the loop |
 | gain_select, high gain for dim, low gain for mid and saturating | 1 | 1 | every corner | extracted core, logic in the loop |
-| supply_current, both supplies at tt | at most 60 uA | 49.4 uA | tt | extracted core |
-| full_well_ratio, low-gain over high-gain full well | at least 10 | 14.7 | ss_cold | extracted core |
-| gain_ratio (stretch) | at least 16 | 35.7 | ff_hot | extracted core |
-| threshold_error_trimmed | within 5 mV | -1.97 mV (-1.97 to 0.92) | tt | extracted core |
-| threshold_error_untrimmed (stretch, printed) | within 5 mV | 19.8 mV (-16.2 to 19.8), missed | ff_hot | extracted core |
-| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.214 LSB | ss_cold | extracted core |
-| buffer_settling, 0.1% of a 0.5 V step into 2 pF | at most 1000 ns | 498 ns | ss_cold | schematic |
+| supply_current, both supplies at tt | at most 60 uA | 50.4 uA | tt | extracted core |
+| full_well_ratio, low-gain over high-gain full well | at least 10 | 13.5 | ss_cold | extracted core |
+| gain_ratio (stretch) | at least 16 | 32.8 | ff_hot | extracted core |
+| threshold_error_trimmed | within 5 mV | -3.10 mV (-3.10 to 0.62) | ff_hot | extracted core |
+| threshold_error_untrimmed (stretch, printed) | within 5 mV | -28.6 mV (-28.6 to 19.0) | ff_hot | extracted core |
+| trim_matching, largest DNL of the trim | at most 0.5 LSB | 0.227 LSB | ss_cold | extracted core |
+| buffer_settling, 0.1% of a 0.5 V step into 2 pF | at most 1000 ns | 497 ns | ss_cold | schematic |
 | buffer_stability, phase margin | at least 55 deg | 65.4 deg | ff_hot | schematic |
-| ota_stability, phase margin | at least 55 deg | 83.5 deg | ff_hot | schematic |
+| ota_stability, phase margin | at least 55 deg | 73.7 deg | ff_hot | schematic |
 | bias_startup, column current after start-up | at least 1 uA | 2.96 uA | ss_cold | schematic |
-| read_noise at high gain, estimate from .noise | at most 700 uV | 508 uV | ff_hot | schematic |
-| model_agreement, model against transistors over the sweep | at most 2% of full scale | 1.07% | ss_cold | model against extracted core |
-| dynamic_range (stretch), low-gain well over the noise floor with reset kTC | at least 86 dB | 80.3 dB, missed | ff_hot | model |
-| calibration_bench, failures of the logic's bench | 0 | 0 | | RTL |
-| calibration_clocks | at most 40 | 37 | | RTL |
-| calibration_reset, unknown outputs after reset | 0 | 0 | | RTL |
-| calibration_setup_slack, routed, slow and fast with 5% derate | at least 0 ns | 9.315 ns | | routed logic |
-| calibration_hold_slack | at least 0 ns | 0.243 ns | | routed logic |
-| calibration_route, DRC violations and unrouted nets | 0 | 0 | | routed logic |
-| switch_rise (own), rise across the switch-over | at least 0 mV | 35.7 mV | tt | extracted core, logic in the loop |
+| read_noise at high gain, estimate from .noise | at most 700 uV | 480 uV | ff_hot | schematic |
+| model_agreement, model against transistors over the sweep | at most 2% of full scale | 1.06% | ss_cold | model against extracted core |
+| dynamic_range (stretch), low-gain well over the noise floor | at least 86 dB | 85.1 dB | ff_hot | model |
+| calibration_bench, failures of the logic's bench | 0 | 0 |  | RTL |
+| calibration_clocks | at most 40 | 37 |  | RTL |
+| calibration_reset, unknown outputs after reset | 0 | 0 |  | RTL |
+| calibration_setup_slack, routed, slow and fast with 5% derate | at least 0 ns | 9.315 ns |  | routed logic |
+| calibration_hold_slack | at least 0 ns | 0.243 ns |  | routed logic |
+| calibration_route, DRC violations and unrouted nets | 0 | 0 |  | routed logic |
+| switch_rise (own), rise across the switch-over | at least 0 mV | 43.8 mV | ss_cold | extracted core, logic in the loop |
 | switch_select (own) | 1 | 1 | every corner | extracted core, logic in the loop |
 | saturation_select (own), ten times saturation | 1 | 1 | every corner | extracted core, logic in the loop |
-| saturation_full_scale (own), output over 0.90 V there | at least 0 mV | 258 mV | ss_cold | extracted core, logic in the loop |
-| dim_after_saturation (own) | within 5 mV | -2.57 mV | ff_hot | extracted core, logic in the loop |
-| high_dark_after_saturation (own) | within 5 mV | 0.11 mV | tt | extracted core, logic in the loop |
-| low_dark_after_saturation (own) | within 5 mV | 3.86 mV | ss_cold | extracted core, logic in the loop |
+| saturation_full_scale (own), output over 0.90 V there | at least 0 mV | 241 mV | ss_cold | extracted core, logic in the loop |
+| dim_after_saturation (own) | within 5 mV | -1.87 mV (-1.87 to -1.33) | ff_hot | extracted core, logic in the loop |
+| high_dark_after_saturation (own) | within 5 mV | -0.34 mV (-0.34 to 0.00) | ss_cold | extracted core, logic in the loop |
+| low_dark_after_saturation (own) | within 5 mV | 1.31 mV (0.18 to 1.31) | ss_cold | extracted core, logic in the loop |
 | hold_at_full_scale (own), 0.90 V held from below and above | at most 1 mV | 0.28 mV | ss_cold | schematic |
-| trim_step (own), threshold step of one code | at most 2.5 mV | 2.01 mV | ff_hot | extracted core |
+| trim_step (own), threshold step of one code | at most 2.5 mV | 2.16 mV | ff_hot | extracted core |
 | decision (own), every firing from 0.1 to 30 mV either side resolved the right way | 1 | 1 | every corner | extracted core |
-| decision_time (own), longest strobe to resolved latch | at most 50 ns | 38.4 ns | ss_cold | extracted core |
-| decision_time_small (own), the same at 0.1 mV | at most 50 ns | 38.4 ns | ss_cold | extracted core |
-| replay_error (own), threshold at the logic's code on the transistors | within 5 mV | -1.75 mV (-1.75 to 1.10) | ss_cold | extracted core, RTL through d_cosim |
+| decision_time (own), longest strobe to resolved latch | at most 50 ns | 37.3 ns | ss_cold | extracted core |
+| decision_time_small (own), the same at 0.1 mV | at most 50 ns | 37.3 ns | ss_cold | extracted core |
+| gain_latch (own), the flag the same at step limits of 5, 2 and 0.5 ns | 1 | 1 | every corner | extracted core |
+| replay_error (own), threshold at the logic's code on the transistors | within 5 mV | -1.81 mV (-1.81 to 1.04) | ss_cold | extracted core, RTL through d_cosim |
 | replay_clocks (own) | at most 40 | 35 | every corner | extracted core, RTL through d_cosim |
-| startup_error (own), threshold after a start-up with VDDA first and VDDPIX 10 us late, the search from the bias block's bias_ok | within 5 mV | -1.48 mV (-1.48 to 0.44) | ff_hot | extracted core, RTL through d_cosim |
+| startup_error (own), threshold after a start-up with VDDA first and VDDPIX 10 us late, the search from the bias block's bias_ok | within 5 mV | -1.80 mV (-1.80 to -0.10) | ff_hot | extracted core, RTL through d_cosim |
 | startup_clocks (own), from the first clock edge after bias_ok | at most 40 | 34 | every corner | extracted core, RTL through d_cosim |
 | bias_ok_low (own), low until both supplies are in range, both orders, ramps of 1 us, 10 us and 1 ms | 1 | 1 | every corner | schematic |
-| bias_ok_high (own), high level over vdda | at least 0.9 | 1.00 | every corner | schematic |
-| bias_ok_rise (own), from both supplies in range and the bias settled to bias_ok | at most 100 us | 77.5 us | ss_cold | schematic |
+| bias_ok_high (own), high level over vdda | at least 0.9 | 1.00 | ff_hot | schematic |
+| bias_ok_rise (own), from both supplies in range and the bias settled to bias_ok | at most 100 us | 70.4 us | ss_cold | schematic |
+| vddpix_threshold (own), rising VDDPIX threshold of bias_ok | 2.85 to 2.95 V | 2.896 V (2.896 to 2.903) | ff_hot | schematic |
+| vdda_threshold (own), rising VDDA threshold of bias_ok | 1.55 to 1.60 V | 1.568 V (1.568 to 1.576) | ss_cold | schematic |
+| reference_start (own), the bandgap's start-up from zero, both supply orders | at most 25 us | 18.4 us | ss_cold | schematic |
+| reset_step_rejection (own), high-gain reading's move over a charge step on the photodiode after RST opens | within 0.1 | 0.040 (0.019 to 0.040) | ff_hot | extracted core |
+| dark_offset (own), high-gain dark reading at out less vrefs | within 20 mV | 7.4 mV (3.1 to 7.4) | ff_hot | extracted core |
+| black_sun_select (own), low gain at the mid and saturating currents and at 100 and 1000 times the low-gain well | 1 | 1 | every corner | extracted core |
+| black_sun_full_scale (own), output over 0.90 V at 100 and 1000 times the low-gain well | at least 0 mV | 255 mV | ss_cold | extracted core |
+| core: trim_matching_core (own) | at most 0.5 LSB | 0.227 LSB | ss_cold | extracted core |
+| core: trim_centroid (own), binary group centroids from the array's centre | at most 0.1 um | 0.00 um |  | layout |
+| core: trim_gradient (own), DNL of a 1%/um gradient | at most 0.01 LSB | 0.000 LSB |  | layout |
 | core: DRC (KLayout on one thread, Magic) and LVS | 0 errors, match | 0 errors, match | | layout |
-| core: trim_matching_core (own) | at most 0.5 LSB | 0.135 LSB | ss_cold | extracted core |
-| core: trim_centroid (own), binary group centroids from the array's centre | at most 0.1 um | 0 um | | layout |
-| core: trim_gradient (own), DNL of a 1%/um gradient | at most 0.01 LSB | 0 LSB | | layout |
 | planted faults: a trim unit off the centroid, one trim bit's gates swapped (core); C_OF at a tenth, the logic's strobe not substituted (column) | caught | 4 of 4 caught | | |
 
-The wells that `row_cycle` measured at its own corner in S6, and from which it set its dim, mid and saturating currents, were 6.3 fC and 119 fC at tt, 9.0 fC and 132 fC at ss_cold, and 3.8 fC and 106 fC at ff_hot. The calibration logic's search in the settling row left code 15 at every corner. The row cycle at tt read 0.467 V at dark, 0.489 V dim, 0.785 V mid and 1.014 V saturating, with `gain` low for dim and high for mid and saturating. The supply current was 36.2 uA at ss_cold and 69.7 uA at ff_hot. The read noise at tt was 454 uV, of which the column gives 176 uV, the opening of AZ 211 uV, the high-gain hold 162 uV and the buffer 323 uV. The trim searches ended between codes 4 and 25, with steps from 1.30 to 2.01 mV, the replayed searches between codes 9 and 19, and the start-up searches between codes 13 and 19, with `bias_ok` 46.7 to 80.8 us after VDDPIX was up. The model's noise floor at tt is 41.0 electrons of read noise and 44.3 of reset kTC on 12.2 fF, against a low-gain well of 745,000 electrons.
+The wells that `row_cycle` measured at its own corner in S8, and from which it set its dim, mid and saturating currents, were 8.3 fC and 130 fC at tt, 11.3 fC and 152 fC at ss_cold, and 5.4 fC and 113 fC at ff_hot. The calibration logic's search in the settling row left code 15 at every corner. The row cycle at tt read 0.403 V at dark, 0.432 V dim, 0.763 V mid and 1.036 V saturating, with `gain` low for dim and high for mid and saturating, and the low-gain reading started at 0.627 V at dark. The supply current was 36.9 uA at ss_cold and 71.0 uA at ff_hot. The read noise at tt was 430 uV, of which the column gives 176 uV, the opening of AZ 169 uV, the high-gain hold 143 uV and the buffer 324 uV. The trim searches ended between codes 6 and 31, with steps from 1.18 to 2.16 mV, the replayed searches between codes 6 and 21, and the start-up searches between codes 17 and 20, with `bias_ok` 55 to 86 us after VDDPIX was up. `bias_reference` put the rising thresholds at 2.896 to 2.903 V on VDDPIX and 1.568 to 1.576 V on VDDA, with delays of 49 to 70 us after them. In `reset_sample` a charge step of 21 to 24 mV on the photodiode moved the high-gain reading by 1.9 to 4.0% of it, and the bright rows read low gain with their high-gain readings at least 111 mV above V_THR. The model's noise floor at tt is 38.8 electrons of read noise and 0.85 electrons of the photodiode's reset kTC (1.9% of its 44.3 electrons, which the reference after RST leaves), against a low-gain well of 808,000 electrons.
 
-Findings of S6 that stand open:
-- The dynamic range, a stretch row, is 80.3 to 83.0 dB against 86 dB. The noise floor is about 60 electrons, of which reset kTC, which this row cycle does not cancel, is as large as the read noise.
+Findings of S8 that stand open:
+- The dynamic range, a stretch row, is 85.1 dB at ff_hot against 86 dB, and 86.4 and 87.9 dB at tt and ss_cold. The noise floor is now the read noise, of which the buffer gives three quarters in power.
+- One trim search of the 60 ended at code 31, at ff_hot, where that sample's untrimmed threshold was -28.6 mV; its trimmed error was -3.10 mV against 5 mV. The trim range covers the offsets of S8 with little to spare.
 - The hold slack of the routed logic is 0.243 ns.
-- The dark reading on the extracted core is 0.467 V at tt against 0.451 V on the schematic (an earlier scratch run of `row_cycle`), which leaves the high-gain reading 183 mV below V_THR.
-- `make crossings` (doc/crossings.rst, `bias_startup` and `startup_cal` at commit eba550c and every other bench at 10a7891, whose inputs are the same) found the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low, against the project's own 1 mV, and `bias_ok` out of its rows at five crossings: it rises 102.4 us after the supplies at ss, -20 C with both supplies high, before the supplies are in range on a slow ramp at ff, -20 C and at ff, 85 C with the passives high, about 1.5 ms late or not within 2.5 ms at ss, 85 C with both supplies low, and never at ss, -20 C with the passives low, where both detector thresholds lie above the ranges. At the last two the start-up case gives no code. The detectors take their thresholds from MOS thresholds, which spread by 160 mV on VDDA over process and temperature; the design notes give the figures. `row_cycle` and `model` are not benches of the crossings.
+- `make crossings` (doc/crossings.rst, commit e32abfb, whose circuits are those of S8) met every row at every crossing but the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low, against the project's own 1 mV. `bias_ok` and the start-up case now meet their rows at all six crossings, with thresholds of 2.890 to 2.906 V and 1.563 to 1.581 V. `row_cycle` and `model` are not benches of the crossings.
+- CI took 1564 s, within the 30-minute aim with four minutes to spare.
 
 The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
 
@@ -117,7 +126,7 @@ The picture was drawn from the GDS that `make layout` wrote at commit 4d5c918, t
 | vrefs, vthr | VDDA | in | dark level 0.40 V and threshold 0.60 V |
 | out | VDDA | out | selected reading, 0.40 V at dark to 0.90 V at full scale |
 | gain | VDDA | out | 1 when the high-gain reading was above the threshold, which selects the low-gain reading |
-| bias_ok | VDDA | out | 1 once both supplies are within their ranges and the bias current has settled, from a thick-oxide level shifter in the bias block. The calibration logic waits on it; the column puts 20 fF of wire load on it. Met at tt, ss_cold and ff_hot, not at five crossings (see Results) |
+| bias_ok | VDDA | out | 1 once both supplies are within their ranges and the bias current has settled, from a thick-oxide level shifter in the bias block. The supply thresholds come from a bandgap of the vertical PNP on VDDPIX through comparators with hysteresis, at about 2.90 V and 1.57 V rising. The calibration logic waits on it; the column puts 20 fF of wire load on it |
 
 The threshold is the stage output at which `gain` turns 1 at a strobe.
 
@@ -185,7 +194,7 @@ A search that loses `bias_ok` returns to code 16 with `cal` low and starts again
 
 The logic goes through the stock OpenROAD-flow-scripts on sky130hd (`flow/cal_flow.tcl`, with `flow/config.mk` and `flow/cal_logic.sdc`) on an 80 x 80 um die, with the ss 100 C 1.60 V and ff -40 C 1.95 V libraries as its slow and fast corners and 5% derates early and late. `rst_n`, `bias_ok` and `gain` are bounded by 10 ns to their first flip-flop and have no hold check. The script copies the sources beside the flow's outputs, under `build/flow`, or under the run's own folder in signoff, and reads the worst slacks from the flow's final metrics, the violations from the router's DRC report, and the unrouted nets from a count on the final database.
 
-The figures below are from S6 (see Results).
+The figures below are from S8 (see Results).
 
 | Bench | Figure | Value |
 |---|---|---|
