@@ -5,12 +5,7 @@ set dir $env(SIGNOFF_DIR)
 
 # results of the deck
 set log [file join $dir run.log]
-if {![file readable $log]} {
-    error "no log at $log"
-}
-set handle [open $log]
-set text [read $handle]
-close $handle
+set text [measure::text $log]
 set firings {}
 set result {}
 foreach line [split $text \n] {

@@ -4,12 +4,7 @@ set dir $env(SIGNOFF_DIR)
 
 # strobes, runs and supply from the deck's log
 set log [file join $dir run.log]
-if {![file readable $log]} {
-    error "no log at $log"
-}
-set handle [open $log]
-set text [read $handle]
-close $handle
+set text [measure::text $log]
 set deltas {}
 set runs {}
 set result {}

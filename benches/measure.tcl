@@ -1,14 +1,19 @@
 namespace eval measure {}
 
-# figures of an ngspice log
-proc measure::log_values {path} {
+# the whole text of a log, or an error when there is none
+proc measure::text {path} {
     if {![file readable $path]} {
         error "no log at $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    return [measure::log_values_text $text]
+    return $text
+}
+
+# figures of an ngspice log
+proc measure::log_values {path} {
+    return [measure::log_values_text [measure::text $path]]
 }
 
 proc measure::log_values_text {text} {
