@@ -78,7 +78,7 @@ Findings of S8 that stand open:
 - One trim search of the 60 ended at code 31, at ff_hot, where that sample's untrimmed threshold was -28.6 mV; its trimmed error was -3.10 mV against 5 mV. The trim range covers the offsets of S8 with little to spare.
 - The hold slack of the routed logic is 0.243 ns.
 - `make crossings` (doc/crossings.rst, commit e32abfb, whose circuits are those of S8) met every row at every crossing but the low-gain hold error at 1.013 mV at ff, 85 C and both supplies low, against the project's own 1 mV. `bias_ok` and the start-up case now meet their rows at all six crossings, with thresholds of 2.890 to 2.906 V and 1.563 to 1.581 V. `row_cycle` and `model` are not benches of the crossings.
-- CI took 1564 s, within the 30-minute aim with four minutes to spare.
+- CI took 1564 s in S8 and 1726 s in a second clean-clone run (S9, commit 2b2810d, whose change since S8 is docs and one shared log reader), within the 30-minute aim by one to four minutes. The trim rows' 60 runs are about 40% of the compute, and the decision rows' 15 runs about 20%.
 
 The full list of what is not met or not built yet is `signoff/pending`, which CI prints.
 
