@@ -2,8 +2,8 @@ reset sample: a charge step after RST opens, the dark reading, and black sun at 
 
 .include ../spice/column.sp
 
-* the largest low-gain well over tt, ss_cold and ff_hot (154 fC at ss_cold in row_cycle's full_well run),
-* so that the photodiode discharges fastest between RST opening and the reference sample
+* the largest low-gain well over tt, ss_cold and ff_hot rounded up (152 fC at ss_cold in the row cycle's
+* wells of the clean-clone run S8), so that the photodiode discharges fastest before the reference sample
 .param well_low = 154f
 .param i_mid = {0.5 * well_low / 6.2u}
 .param i_sat = {1.5 * well_low / 6.2u}

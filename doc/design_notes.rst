@@ -169,6 +169,12 @@ Low-gain sample slewing from the reset level
 Low-gain hold after a saturating row
    With HL closed from clock 63 to 67, the dark low-gain reading after a saturating row moved by 5.10 mV at ss_cold against the project's own 5 mV (``signoff sim signoff/column.toml row_cycle --corner ss_cold``), because C_HL starts from the saturated level and settles with a time constant of about 100 ns there. HL now stays closed for five clocks, to clock 68, and ``az`` closes at 69.
 
+Knee current against the lower barrier
+   With ``vovb`` at 1.50 V the photodiode holds about 11 fC at ss_cold, and the 2 nA of ``full_well``'s knee row did not reach it within the knee window, so both ``full_well`` and ``row_cycle`` stopped with "the slope never falls to half of its start" (``signoff sim signoff/column.toml full_well --corner ss_cold``). The knee row runs at 3 nA.
+
+First strobe of the full-well run
+   With C_OF drawn at a tenth, the planted fault of ``full_well_ratio``, the first row's strobe at clock 53 set ``gain`` to 1 at ff_hot, so the knee row read the low-gain path and the bench stopped instead of failing the row, and the fault was not caught (clean-clone run of ``.ci/run`` on 7e03eb5). That row starts from the operating point at time zero, whose stage output is not the state of a running row cycle. Its strobe now comes at clock 90, while ``az`` holds the stage at ``vrefs``, so ``gain`` starts at 0 whatever the state.
+
 First row of a bench from its operating point
    In the first row of ``reset_sample.sp`` the column at clock 5 stood 30 mV below its settled reset level at ss_cold, because the operating point at time zero is not the state of a running row cycle. The low-gain dark reading was 45 mV low. The bench runs a settling row first, as ``row_cycle`` does.
 
@@ -282,44 +288,44 @@ Column settling after reset
 Model
 -----
 
-The real-number model (``model/column_model.sv``) follows one column through the row cycle on its 10 MHz clock. The pixel closes each clock period at the rising edge, the stage follows at the falling edge from the same period's phases, and the comparator judges a strobe at the next rising edge, so no block reads a value that is being written. The photodiode integrates alone down to the barrier, the excess spills into C_OF, both nodes share as OVF opens, and the follower moves the column by A_SF times the photodiode. The stage output approaches its target with a first-order time constant. That target is V_REFS plus the column's fall, and once ``lgo`` is high also the C_O lift. ``benches/model.tcl`` takes every parameter at the corner being run, from runs of the blocks rather than from the column run it is compared with:
+The real-number model (``model/column_model.sv``) follows one column through the row cycle on its 10 MHz clock. The pixel closes each clock period at the rising edge, the stage follows at the falling edge from the same period's phases, and the comparator judges a strobe at the next rising edge, so no block reads a value that is being written. The photodiode integrates alone down to the barrier, the excess spills into C_OF, both nodes share as OVF opens, and the follower moves the column by A_SF times the photodiode. The stage output approaches its target with a first-order time constant. At high gain that target is V_REFS plus the column's fall below the reference held as ``az`` opens at clock 8, which the clamp keeps from falling below the column of a photodiode at V_CLAMP. At low gain, once the stage has been reset and ``lgo`` is high, it is V_REFS plus the C_O lift, plus G_LOW times the column's fall below the reset level that C_L held at clock 5, plus G_DRIFT times its fall since the stage's reset. ``benches/model.tcl`` takes every parameter at the corner being run, from runs of the blocks rather than from the column run it is compared with:
 
 - the high-gain and low-gain wells from ``full_well.sp``,
 - the pixel with its column source from ``model_blocks.sp``: C_PD and the follower gain from a row at 0.45 of the high-gain well, C_PD + C_OF from the shared level of a row at half the low-gain well, and the dark levels from a dark row,
-- the stage and buffer from the same deck, on a column line driven through 22 kOhm with the core's comparator strobed on the stage output as in the row cycle,
+- the stage and buffer from the same deck, on a column line driven through 22 kOhm with the core's comparator strobed on the stage output as in the row cycle: TAU_LOW from the step of a first lit row after a dark one, G_DRIFT from a row whose column falls after the stage's reset, V_STAGE_TOP and V_BUFFER_TOP from the second of two rows at the bottom,
 - the threshold from ``model_threshold.sp``, a bisection at the mid code on the comparator's neighbours in the column,
-- the read noise from ``read_noise.sp`` and ``read_noise.tcl`` on the schematic.
+- the read noise from ``read_noise.sp`` and ``read_noise.tcl`` on the schematic, and the part of the reset kTC that is left from ``reset_sample.sp`` run to its row with the charge step.
 
-The barrier level is the photodiode's start level less Q_WELL_HIGH / C_PD. The values below are from ``signoff sim signoff/column.toml model --corner CORNER``.
+The values below are from the ``model`` bench in the clean-clone run S8 (see the README).
 
 =========================  ======  =======  ======  ==========================================
 Parameter                  tt      ss_cold  ff_hot  Run
 =========================  ======  =======  ======  ==========================================
-Q_WELL_HIGH (fC)           6.30    9.01     3.81    full_well
-low-gain well (fC)         119.4   132.1    105.7   full_well
-C_PD (fF)                  12.10   13.24    11.41   model_blocks, pixel
-C_OF (fF)                  420.3   471.4    371.1   model_blocks, pixel
-A_SF                       0.843   0.842    0.838   model_blocks, pixel
-V_RST_STEP (mV)            74.3    63.7     83.4    model_blocks, pixel
-V_OVF_STEP (mV)            2.98    1.92     4.47    model_blocks, pixel
-I_DARK (pA)                4.36    4.40     11.2    model_blocks, pixel
+high-gain well (fC)        8.26    11.26    5.41    full_well
+low-gain well (fC)         129.5   151.5    113.5   full_well
+C_PD (fF)                  12.17   13.32    11      model_blocks, pixel
+C_OF (fF)                  420.3   471.4    371.4   model_blocks, pixel
+V_BARRIER (V)              0.734   0.604    0.882   model_blocks, pixel
+A_SF                       0.843   0.843    0.838   model_blocks, pixel
+V_RST_STEP (mV)            76.9    63.3     85.7    model_blocks, pixel
+V_OVF_STEP (mV)            3.13    2.05     4.56    model_blocks, pixel
+I_DARK (pA)                4.39    4.43     13.2    model_blocks, pixel
 V_COL_RESET (V)            1.267   1.207    1.319   model_blocks, pixel
-G_HIGH                     0.998   0.997    0.997   model_blocks, stage
-G_LOW                      1.003   0.993    1.005   model_blocks, stage
-V_OFFSET_HIGH (mV)         1.02    0.66     1.93    model_blocks, stage
-V_HOLD_STEP_HIGH (mV)      0.12    0.96     -1.20   model_blocks, stage
-V_OFFSET_LOW (mV)          -3.19   -6.46    -1.63   model_blocks, stage
-TAU_HIGH (ns)              99.0    140.2    71.5    model_blocks, stage
-TAU_LOW (ns)               77.2    118.0    55.3    model_blocks, stage
-KICK_LOW                   2.22    1.27     4.85    model_blocks, stage
-V_KICK_LOW (V)             0.893   0.868    0.903   model_blocks, stage
-V_STAGE_TOP (V)            1.758   1.571    1.851   model_blocks, stage
-V_CMP_OFFSET (mV)          1.38    0.62     2.04    model_threshold
-V_BUFFER_OFFSET (mV)       0.34    0.09     0.71    model_blocks, buffer
-V_BUFFER_TOP (V)           1.443   1.159    1.676   model_blocks, buffer
+G_HIGH                     0.999   0.998    1.001   model_blocks, stage
+G_LOW                      0.996   0.978    1.002   model_blocks, stage
+G_DRIFT                    0.97    0.867    1.054   model_blocks, stage
+V_OFFSET_HIGH (mV)         1.02    0.67     1.94    model_blocks, stage
+V_HOLD_STEP_HIGH (mV)      -0.59   0.24     -1.62   model_blocks, stage
+V_OFFSET_LOW (mV)          0.84    0.8      0.66    model_blocks, stage
+TAU_HIGH (ns)              77.9    108.4    69.8    model_blocks, stage
+TAU_LOW (ns)               80.5    93.9     80.5    model_blocks, stage
+V_STAGE_TOP (V)            1.749   1.539    1.826   model_blocks, stage
+V_CMP_OFFSET (mV)          1.21    0.47     1.92    model_threshold
+V_BUFFER_OFFSET (mV)       0.36    0.12     0.72    model_blocks, buffer
+V_BUFFER_TOP (V)           1.443   1.158    1.673   model_blocks, buffer
 =========================  ======  =======  ======  ==========================================
 
-C_O_RATIO is the design ratio 1.08, and the rest of the lift is part of V_OFFSET_LOW. I_DARK is the photodiode's slope over the last 2.6 us of the dark integration, so it also holds the slow settling after RST falls.
+C_O_RATIO is the design ratio 0.375, and the rest of the lift is part of V_OFFSET_LOW. V_CLAMP is the clamp's gate level of 1.16 V. TAU_LOW of 80.5 ns at tt and ff_hot is the longest time constant that settles the step to within the 0.2% that the two rows resolve. I_DARK is the photodiode's slope over the last 2.6 us of the dark integration, so it also holds the slow settling after RST falls.
 
 Stage lag at the samples
    A first model whose stage output reached its target at once read the row at 1.5 times the low-gain well 5.6 mV above the column at tt. The photodiode still discharges through the low-gain sample, and the summing node sat 1.7 mV below its settled level when HL opened (a scratch copy of ``row_cycle.sp`` with the summing node saved), about 80 ns of lag on the column's ramp. The high-gain sample lags in the same way. The stage is first order, with TAU_HIGH from a ramp through the high-gain sample against a static row and TAU_LOW from a ramp through a low-gain sample held 3.3 us with ``az`` open, so that neither carries the settling from the previous level.
@@ -332,6 +338,12 @@ Low-gain hold starts from the previous row
 
 Low-gain sample after a clipped high-gain reading
    The first ``signoff sim signoff/column.toml model --corner ss_cold`` read every low-gain row 7.7 to 15.8 mV below the column, error_pct 3.15% against 2%. As ``ovf`` opens the column steps up from the clipped high-gain level, which kicks the summing node through C_S, and at ss_cold the OTA had not recovered when HL opened (the summing node 2.6 mV off for 3.6 nA, scratch copy of the column deck). A closing HL that shares the output's level with C_HL did not explain it, since in a block row the output was only 33 mV above C_HL's old level while the low-gain reading came 3.5 mV high at tt and 12.6 mV at ss_cold. The error was nearly the same (15.5, 15.8 and 15.3 mV) for 3.6, 8.4 and 14.4 nA, although the step shrinks as the light grows, so the kick saturates as the OTA slews, and a kick in proportion to the step, taken from one row, read 9.4 mV high at ss_cold. The model starts the low-gain sample V_KICK_LOW tanh(KICK_LOW step / V_KICK_LOW) above C_HL's old level, from two rows whose column falls 0.1 V and the high-gain swing at out below the low-gain level before ``ovf`` opens. The largest error at ss_cold fell to 5.4 mV.
+
+Low-gain time constant and the charge after the stage's reset
+   With the stage reset between the samples, the kick of the share no longer reaches C_HL and was dropped from the model. A time constant taken from a ramp row, as before, gave 1.93% at tt and 3.25% at ss_cold, and the model read up to 16 mV above the transistors at ss_cold over the whole low-gain range (``signoff sim signoff/column.toml model`` at each corner). C_HL settles from the previous row's level, so TAU_LOW now comes from the step of the first lit row after a dark one. The charge collected after the stage's reset reaches the reading through C_S as well as C_L, and G_DRIFT, measured on a row whose column falls after the reset, is 0.87 at ss_cold rather than the 1.0 that C_S = C_F would give. The agreement became 0.73, 1.06 and 0.92% at tt, ss_cold and ff_hot.
+
+Top of the stage held from the bottom
+   The first block run with two rows at the bottom left the column at 0 V through the second row's reset, so C_L held 0 V as its reference and V_STAGE_TOP came out at 0.634 V at ss_cold, which read every low-gain row of the model's sweep at 0.634 V. The second row now starts from the reset level.
 
 Time step too small in the model's sweep
    The first ``model`` run at ff_hot stopped at 113.8 us with a time step too small on ``vrst``, in the row at ten times the low-gain well as the photodiode went below vss. A 2 ns step, chgtol = 1e-16 and abstol = 1e-13 each failed at the same point in the whole deck, and itl4 = 100 and xmu = 0.4 in a copy with that row alone. ``model_sweep.sp`` runs at trtol = 3, which ran every row at the three corners.
