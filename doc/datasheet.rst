@@ -116,7 +116,7 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - 768
      - mV
      - extracted
-   * - Rise across the switch-over (project: at least 0)
+   * - Rise across the switch-over, between rows at 0.9 and 1.1 times the switch-over current (project: at least 0)
      - 43.8
      - 46.1
      - 46.1
@@ -146,7 +146,7 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - 71.0
      - uA
      - extracted
-   * - Comparator threshold error after trim (within 5 mV)
+   * - Comparator threshold error after trim, searched at the same corner (within 5 mV)
      - -3.10
      - -0.41
      - 0.62
@@ -279,7 +279,7 @@ Minimum and maximum are over tt, ss_cold (ss, -20 C, 1.62 V and 3.0 V) and ff_ho
      - 
      - schematic
 
-The supply current follows the bias block's beta multiplier, so it is 36.9 uA at ss_cold and 71.0 uA at ff_hot. The specification bounds it at tt only. The 37 clocks of the logic are for a reset released with ``bias_ok`` already high; from ``bias_ok`` the code is held after 35.
+The supply current follows the bias block's beta multiplier, so it is 36.9 uA at ss_cold and 71.0 uA at ff_hot. The specification bounds it at tt only. The 37 clocks of the logic are for a reset released with ``bias_ok`` already high; from ``bias_ok`` the code is held after 35. The trimmed threshold holds near the temperature of the search. A search at one end of the temperature range leaves the threshold outside 5 mV at the other end, so the logic must be reset to search again after a large change of temperature.
 
 Curves
 ------

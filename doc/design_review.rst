@@ -167,3 +167,8 @@ The plan was reviewed twice before design work, by readers who had only the spec
      - The IP's main job does not run on a fresh machine
      - ``make sim``, ``make model`` and ``make crossings`` draw the core first.
      - ``make sim`` on a clean clone with an empty HOME
+   * - 32
+     - A code searched at one temperature extreme and held at the other leaves the threshold beyond 5 mV.
+     - Misleads a user
+     - README and datasheet: search again after a large temperature change.
+     - None; no bench holds a code across temperature.

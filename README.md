@@ -38,7 +38,7 @@ All figures are from one run, S8: `.ci/run` on a clean clone of commit 95b695c, 
 | calibration_setup_slack, routed, slow and fast with 5% derate | at least 0 ns | 9.315 ns |  | routed logic |
 | calibration_hold_slack | at least 0 ns | 0.243 ns |  | routed logic |
 | calibration_route, DRC violations and unrouted nets | 0 | 0 |  | routed logic |
-| switch_rise (own), rise across the switch-over | at least 0 mV | 43.8 mV | ss_cold | extracted core, logic in the loop |
+| switch_rise (own), rise across the switch-over, between rows at 0.9 and 1.1 times the switch-over current | at least 0 mV | 43.8 mV | ss_cold | extracted core, logic in the loop |
 | switch_select (own) | 1 | 1 | every corner | extracted core, logic in the loop |
 | saturation_select (own), ten times saturation | 1 | 1 | every corner | extracted core, logic in the loop |
 | saturation_full_scale (own), output over 0.90 V there | at least 0 mV | 241 mV | ss_cold | extracted core, logic in the loop |
@@ -158,7 +158,7 @@ The high-gain reading is referred to the photodiode after RST opened, so its res
 
 ## Calibration logic
 
-`rtl/cal_logic.sv` trims the comparator once after start-up, on the 10 MHz clock and from VDDA. After reset it holds the mid code 16 with `cal` and `spare` low and waits for `bias_ok`. Once `bias_ok` has come through its two flip-flops, the logic counts 10 clocks for the bias currents to settle, raises `cal` and `spare`, and runs the successive-approximation search of `benches/trim.tcl` from trim[4] down. Each bit is set, the comparator is strobed, and the bit is kept when `gain` comes back 1, which means that the threshold still lies below V_THR. `spare` and `cal` then fall together and the code is held until the next reset. The search with the half step in and the held code without it round the threshold to the nearest code.
+`rtl/cal_logic.sv` trims the comparator once after start-up, on the 10 MHz clock and from VDDA. After reset it holds the mid code 16 with `cal` and `spare` low and waits for `bias_ok`. Once `bias_ok` has come through its two flip-flops, the logic counts 10 clocks for the bias currents to settle, raises `cal` and `spare`, and runs the successive-approximation search of `benches/trim.tcl` from trim[4] down. Each bit is set, the comparator is strobed, and the bit is kept when `gain` comes back 1, which means that the threshold still lies below V_THR. `spare` and `cal` then fall together and the code is held until the next reset. The trimmed threshold holds near the temperature of the search. A search at one end of the temperature range leaves the threshold outside 5 mV at the other end, so the logic must be reset to search again after a large change of temperature. The search with the half step in and the held code without it round the threshold to the nearest code.
 
 | Port | Direction | Sense |
 |---|---|---|
