@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had only the specification and the plan and who worked concrete cases through it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 8 come from the first review, whose fixes were in the plan before any circuit was drawn. Rows 9 to 12 come from the second review. Rows 13 to 21 come from a reading of the first cut's netlists, waveforms and sign-off run, and of the plans for the drawn core and the model. Rows 25 to 31 come from the review of the drawn core, the model and the logic, and from the review of the work that followed it; row 29 was found while that work was built.
+The plan was reviewed twice before design work, by readers who had only the specification and the plan and who worked concrete cases through it. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows 1 to 8 come from the first review, whose fixes were in the plan before any circuit was drawn. Rows 9 to 12 come from the second review. Rows 13 to 21 come from a reading of the first cut's netlists, waveforms and sign-off run, and of the plans for the drawn core and the model. Rows 25 to 32 come from the review of the drawn core, the model and the logic, and from the review of the work that followed it; row 29 was found while that work was built.
 
 .. list-table::
    :header-rows: 1
